@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# Makefile  Netlists, lane run, unit tests and sign-off
+# ------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+SHELL    := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETDIR   := $(CURDIR)/build/netlist
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist lane test unit rtl-test channel-test tcl-test signoff pending clean
+
+# ------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------
+all: netlist lane
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETDIR) $<
+	@tclsh scripts/check_netlist.tcl $@ $<
+
+build/netlist:
+	mkdir -p $@
+
+lane: netlist
+	signoff sim signoff/hardix.toml lane --corner typ
+
+# ------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------
+test: netlist unit signoff pending
+
+unit: tcl-test rtl-test channel-test
+
+tcl-test:
+	tclsh tests/all.tcl
+
+rtl-test:
+	$(MAKE) -C rtl test
+
+channel-test:
+	python3 tests/test_channel.py
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
