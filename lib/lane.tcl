@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------
+# lane.tcl  Strobe phase and bit registration for the lane bench
+# ------------------------------------------------------------------
+package require hardix_measure
+package provide hardix_lane 1.0
+
+namespace eval lane {}
+
+# ------------------------------------------------------------------
+# Phase arithmetic
+# ------------------------------------------------------------------
+proc lane::wrap {value period} {
+    if {$period <= 0} { error "lane::wrap: period must be positive" }
+    set value [expr {fmod($value, $period)}]
+    expr {$value < 0 ? $value + $period : $value}
+}
+
+# Signed distance from a to b, folded into [-period/2, period/2)
+proc lane::phase_error {a b period} {
+    expr {[lane::wrap [expr {$b - $a + $period / 2.0}] $period] - $period / 2.0}
+}
+
+# Mean phase of event times modulo one period
+proc lane::circular_mean {times period} {
+    if {[llength $times] == 0} { error "lane::circular_mean: no events" }
+    set pi 3.141592653589793
+    set sx 0.0
+    set sy 0.0
+    foreach t $times {
+        set angle [expr {2 * $pi * [lane::wrap $t $period] / $period}]
+        set sx [expr {$sx + cos($angle)}]
+        set sy [expr {$sy + sin($angle)}]
+    }
+    if {hypot($sx, $sy) < 0.5 * sqrt([llength $times])} {
+        error "lane::circular_mean: events are spread over the whole period"
+    }
+    lane::wrap [expr {atan2($sy, $sx) / (2 * $pi) * $period}] $period
+}
+
+# ------------------------------------------------------------------
+# Strobe code
+# ------------------------------------------------------------------
+# codes: codes simulated, ascending. phases: clk edge phase at the
+# sampler for each, modulo the clock period (two UI), which no step
+# between neighbouring codes may exceed. target: the wanted sampling
+# phase modulo one UI. Returns the least code whose interpolated edge
+# lands within half a code step of the target.
+proc lane::choose_code {codes phases target ui} {
+    if {[llength $codes] < 2 || [llength $codes] != [llength $phases]} {
+        error "lane::choose_code: need matching codes and phases, two or more"
+    }
+    set delays [lane::unwrap_delays $codes $phases [expr {2 * $ui}]]
+
+    set first [lindex $codes 0]
+    set last  [lindex $codes end]
+    set start [lindex $phases 0]
+    set best ""
+    for {set code $first} {$code <= $last} {incr code} {
+        set delay [lane::interpolate $codes $delays $code]
+        set error [lane::phase_error $target [expr {$start + $delay}] $ui]
+        set slope [lane::local_slope $codes $delays $code]
+        if {abs($error) <= $slope / 2.0 + 1e-15} {
+            return $code
+        }
+        if {$best eq "" || abs($error) < $best_error} {
+            set best $code
+            set best_error [expr {abs($error)}]
+        }
+    }
+    error "lane::choose_code: no code reaches the target; closest is $best, [format %.1f [expr {$best_error * 1e12}]] ps off"
+}
+
+# Delay added at each code from code 0, from clock phases modulo the
+# clock period; no step between neighbouring codes may reach a period.
+proc lane::unwrap_delays {codes phases period} {
+    set delays {0.0}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        if {[lindex $codes $k] <= [lindex $codes [expr {$k - 1}]]} {
+            error "lane::unwrap_delays: codes must ascend"
+        }
+        set step [lane::wrap [expr {[lindex $phases $k] - [lindex $phases [expr {$k - 1}]]}] $period]
+        lappend delays [expr {[lindex $delays end] + $step}]
+    }
+    return $delays
+}
+
+proc lane::interpolate {xs ys x} {
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set x1 [lindex $xs $k]
+        if {$x <= $x1} {
+            set x0 [lindex $xs [expr {$k - 1}]]
+            set y0 [lindex $ys [expr {$k - 1}]]
+            set y1 [lindex $ys $k]
+            return [expr {$y0 + ($y1 - $y0) * double($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "lane::interpolate: $x is beyond the table"
+}
+
+proc lane::local_slope {xs ys x} {
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        if {$x <= [lindex $xs $k] || $k == [llength $xs] - 1} {
+            set x0 [lindex $xs [expr {$k - 1}]]
+            set x1 [lindex $xs $k]
+            return [expr {([lindex $ys $k] - [lindex $ys [expr {$k - 1}]]) / double($x1 - $x0)}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# Bits at a pad
+# ------------------------------------------------------------------
+# Samples the waveform once a UI at each of `phases` trial phases from
+# t_from, aligns each sample train with the periodic pattern, and keeps
+# the centre of the widest run of phases with the fewest errors.
+# Returns t_centre (first sample time), offset and errors.
+proc lane::register_bits {times values threshold ui t_from count pattern {phases 32}} {
+    set results {}
+    for {set k 0} {$k < $phases} {incr k} {
+        set first [expr {$t_from + $k * $ui / $phases}]
+        set sample_times {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend sample_times [expr {$first + $i * $ui}]
+        }
+        set bits [measure::decide $times $values $threshold $sample_times]
+        lappend results [measure::align $bits $pattern]
+    }
+
+    set fewest [dict get [lindex $results 0] errors]
+    foreach result $results {
+        set fewest [expr {min($fewest, [dict get $result errors])}]
+    }
+
+    # widest circular run of phases at the fewest errors
+    set best_start -1
+    set best_length 0
+    for {set start 0} {$start < $phases} {incr start} {
+        set previous [expr {($start - 1 + $phases) % $phases}]
+        if {[dict get [lindex $results $start] errors] != $fewest} continue
+        if {[dict get [lindex $results $previous] errors] == $fewest && $start != 0} continue
+        set length 0
+        while {$length < $phases && [dict get [lindex $results [expr {($start + $length) % $phases}]] errors] == $fewest} {
+            incr length
+        }
+        if {$length > $best_length} {
+            set best_start $start
+            set best_length $length
+        }
+    }
+
+    set centre [expr {$best_start + ($best_length - 1) / 2.0}]
+    set index [expr {int(round($centre))}]
+    if {$index >= $phases} {
+        set index [expr {$index - $phases}]
+        set centre [expr {$centre - $phases}]
+    }
+    set t_centre [expr {$t_from + $centre * $ui / $phases}]
+    set offset [dict get [lindex $results $index] offset]
+    dict create t_centre $t_centre offset $offset errors $fewest phases $best_length
+}
+
+# Pattern bits from a circular offset, count long
+proc lane::pattern_from {pattern offset count} {
+    set period [llength $pattern]
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend bits [lindex $pattern [expr {($i + $offset) % $period}]]
+    }
+    return $bits
+}

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------
+# lane.test  Strobe phase and bit registration procedures
+# ------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+package require hardix_lane
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# NRZ waveform of a bit list with linear edges
+proc nrz {bits ui delay edge high} {
+    set times {0.0}
+    set values [list [expr {[lindex $bits 0] ? $high : 0.0}]]
+    set level [lindex $values 0]
+    set count [llength $bits]
+    for {set i 1} {$i < $count} {incr i} {
+        set next [expr {[lindex $bits $i] ? $high : 0.0}]
+        if {$next != $level} {
+            set t [expr {$delay + $i * $ui - $edge / 2}]
+            lappend times $t [expr {$t + $edge}]
+            lappend values $level $next
+            set level $next
+        }
+    }
+    lappend times [expr {$delay + $count * $ui}]
+    lappend values $level
+    list $times $values
+}
+
+# ------------------------------------------------------------------
+# Phase arithmetic
+# ------------------------------------------------------------------
+test wrap-1 {negative values fold up} -body {
+    near [lane::wrap -0.25 1.0] 0.75 1e-12
+} -result 1
+
+test wrap-2 {period must be positive} -body {
+    lane::wrap 0.5 0
+} -returnCodes error -match glob -result {*positive*}
+
+test phase-error-1 {late edge is positive, early negative} -body {
+    list [near [lane::phase_error 0.0 0.1 1.0] 0.1 1e-12] \
+         [near [lane::phase_error 0.1 0.0 1.0] -0.1 1e-12]
+} -result {1 1}
+
+test phase-error-2 {shortest way round the period} -body {
+    near [lane::phase_error 0.9 0.1 1.0] 0.2 1e-12
+} -result 1
+
+test circular-mean-1 {plain mean away from the wrap} -body {
+    near [lane::circular_mean {0.10 0.12 0.14 2.12} 1.0] 0.12 1e-9
+} -result 1
+
+test circular-mean-2 {events across the wrap} -body {
+    set mean [lane::circular_mean {0.95 1.05 2.95 3.05} 1.0]
+    expr {[near $mean 0.0 1e-9] || [near $mean 1.0 1e-9]}
+} -result 1
+
+test circular-mean-3 {events spread over the whole period fail} -body {
+    lane::circular_mean {0.0 0.25 0.5 0.75} 1.0
+} -returnCodes error -match glob -result {*spread*}
+
+test circular-mean-4 {no events fail} -body {
+    lane::circular_mean {} 1.0
+} -returnCodes error -match glob -result {*no events*}
+
+# ------------------------------------------------------------------
+# Strobe code
+# ------------------------------------------------------------------
+# A line of 10 ps a code, clk at 100 ps at code 0, UI of 833 ps:
+# clock phases modulo 1666 ps at codes 0, 64 and 127.
+set ui 833e-12
+set phases [list 100e-12 740e-12 1370e-12]
+
+test unwrap-1 {delays unwrap across the clock period} -body {
+    set delays [lane::unwrap_delays {0 64 127} {1.5 0.3 1.2} 2.0]
+    list [near [lindex $delays 1] 0.8 1e-12] [near [lindex $delays 2] 1.7 1e-12]
+} -result {1 1}
+
+test unwrap-2 {codes out of order fail} -body {
+    lane::unwrap_delays {0 127 64} {0 0 0} 2.0
+} -returnCodes error -match glob -result {*ascend*}
+
+test choose-code-1 {code that puts clk on the target} -body {
+    lane::choose_code {0 64 127} $phases 500e-12 $ui
+} -result 40
+
+test choose-code-2 {target behind clk wraps by one UI} -body {
+    lane::choose_code {0 64 127} $phases 50e-12 $ui
+} -result 78
+
+test choose-code-3 {least delay wins where two codes reach the target} -body {
+    # 150 ps is reached at code 5 and again one UI later at code 88
+    lane::choose_code {0 64 127} $phases 150e-12 $ui
+} -result 5
+
+test choose-code-4 {a line shorter than the gap fails} -body {
+    lane::choose_code {0 64 127} [list 100e-12 164e-12 227e-12] 600e-12 $ui
+} -returnCodes error -match glob -result {*no code reaches*}
+
+test choose-code-5 {unequal slopes in the two halves} -body {
+    # 5 ps a code up to 64, then 15 ps a code
+    set uneven [list 100e-12 420e-12 1365e-12]
+    list [lane::choose_code {0 64 127} $uneven 400e-12 $ui] \
+         [lane::choose_code {0 64 127} $uneven 570e-12 $ui]
+} -result {60 74}
+
+# ------------------------------------------------------------------
+# Bits at a pad
+# ------------------------------------------------------------------
+set pattern {1 0 1 1 0 0 0 1 1 1 0 1 0 0 1 0 1 1 1 1 0 0 0 0 1 0 0 1 1 0 1}
+
+test pattern-from-1 {circular offset} -body {
+    lane::pattern_from {1 0 0 1 1} 3 7
+} -result {1 1 1 0 0 1 1}
+
+test register-1 {sample centre and pattern offset of a delayed NRZ} -body {
+    set bits [lane::pattern_from $pattern 5 90]
+    lassign [nrz $bits 1e-9 0.30e-9 0.1e-9 1.2] times values
+    set found [lane::register_bits $times $values 0.6 1e-9 10e-9 60 $pattern 40]
+    # bit 10 of the train occupies 10.30 ns to 11.30 ns
+    list [near [dict get $found t_centre] 10.80e-9 0.05e-9] \
+         [dict get $found offset] [dict get $found errors]
+} -result {1 15 0}
+
+test register-2 {the same train one UI later shifts the offset by one} -body {
+    set bits [lane::pattern_from $pattern 4 90]
+    lassign [nrz $bits 1e-9 0.30e-9 0.1e-9 1.2] times values
+    set found [lane::register_bits $times $values 0.6 1e-9 10e-9 60 $pattern 40]
+    list [near [dict get $found t_centre] 10.80e-9 0.05e-9] [dict get $found offset]
+} -result {1 14}
+
+test register-3 {an eye centred on the sampling start wraps cleanly} -body {
+    set bits [lane::pattern_from $pattern 0 90]
+    lassign [nrz $bits 1e-9 0.50e-9 0.1e-9 1.2] times values
+    set found [lane::register_bits $times $values 0.6 1e-9 10e-9 60 $pattern 40]
+    # centre of bit 9 is at 10.00 ns, of bit 10 at 11.00 ns
+    set centre [dict get $found t_centre]
+    set offset [dict get $found offset]
+    expr {([near $centre 10.0e-9 0.05e-9] && $offset == 9) ||
+          ([near $centre 11.0e-9 0.05e-9] && $offset == 10)}
+} -result 1
+
+test register-4 {an empty waveform fails} -body {
+    lane::register_bits {} {} 0.6 1e-9 10e-9 60 $pattern 40
+} -returnCodes error -result *  -match glob
+
+cleanupTests
