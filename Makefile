@@ -14,12 +14,23 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist lane test unit rtl-test channel-test tcl-test signoff pending clean
+.PHONY: all setup netlist lane test unit rtl-test channel-test tcl-test signoff pending clean
 
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
 all: netlist lane
+
+# Debian packages and the Python modules that the tests import; the EDA
+# tools and the PDK come with the machine and are only checked
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make tcl tcllib python3-pip >/dev/null
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
+	@for tool in ngspice xschem iverilog vvp yosys signoff tclsh python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
 netlist: $(NETLISTS)
 
