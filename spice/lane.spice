@@ -55,10 +55,6 @@ xesd_rx_a pad_rx_a vdd_agg vss pad_esd
 xesd_rx_b pad_rx_b vdd_agg vss pad_esd
 xamp_a pad_rx_a vref vss amp_a_p amp_a_n vdd_agg vss input_amp
 xamp_b pad_rx_b vref vss amp_b_p amp_b_n vdd_agg vss input_amp
-cw_amp_a_p amp_a_p vss 6f
-cw_amp_a_n amp_a_n vss 6f
-cw_amp_b_p amp_b_p vss 6f
-cw_amp_b_n amp_b_n vss 6f
 
 * strobe path and byte toggle
 xesd_rx_p pad_rx_p vdd_stb vss pad_esd
