@@ -79,6 +79,9 @@ xrx pad_rx_v vref cal clk clkb clk300_rx clk300b_rx rst_rx
 + trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0
 + q0 q1 q2 q3 vdd_rx vss receiver
 
+* the other eight lanes of the byte
+xbyte vref clk clkb clk300_rx clk300b_rx vdd_agg vss byte_load
+
 * gearbox input register
 * Kit flip-flops, as synthesised from the rx gearbox, clocked by the
 * byte toggle; they load the 1:4 tree as the logic will.
