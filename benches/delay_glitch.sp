@@ -251,12 +251,13 @@ cload_f_n ckb_f 0 20f
 .control
 set wr_singlescale
 
-* first run: find the mid-transitions of the loaded node (stage 1)
+* first run: find the mid-transitions of the loaded node
+* Unit 65 is load[4] of stage 1, which sits on the inner node mp.
 tran 2p 8n
 let half = mean(v(vdd_stb)) / 2
 let period = 1.6667e-9
-meas tran tnode_r when v(xs.xline.p1)=$&half rise=1 td=6n
-meas tran tnode_f when v(xs.xline.p1)=$&half fall=1 td=6n
+meas tran tnode_r when v(xs.xline.xs1.mp)=$&half rise=1 td=6n
+meas tran tnode_f when v(xs.xline.xs1.mp)=$&half fall=1 td=6n
 * the wire crosses mid-supply about one inverter delay after the PWL edge
 let lead = 25e-12
 let e1 = tnode_r + 2 * period - lead
@@ -275,7 +276,7 @@ alterparam up3 = $&e5
 alterparam down3 = $&e6
 alterparam up4 = $&e7
 alterparam down4 = $&e8
-let tstop = tnode_r + 21 * period
+let tstop = tnode_r + 24 * period
 * the second run opens a new plot, so the first run's results are carried
 * across as strings
 set node_rise = "$&tnode_r"
@@ -288,7 +289,9 @@ let tnode_r = $node_rise
 
 * count edges over whole periods with the window edges away from the
 * edges being counted
-let cycles = 18
+* The last switching event reaches clk about three periods after it
+* happens at slow_hot, so the window runs past 21 periods after tnode_r.
+let cycles = 20
 let wstart = tnode_r + 1 * period
 meas tran tclk_fall when v(clk)=$&half fall=1 td=$&wstart
 let extra = 0

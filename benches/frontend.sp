@@ -242,15 +242,19 @@ let small_gain = ($above_found - below) / 0.02
 set gain_found = "$&small_gain"
 
 * ==================================================================
-* Trim: pad-referred offset at six codes by bisection
+* Trim: pad-referred offset by bisection
 * ==================================================================
-* Codes are sign and magnitude; trim5 high moves the threshold up.
+* Codes are sign and magnitude, and trim5 high moves the threshold up.
+* Each sign sweeps the carries up to 16 and the last step.
 setplot const
-compose codes values 0 1 15 16 31 63
-let offsets = vector(6)
+compose magnitudes values 0 1 2 3 4 7 8 15 16 30 31
+let count = length(magnitudes)
+let offsets = vector(2 * count)
 let index = 0
-while index lt 6
-  let code = codes[index]
+while index lt 2 * count
+  let half = floor(index / count)
+  let position = index - half * count
+  let code = magnitudes[position] + 32 * half
   let bit5 = floor(code / 32)
   let bit4 = floor(code / 16) - 2 * floor(code / 32)
   let bit3 = floor(code / 8) - 2 * floor(code / 16)
@@ -289,14 +293,47 @@ while index lt 6
   let offsets[index] = 1000 * (low + high) / 2
   let index = index + 1
 end
-print offsets
-let lsb_step = abs(offsets[1] - offsets[0])
-let mid_step = abs(offsets[3] - offsets[2])
-let mean_step = abs(offsets[4] - offsets[5]) / 62
-let largest_step = max(lsb_step, max(mid_step, mean_step))
-let range_up = abs(offsets[5] - offsets[0])
-let range_down = abs(offsets[4] - offsets[0])
-let range_small = min(range_up, range_down)
+print magnitudes offsets
+
+* step size and direction on each sign
+* A bracket end means the threshold lies outside the bisection range.
+let largest_step = 0
+let reversals = 0
+let clipped = 0
+let half = 0
+while half lt 2
+  let direction = 2 * half - 1
+  let position = 1
+  while position lt count
+    let here = half * count + position
+    let change = direction * (offsets[here] - offsets[here - 1])
+    if change le 0
+      let reversals = reversals + 1
+    end
+    if magnitudes[position] - magnitudes[position - 1] eq 1
+      if abs(change) gt largest_step
+        let largest_step = abs(change)
+      end
+    end
+    if abs(offsets[here]) gt 149
+      let clipped = clipped + 1
+    end
+    let position = position + 1
+  end
+  let half = half + 1
+end
+if reversals gt 0
+  echo "trim not monotonic: $&reversals reversed steps"
+end
+if clipped gt 0
+  echo "trim offset outside the bisection range at $&clipped codes"
+end
+let range_down = abs(offsets[count - 1] - offsets[0])
+let range_up = abs(offsets[2 * count - 1] - offsets[count])
+let range_small = range_up
+if range_down lt range_up
+  let range_small = range_down
+end
 
 * ==================================================================
 * Figures

@@ -207,9 +207,9 @@ cload_r_n ckb_r 0 20f
 cload_f_p ck_f  0 20f
 cload_f_n ckb_f 0 20f
 
-* The receiver is AC-coupled, so at DC both of its chains rest at the
-* trip point and every latch behind them is balanced. The operating point
-* is held on one side to keep it off the metastable solution.
+* The cross-coupled pairs in the receiver, line and trunk each have a
+* metastable operating point. The values below are the state that the
+* pads set at time zero, and they keep the solver off the balanced one.
 .ic v(xs.xrx.dp)={vdd} v(xs.xrx.dn)=0 v(xs.rxp)=0 v(xs.rxn)={vdd}
 .ic v(xs.swp)=0 v(xs.swn)={vdd}
 .ic v(xs.xline.p1)=0 v(xs.xline.n1)={vdd}
@@ -243,25 +243,26 @@ while index < 5
   let c = codes[index]
   alterparam code = $&c
   reset
-  tran 2p 12n
+  tran 2p 16n
 
   let half = mean(v(vdd_stb)) / 2
   meas tran tpad when v(stbp)=v(stbn) rise=4
   let t0 = tpad
   let tprev = t0
-  * each hop is shorter than half a period, so the first crossing after
-  * the previous one belongs to the same edge
+  * Each hop is one stage, shorter than half a period even at slow_hot and
+  * code 127, so the first crossing after the previous one belongs to the
+  * same edge. Hops of two stages lose the edge there.
   meas tran thop when v(xs.ampp)=v(xs.ampn) cross=1 td=$&tprev
   let tprev = thop
   meas tran thop when v(xs.rxp)=v(xs.rxn) cross=1 td=$&tprev
   let tprev = thop
   meas tran thop when v(xs.swp)=v(xs.swn) cross=1 td=$&tprev
   let tprev = thop
-  let stage = 2
+  let stage = 1
   while stage < 16
     meas tran thop when v(xs.xline.p$&stage)=v(xs.xline.n$&stage) cross=1 td=$&tprev
     let tprev = thop
-    let stage = stage + 2
+    let stage = stage + 1
   end
   meas tran thop when v(xs.linep)=v(xs.linen) cross=1 td=$&tprev
   let tprev = thop
@@ -278,8 +279,12 @@ while index < 5
   let dnow = delays[index]
   echo "code $&c delay $&dnow ps"
 
+  * The line holds up to four strobe periods at slow_hot, and the first
+  * pulse out of the operating point comes through narrowed, so duty and
+  * power are taken on the steady cycle that follows the measured edge.
   if index = 4
-    meas tran trise1 when v(clk)=$&half rise=1 td=9n
+    let tsteady = tclkr - 1e-12
+    meas tran trise1 when v(clk)=$&half rise=1 td=$&tsteady
     meas tran tfall1 when v(clk)=$&half fall=1 td=$&trise1
     meas tran trise2 when v(clk)=$&half rise=1 td=$&tfall1
     let duty = 100 * (tfall1 - trise1) / (trise2 - trise1)

@@ -116,6 +116,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 20 830 0 1 {name=l78 lab=and_p0}
 C {lab_pin.sym} -20 800 0 0 {name=l79 lab=sel_p0}
 C {lab_pin.sym} 20 800 0 1 {name=l80 lab=vdd}
+T {drives a bank too, scaled like en} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MP0f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l81 lab=and_p0}
 C {lab_pin.sym} 280 830 0 1 {name=l82 lab=vss}
@@ -192,12 +193,12 @@ C {lab_pin.sym} 800 1170 0 1 {name=l137 lab=mp1_x}
 C {lab_pin.sym} 800 1230 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 760 1200 0 0 {name=l139 lab=trim[5]}
 C {lab_pin.sym} 800 1200 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MP1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MP1e l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 1060 1230 0 1 {name=l142 lab=and_p1}
 C {lab_pin.sym} 1020 1200 0 0 {name=l143 lab=sel_p1}
 C {lab_pin.sym} 1060 1200 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MP1f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MP1f l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 1 {name=l145 lab=and_p1}
 C {lab_pin.sym} 1320 1230 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1280 1200 0 0 {name=l147 lab=sel_p1}
@@ -232,12 +233,12 @@ C {lab_pin.sym} 1320 1370 0 1 {name=l169 lab=mn1_x}
 C {lab_pin.sym} 1320 1430 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 1280 1400 0 0 {name=l171 lab=sign_b}
 C {lab_pin.sym} 1320 1400 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MN1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MN1e l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 20 1630 0 1 {name=l174 lab=and_n1}
 C {lab_pin.sym} -20 1600 0 0 {name=l175 lab=sel_n1}
 C {lab_pin.sym} 20 1600 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MN1f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MN1f l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1570 0 1 {name=l177 lab=and_n1}
 C {lab_pin.sym} 280 1630 0 1 {name=l178 lab=vss}
 C {lab_pin.sym} 240 1600 0 0 {name=l179 lab=sel_n1}
@@ -272,12 +273,12 @@ C {lab_pin.sym} 280 1770 0 1 {name=l201 lab=mp2_x}
 C {lab_pin.sym} 280 1830 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 240 1800 0 0 {name=l203 lab=trim[5]}
 C {lab_pin.sym} 280 1800 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MP2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MP2e l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 1 {name=l205 lab=vdd}
 C {lab_pin.sym} 540 1830 0 1 {name=l206 lab=and_p2}
 C {lab_pin.sym} 500 1800 0 0 {name=l207 lab=sel_p2}
 C {lab_pin.sym} 540 1800 0 1 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1800 0 0 {name=MP2f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1800 0 0 {name=MP2f l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 1 {name=l209 lab=and_p2}
 C {lab_pin.sym} 800 1830 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 760 1800 0 0 {name=l211 lab=sel_p2}
@@ -312,12 +313,12 @@ C {lab_pin.sym} 800 1970 0 1 {name=l233 lab=mn2_x}
 C {lab_pin.sym} 800 2030 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 760 2000 0 0 {name=l235 lab=sign_b}
 C {lab_pin.sym} 800 2000 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2000 0 0 {name=MN2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2000 0 0 {name=MN2e l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1970 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 1060 2030 0 1 {name=l238 lab=and_n2}
 C {lab_pin.sym} 1020 2000 0 0 {name=l239 lab=sel_n2}
 C {lab_pin.sym} 1060 2000 0 1 {name=l240 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2000 0 0 {name=MN2f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2000 0 0 {name=MN2f l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1970 0 1 {name=l241 lab=and_n2}
 C {lab_pin.sym} 1320 2030 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 1280 2000 0 0 {name=l243 lab=sel_n2}
@@ -352,12 +353,12 @@ C {lab_pin.sym} 1320 2170 0 1 {name=l265 lab=mp3_x}
 C {lab_pin.sym} 1320 2230 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1280 2200 0 0 {name=l267 lab=trim[5]}
 C {lab_pin.sym} 1320 2200 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3e l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l269 lab=vdd}
 C {lab_pin.sym} 20 2430 0 1 {name=l270 lab=and_p3}
 C {lab_pin.sym} -20 2400 0 0 {name=l271 lab=sel_p3}
 C {lab_pin.sym} 20 2400 0 1 {name=l272 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2400 0 0 {name=MP3f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2400 0 0 {name=MP3f l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2370 0 1 {name=l273 lab=and_p3}
 C {lab_pin.sym} 280 2430 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} 240 2400 0 0 {name=l275 lab=sel_p3}
@@ -392,12 +393,12 @@ C {lab_pin.sym} 280 2570 0 1 {name=l297 lab=mn3_x}
 C {lab_pin.sym} 280 2630 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 240 2600 0 0 {name=l299 lab=sign_b}
 C {lab_pin.sym} 280 2600 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MN3e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MN3e l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2570 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 540 2630 0 1 {name=l302 lab=and_n3}
 C {lab_pin.sym} 500 2600 0 0 {name=l303 lab=sel_n3}
 C {lab_pin.sym} 540 2600 0 1 {name=l304 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2600 0 0 {name=MN3f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2600 0 0 {name=MN3f l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2570 0 1 {name=l305 lab=and_n3}
 C {lab_pin.sym} 800 2630 0 1 {name=l306 lab=vss}
 C {lab_pin.sym} 760 2600 0 0 {name=l307 lab=sel_n3}
@@ -432,12 +433,12 @@ C {lab_pin.sym} 800 2770 0 1 {name=l329 lab=mp4_x}
 C {lab_pin.sym} 800 2830 0 1 {name=l330 lab=vss}
 C {lab_pin.sym} 760 2800 0 0 {name=l331 lab=trim[5]}
 C {lab_pin.sym} 800 2800 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2800 0 0 {name=MP4e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2800 0 0 {name=MP4e l=0.13u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2770 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 1060 2830 0 1 {name=l334 lab=and_p4}
 C {lab_pin.sym} 1020 2800 0 0 {name=l335 lab=sel_p4}
 C {lab_pin.sym} 1060 2800 0 1 {name=l336 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2800 0 0 {name=MP4f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2800 0 0 {name=MP4f l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2770 0 1 {name=l337 lab=and_p4}
 C {lab_pin.sym} 1320 2830 0 1 {name=l338 lab=vss}
 C {lab_pin.sym} 1280 2800 0 0 {name=l339 lab=sel_p4}
@@ -472,12 +473,12 @@ C {lab_pin.sym} 1320 2970 0 1 {name=l361 lab=mn4_x}
 C {lab_pin.sym} 1320 3030 0 1 {name=l362 lab=vss}
 C {lab_pin.sym} 1280 3000 0 0 {name=l363 lab=sign_b}
 C {lab_pin.sym} 1320 3000 0 1 {name=l364 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MN4e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MN4e l=0.13u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 1 {name=l365 lab=vdd}
 C {lab_pin.sym} 20 3230 0 1 {name=l366 lab=and_n4}
 C {lab_pin.sym} -20 3200 0 0 {name=l367 lab=sel_n4}
 C {lab_pin.sym} 20 3200 0 1 {name=l368 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3200 0 0 {name=MN4f l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3200 0 0 {name=MN4f l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3170 0 1 {name=l369 lab=and_n4}
 C {lab_pin.sym} 280 3230 0 1 {name=l370 lab=vss}
 C {lab_pin.sym} 240 3200 0 0 {name=l371 lab=sel_n4}
@@ -492,55 +493,109 @@ C {lab_pin.sym} 800 3170 0 1 {name=l377 lab=en_n4}
 C {lab_pin.sym} 800 3230 0 1 {name=l378 lab=vss}
 C {lab_pin.sym} 760 3200 0 0 {name=l379 lab=and_n4}
 C {lab_pin.sym} 800 3200 0 1 {name=l380 lab=vss}
-T {Switched MOS capacitors, binary weighted} -40 3330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MCP0 l=0.15u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Switched MOS capacitors, added on the selected side} -40 3330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MCP0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l381 lab=en_p0}
 C {lab_pin.sym} 20 3430 0 1 {name=l382 lab=en_p0}
 C {lab_pin.sym} -20 3400 0 0 {name=l383 lab=di_p}
 C {lab_pin.sym} 20 3400 0 1 {name=l384 lab=vss}
-T {unit MOS capacitor, inverted when en_p0 is low} -40 3445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3400 0 0 {name=MCN0 l=0.15u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit, 1.25 fF inverted and 0.36 fF off at typ} -40 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3400 0 0 {name=MCN0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3370 0 1 {name=l385 lab=en_n0}
 C {lab_pin.sym} 280 3430 0 1 {name=l386 lab=en_n0}
 C {lab_pin.sym} 240 3400 0 0 {name=l387 lab=di_n}
 C {lab_pin.sym} 280 3400 0 1 {name=l388 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=MCP1 l=0.15u w=0.8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {L=0.3u keeps overlap small against the channel} 220 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=MCP1 l=0.3u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3370 0 1 {name=l389 lab=en_p1}
 C {lab_pin.sym} 540 3430 0 1 {name=l390 lab=en_p1}
 C {lab_pin.sym} 500 3400 0 0 {name=l391 lab=di_p}
 C {lab_pin.sym} 540 3400 0 1 {name=l392 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3400 0 0 {name=MCN1 l=0.15u w=0.8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3400 0 0 {name=MCN1 l=0.3u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3370 0 1 {name=l393 lab=en_n1}
 C {lab_pin.sym} 800 3430 0 1 {name=l394 lab=en_n1}
 C {lab_pin.sym} 760 3400 0 0 {name=l395 lab=di_n}
 C {lab_pin.sym} 800 3400 0 1 {name=l396 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3400 0 0 {name=MCP2 l=0.15u w=0.8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3400 0 0 {name=MCP2 l=0.3u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3370 0 1 {name=l397 lab=en_p2}
 C {lab_pin.sym} 1060 3430 0 1 {name=l398 lab=en_p2}
 C {lab_pin.sym} 1020 3400 0 0 {name=l399 lab=di_p}
 C {lab_pin.sym} 1060 3400 0 1 {name=l400 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3400 0 0 {name=MCN2 l=0.15u w=0.8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3400 0 0 {name=MCN2 l=0.3u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3370 0 1 {name=l401 lab=en_n2}
 C {lab_pin.sym} 1320 3430 0 1 {name=l402 lab=en_n2}
 C {lab_pin.sym} 1280 3400 0 0 {name=l403 lab=di_n}
 C {lab_pin.sym} 1320 3400 0 1 {name=l404 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MCP3 l=0.15u w=0.8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MCP3 l=0.3u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l405 lab=en_p3}
 C {lab_pin.sym} 20 3630 0 1 {name=l406 lab=en_p3}
 C {lab_pin.sym} -20 3600 0 0 {name=l407 lab=di_p}
 C {lab_pin.sym} 20 3600 0 1 {name=l408 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3600 0 0 {name=MCN3 l=0.15u w=0.8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3600 0 0 {name=MCN3 l=0.3u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3570 0 1 {name=l409 lab=en_n3}
 C {lab_pin.sym} 280 3630 0 1 {name=l410 lab=en_n3}
 C {lab_pin.sym} 240 3600 0 0 {name=l411 lab=di_n}
 C {lab_pin.sym} 280 3600 0 1 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3600 0 0 {name=MCP4 l=0.15u w=0.8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3600 0 0 {name=MCP4 l=0.3u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3570 0 1 {name=l413 lab=en_p4}
 C {lab_pin.sym} 540 3630 0 1 {name=l414 lab=en_p4}
 C {lab_pin.sym} 500 3600 0 0 {name=l415 lab=di_p}
 C {lab_pin.sym} 540 3600 0 1 {name=l416 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=MCN4 l=0.15u w=0.8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=MCN4 l=0.3u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3570 0 1 {name=l417 lab=en_n4}
 C {lab_pin.sym} 800 3630 0 1 {name=l418 lab=en_n4}
 C {lab_pin.sym} 760 3600 0 0 {name=l419 lab=di_n}
 C {lab_pin.sym} 800 3600 0 1 {name=l420 lab=vss}
+T {Switched MOS capacitors, removed from the other side} -40 3730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MRP0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l421 lab=and_n0}
+C {lab_pin.sym} 20 3830 0 1 {name=l422 lab=and_n0}
+C {lab_pin.sym} -20 3800 0 0 {name=l423 lab=di_p}
+C {lab_pin.sym} 20 3800 0 1 {name=l424 lab=vss}
+T {on at code 0, released by a negative code} -40 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3800 0 0 {name=MRN0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3770 0 1 {name=l425 lab=and_p0}
+C {lab_pin.sym} 280 3830 0 1 {name=l426 lab=and_p0}
+C {lab_pin.sym} 240 3800 0 0 {name=l427 lab=di_n}
+C {lab_pin.sym} 280 3800 0 1 {name=l428 lab=vss}
+T {on at code 0, released by a positive code} 220 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3800 0 0 {name=MRP1 l=0.3u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3770 0 1 {name=l429 lab=and_n1}
+C {lab_pin.sym} 540 3830 0 1 {name=l430 lab=and_n1}
+C {lab_pin.sym} 500 3800 0 0 {name=l431 lab=di_p}
+C {lab_pin.sym} 540 3800 0 1 {name=l432 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3800 0 0 {name=MRN1 l=0.3u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3770 0 1 {name=l433 lab=and_p1}
+C {lab_pin.sym} 800 3830 0 1 {name=l434 lab=and_p1}
+C {lab_pin.sym} 760 3800 0 0 {name=l435 lab=di_n}
+C {lab_pin.sym} 800 3800 0 1 {name=l436 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3800 0 0 {name=MRP2 l=0.3u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3770 0 1 {name=l437 lab=and_n2}
+C {lab_pin.sym} 1060 3830 0 1 {name=l438 lab=and_n2}
+C {lab_pin.sym} 1020 3800 0 0 {name=l439 lab=di_p}
+C {lab_pin.sym} 1060 3800 0 1 {name=l440 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3800 0 0 {name=MRN2 l=0.3u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3770 0 1 {name=l441 lab=and_p2}
+C {lab_pin.sym} 1320 3830 0 1 {name=l442 lab=and_p2}
+C {lab_pin.sym} 1280 3800 0 0 {name=l443 lab=di_n}
+C {lab_pin.sym} 1320 3800 0 1 {name=l444 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MRP3 l=0.3u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 1 {name=l445 lab=and_n3}
+C {lab_pin.sym} 20 4030 0 1 {name=l446 lab=and_n3}
+C {lab_pin.sym} -20 4000 0 0 {name=l447 lab=di_p}
+C {lab_pin.sym} 20 4000 0 1 {name=l448 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=MRN3 l=0.3u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3970 0 1 {name=l449 lab=and_p3}
+C {lab_pin.sym} 280 4030 0 1 {name=l450 lab=and_p3}
+C {lab_pin.sym} 240 4000 0 0 {name=l451 lab=di_n}
+C {lab_pin.sym} 280 4000 0 1 {name=l452 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=MRP4 l=0.3u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3970 0 1 {name=l453 lab=and_n4}
+C {lab_pin.sym} 540 4030 0 1 {name=l454 lab=and_n4}
+C {lab_pin.sym} 500 4000 0 0 {name=l455 lab=di_p}
+C {lab_pin.sym} 540 4000 0 1 {name=l456 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4000 0 0 {name=MRN4 l=0.3u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3970 0 1 {name=l457 lab=and_p4}
+C {lab_pin.sym} 800 4030 0 1 {name=l458 lab=and_p4}
+C {lab_pin.sym} 760 4000 0 0 {name=l459 lab=di_n}
+C {lab_pin.sym} 800 4000 0 1 {name=l460 lab=vss}
