@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lane test unit rtl-test channel-test tcl-test signoff pending clean
+.PHONY: all setup netlist lane plots test unit rtl-test channel-test tcl-test signoff pending clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -45,6 +45,16 @@ build/netlist:
 
 lane: netlist
 	signoff sim signoff/hardix.toml lane --corner typ
+
+# Plots for the documents, from the last lane run at typ; they need
+# matplotlib, which the tests do not
+LANE_RUN ?= build/signoff/hardix.sim.lane/spec/lane/typ
+EYE_START ?= 27.3e-9
+
+plots:
+	python3 channel/plot_loss.py
+	python3 scripts/plot_eye.py $(LANE_RUN)/prbs.wave.txt doc/eye_rx_pad.png $(EYE_START) \
+	  "RX pad at typ, both neighbours switching (schematic)"
 
 # ------------------------------------------------------------------
 # Tests

@@ -226,9 +226,9 @@ cload_r_n ckb_r 0 20f
 cload_f_p ck_f  0 20f
 cload_f_n ckb_f 0 20f
 
-* The receiver is AC-coupled, so at DC both of its chains rest at the
-* trip point and every latch behind them is balanced. The operating point
-* is held on one side to keep it off the metastable solution.
+* The cross-coupled pairs in the receiver, line and trunk each have a
+* metastable operating point. The values below are the state that the
+* pads set at time zero, and they keep the solver off the balanced one.
 .ic v(xs.xrx.dp)={vdd} v(xs.xrx.dn)=0 v(xs.rxp)=0 v(xs.rxn)={vdd}
 .ic v(xs.swp)=0 v(xs.swn)={vdd}
 .ic v(xs.xline.p1)=0 v(xs.xline.n1)={vdd}

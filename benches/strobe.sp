@@ -243,10 +243,10 @@ while index < 5
   let c = codes[index]
   alterparam code = $&c
   reset
-  tran 2p 16n
+  tran 2p 18n
 
   let half = mean(v(vdd_stb)) / 2
-  meas tran tpad when v(stbp)=v(stbn) rise=4
+  meas tran tpad when v(stbp)=v(stbn) rise=5
   let t0 = tpad
   let tprev = t0
   * Each hop is one stage, shorter than half a period even at slow_hot and
@@ -279,7 +279,7 @@ while index < 5
   let dnow = delays[index]
   echo "code $&c delay $&dnow ps"
 
-  * The line holds up to four strobe periods at slow_hot, and the first
+  * The path holds up to five strobe periods at slow_hot, and the first
   * pulse out of the operating point comes through narrowed, so duty and
   * power are taken on the steady cycle that follows the measured edge.
   if index = 4

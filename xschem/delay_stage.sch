@@ -111,152 +111,324 @@ C {lab_pin.sym} 240 660 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 280 660 0 1 {name=l71 lab=vss}
 T {matches MNXAP} 220 705 0 0 0.2 0.2 {}
 T {Unit loads, even bits on mp and mn, odd bits on outp and outn} -40 810 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MSP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l72 lab=mp}
-C {lab_pin.sym} 20 910 0 1 {name=l73 lab=up0}
-C {lab_pin.sym} -20 880 0 0 {name=l74 lab=load[0]}
-C {lab_pin.sym} 20 880 0 1 {name=l75 lab=vss}
-T {switch, 1u keeps its RC under the edge} -40 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 880 0 0 {name=CP0 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 850 0 1 {name=l76 lab=up0}
-C {lab_pin.sym} 260 910 0 1 {name=l77 lab=vss}
-T {unit, about 14 ps at fast_cold} 220 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=MSN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 850 0 1 {name=l78 lab=mn}
-C {lab_pin.sym} 540 910 0 1 {name=l79 lab=un0}
-C {lab_pin.sym} 500 880 0 0 {name=l80 lab=load[0]}
-C {lab_pin.sym} 540 880 0 1 {name=l81 lab=vss}
-T {matches MSP0} 480 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 880 0 0 {name=CN0 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 850 0 1 {name=l82 lab=un0}
-C {lab_pin.sym} 780 910 0 1 {name=l83 lab=vss}
-T {matches CP0} 740 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 850 0 1 {name=l84 lab=outp}
-C {lab_pin.sym} 1060 910 0 1 {name=l85 lab=up1}
-C {lab_pin.sym} 1020 880 0 0 {name=l86 lab=load[1]}
-C {lab_pin.sym} 1060 880 0 1 {name=l87 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=CP1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 1 {name=l88 lab=up1}
-C {lab_pin.sym} 1300 910 0 1 {name=l89 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MSN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l90 lab=outn}
-C {lab_pin.sym} 20 1130 0 1 {name=l91 lab=un1}
-C {lab_pin.sym} -20 1100 0 0 {name=l92 lab=load[1]}
-C {lab_pin.sym} 20 1100 0 1 {name=l93 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CN1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1070 0 1 {name=l94 lab=un1}
-C {lab_pin.sym} 260 1130 0 1 {name=l95 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 1 {name=l96 lab=mp}
-C {lab_pin.sym} 540 1130 0 1 {name=l97 lab=up2}
-C {lab_pin.sym} 500 1100 0 0 {name=l98 lab=load[2]}
-C {lab_pin.sym} 540 1100 0 1 {name=l99 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1100 0 0 {name=CP2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1070 0 1 {name=l100 lab=up2}
-C {lab_pin.sym} 780 1130 0 1 {name=l101 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=MSN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 1 {name=l102 lab=mn}
-C {lab_pin.sym} 1060 1130 0 1 {name=l103 lab=un2}
-C {lab_pin.sym} 1020 1100 0 0 {name=l104 lab=load[2]}
-C {lab_pin.sym} 1060 1100 0 1 {name=l105 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1100 0 0 {name=CN2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 1 {name=l106 lab=un2}
-C {lab_pin.sym} 1300 1130 0 1 {name=l107 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MSP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l108 lab=outp}
-C {lab_pin.sym} 20 1350 0 1 {name=l109 lab=up3}
-C {lab_pin.sym} -20 1320 0 0 {name=l110 lab=load[3]}
-C {lab_pin.sym} 20 1320 0 1 {name=l111 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1320 0 0 {name=CP3 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1290 0 1 {name=l112 lab=up3}
-C {lab_pin.sym} 260 1350 0 1 {name=l113 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MSN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=l114 lab=outn}
-C {lab_pin.sym} 540 1350 0 1 {name=l115 lab=un3}
-C {lab_pin.sym} 500 1320 0 0 {name=l116 lab=load[3]}
-C {lab_pin.sym} 540 1320 0 1 {name=l117 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1320 0 0 {name=CN3 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1290 0 1 {name=l118 lab=un3}
-C {lab_pin.sym} 780 1350 0 1 {name=l119 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=MSP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 1 {name=l120 lab=mp}
-C {lab_pin.sym} 1060 1350 0 1 {name=l121 lab=up4}
-C {lab_pin.sym} 1020 1320 0 0 {name=l122 lab=load[4]}
-C {lab_pin.sym} 1060 1320 0 1 {name=l123 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1320 0 0 {name=CP4 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1290 0 1 {name=l124 lab=up4}
-C {lab_pin.sym} 1300 1350 0 1 {name=l125 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MSN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=l126 lab=mn}
-C {lab_pin.sym} 20 1570 0 1 {name=l127 lab=un4}
-C {lab_pin.sym} -20 1540 0 0 {name=l128 lab=load[4]}
-C {lab_pin.sym} 20 1540 0 1 {name=l129 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1540 0 0 {name=CN4 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1510 0 1 {name=l130 lab=un4}
-C {lab_pin.sym} 260 1570 0 1 {name=l131 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=MSP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1510 0 1 {name=l132 lab=outp}
-C {lab_pin.sym} 540 1570 0 1 {name=l133 lab=up5}
-C {lab_pin.sym} 500 1540 0 0 {name=l134 lab=load[5]}
-C {lab_pin.sym} 540 1540 0 1 {name=l135 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1540 0 0 {name=CP5 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1510 0 1 {name=l136 lab=up5}
-C {lab_pin.sym} 780 1570 0 1 {name=l137 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1540 0 0 {name=MSN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1510 0 1 {name=l138 lab=outn}
-C {lab_pin.sym} 1060 1570 0 1 {name=l139 lab=un5}
-C {lab_pin.sym} 1020 1540 0 0 {name=l140 lab=load[5]}
-C {lab_pin.sym} 1060 1540 0 1 {name=l141 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1540 0 0 {name=CN5 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1510 0 1 {name=l142 lab=un5}
-C {lab_pin.sym} 1300 1570 0 1 {name=l143 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MSP6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l144 lab=mp}
-C {lab_pin.sym} 20 1790 0 1 {name=l145 lab=up6}
-C {lab_pin.sym} -20 1760 0 0 {name=l146 lab=load[6]}
-C {lab_pin.sym} 20 1760 0 1 {name=l147 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1760 0 0 {name=CP6 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1730 0 1 {name=l148 lab=up6}
-C {lab_pin.sym} 260 1790 0 1 {name=l149 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1760 0 0 {name=MSN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1730 0 1 {name=l150 lab=mn}
-C {lab_pin.sym} 540 1790 0 1 {name=l151 lab=un6}
-C {lab_pin.sym} 500 1760 0 0 {name=l152 lab=load[6]}
-C {lab_pin.sym} 540 1760 0 1 {name=l153 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1760 0 0 {name=CN6 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 1730 0 1 {name=l154 lab=un6}
-C {lab_pin.sym} 780 1790 0 1 {name=l155 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1760 0 0 {name=MSP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1730 0 1 {name=l156 lab=outp}
-C {lab_pin.sym} 1060 1790 0 1 {name=l157 lab=up7}
-C {lab_pin.sym} 1020 1760 0 0 {name=l158 lab=load[7]}
-C {lab_pin.sym} 1060 1760 0 1 {name=l159 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1760 0 0 {name=CP7 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1730 0 1 {name=l160 lab=up7}
-C {lab_pin.sym} 1300 1790 0 1 {name=l161 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MSN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 1 {name=l162 lab=outn}
-C {lab_pin.sym} 20 2010 0 1 {name=l163 lab=un7}
-C {lab_pin.sym} -20 1980 0 0 {name=l164 lab=load[7]}
-C {lab_pin.sym} 20 1980 0 1 {name=l165 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1980 0 0 {name=CN7 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1950 0 1 {name=l166 lab=un7}
-C {lab_pin.sym} 260 2010 0 1 {name=l167 lab=vss}
-T {Estimated wire loads} -40 2130 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2200 0 0 {name=cw_mp value=2.0f m=1}
-C {lab_pin.sym} 0 2170 0 1 {name=l168 lab=mp}
-C {lab_pin.sym} 0 2230 0 1 {name=l169 lab=vss}
-T {10 um along four units} -40 2245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 260 2200 0 0 {name=cw_mn value=2.0f m=1}
-C {lab_pin.sym} 260 2170 0 1 {name=l170 lab=mn}
-C {lab_pin.sym} 260 2230 0 1 {name=l171 lab=vss}
-T {10 um along four units} 220 2245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 2200 0 0 {name=cw_outp value=3.0f m=1}
-C {lab_pin.sym} 520 2170 0 1 {name=l172 lab=outp}
-C {lab_pin.sym} 520 2230 0 1 {name=l173 lab=vss}
-T {15 um, four units and the next stage} 480 2245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 2200 0 0 {name=cw_outn value=3.0f m=1}
-C {lab_pin.sym} 780 2170 0 1 {name=l174 lab=outn}
-C {lab_pin.sym} 780 2230 0 1 {name=l175 lab=vss}
-T {15 um, four units and the next stage} 740 2245 0 0 0.2 0.2 {}
+T {Each unit is switched by a transmission gate so that it swings rail to rail. An NMOS-only switch stops near the trip point, and at slow_hot its subthreshold tail left the units a memory of the last half-cycle that narrowed the pulses along the line.} -40 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 940 0 0 {name=MIP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 910 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 20 970 0 1 {name=l73 lab=loadb0}
+C {lab_pin.sym} -20 940 0 0 {name=l74 lab=load[0]}
+C {lab_pin.sym} 20 940 0 1 {name=l75 lab=vdd}
+T {static gate drive, minimum size} -40 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 940 0 0 {name=MIN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 910 0 1 {name=l76 lab=loadb0}
+C {lab_pin.sym} 280 970 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 240 940 0 0 {name=l78 lab=load[0]}
+C {lab_pin.sym} 280 940 0 1 {name=l79 lab=vss}
+T {minimum width} 220 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 940 0 0 {name=MSP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 910 0 1 {name=l80 lab=mp}
+C {lab_pin.sym} 540 970 0 1 {name=l81 lab=up0}
+C {lab_pin.sym} 500 940 0 0 {name=l82 lab=load[0]}
+C {lab_pin.sym} 540 940 0 1 {name=l83 lab=vss}
+T {gate RC near 10 ps, well under the edge} 480 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 940 0 0 {name=MTP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 910 0 1 {name=l84 lab=up0}
+C {lab_pin.sym} 800 970 0 1 {name=l85 lab=mp}
+C {lab_pin.sym} 760 940 0 0 {name=l86 lab=loadb0}
+C {lab_pin.sym} 800 940 0 1 {name=l87 lab=vdd}
+T {twice MSP0 for equal conductance} 740 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 940 0 0 {name=CP0 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 910 0 1 {name=l88 lab=up0}
+C {lab_pin.sym} 1040 970 0 1 {name=l89 lab=vss}
+T {unit, about 14 ps at fast_cold} 1000 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 940 0 0 {name=MSN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 910 0 1 {name=l90 lab=mn}
+C {lab_pin.sym} 1320 970 0 1 {name=l91 lab=un0}
+C {lab_pin.sym} 1280 940 0 0 {name=l92 lab=load[0]}
+C {lab_pin.sym} 1320 940 0 1 {name=l93 lab=vss}
+T {matches MSP0} 1260 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=MTN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 1 {name=l94 lab=un0}
+C {lab_pin.sym} 20 1190 0 1 {name=l95 lab=mn}
+C {lab_pin.sym} -20 1160 0 0 {name=l96 lab=loadb0}
+C {lab_pin.sym} 20 1160 0 1 {name=l97 lab=vdd}
+T {matches MTP0} -40 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1160 0 0 {name=CN0 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1130 0 1 {name=l98 lab=un0}
+C {lab_pin.sym} 260 1190 0 1 {name=l99 lab=vss}
+T {matches CP0} 220 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1380 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1350 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 20 1410 0 1 {name=l101 lab=loadb1}
+C {lab_pin.sym} -20 1380 0 0 {name=l102 lab=load[1]}
+C {lab_pin.sym} 20 1380 0 1 {name=l103 lab=vdd}
+T {unit 1, sized as unit 0} -40 1425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1380 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1350 0 1 {name=l104 lab=loadb1}
+C {lab_pin.sym} 280 1410 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 240 1380 0 0 {name=l106 lab=load[1]}
+C {lab_pin.sym} 280 1380 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1380 0 0 {name=MSP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1350 0 1 {name=l108 lab=outp}
+C {lab_pin.sym} 540 1410 0 1 {name=l109 lab=up1}
+C {lab_pin.sym} 500 1380 0 0 {name=l110 lab=load[1]}
+C {lab_pin.sym} 540 1380 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1380 0 0 {name=MTP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1350 0 1 {name=l112 lab=up1}
+C {lab_pin.sym} 800 1410 0 1 {name=l113 lab=outp}
+C {lab_pin.sym} 760 1380 0 0 {name=l114 lab=loadb1}
+C {lab_pin.sym} 800 1380 0 1 {name=l115 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 1380 0 0 {name=CP1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1350 0 1 {name=l116 lab=up1}
+C {lab_pin.sym} 1040 1410 0 1 {name=l117 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1380 0 0 {name=MSN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1350 0 1 {name=l118 lab=outn}
+C {lab_pin.sym} 1320 1410 0 1 {name=l119 lab=un1}
+C {lab_pin.sym} 1280 1380 0 0 {name=l120 lab=load[1]}
+C {lab_pin.sym} 1320 1380 0 1 {name=l121 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l122 lab=un1}
+C {lab_pin.sym} 20 1630 0 1 {name=l123 lab=outn}
+C {lab_pin.sym} -20 1600 0 0 {name=l124 lab=loadb1}
+C {lab_pin.sym} 20 1600 0 1 {name=l125 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 1600 0 0 {name=CN1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 1 {name=l126 lab=un1}
+C {lab_pin.sym} 260 1630 0 1 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 20 1850 0 1 {name=l129 lab=loadb2}
+C {lab_pin.sym} -20 1820 0 0 {name=l130 lab=load[2]}
+C {lab_pin.sym} 20 1820 0 1 {name=l131 lab=vdd}
+T {unit 2, sized as unit 0} -40 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1820 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1790 0 1 {name=l132 lab=loadb2}
+C {lab_pin.sym} 280 1850 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 240 1820 0 0 {name=l134 lab=load[2]}
+C {lab_pin.sym} 280 1820 0 1 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MSP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1790 0 1 {name=l136 lab=mp}
+C {lab_pin.sym} 540 1850 0 1 {name=l137 lab=up2}
+C {lab_pin.sym} 500 1820 0 0 {name=l138 lab=load[2]}
+C {lab_pin.sym} 540 1820 0 1 {name=l139 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1820 0 0 {name=MTP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1790 0 1 {name=l140 lab=up2}
+C {lab_pin.sym} 800 1850 0 1 {name=l141 lab=mp}
+C {lab_pin.sym} 760 1820 0 0 {name=l142 lab=loadb2}
+C {lab_pin.sym} 800 1820 0 1 {name=l143 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 1820 0 0 {name=CP2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1790 0 1 {name=l144 lab=up2}
+C {lab_pin.sym} 1040 1850 0 1 {name=l145 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=MSN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1790 0 1 {name=l146 lab=mn}
+C {lab_pin.sym} 1320 1850 0 1 {name=l147 lab=un2}
+C {lab_pin.sym} 1280 1820 0 0 {name=l148 lab=load[2]}
+C {lab_pin.sym} 1320 1820 0 1 {name=l149 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2040 0 0 {name=MTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2010 0 1 {name=l150 lab=un2}
+C {lab_pin.sym} 20 2070 0 1 {name=l151 lab=mn}
+C {lab_pin.sym} -20 2040 0 0 {name=l152 lab=loadb2}
+C {lab_pin.sym} 20 2040 0 1 {name=l153 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 2040 0 0 {name=CN2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 2010 0 1 {name=l154 lab=un2}
+C {lab_pin.sym} 260 2070 0 1 {name=l155 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=MIP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 20 2290 0 1 {name=l157 lab=loadb3}
+C {lab_pin.sym} -20 2260 0 0 {name=l158 lab=load[3]}
+C {lab_pin.sym} 20 2260 0 1 {name=l159 lab=vdd}
+T {unit 3, sized as unit 0} -40 2305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2260 0 0 {name=MIN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2230 0 1 {name=l160 lab=loadb3}
+C {lab_pin.sym} 280 2290 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 240 2260 0 0 {name=l162 lab=load[3]}
+C {lab_pin.sym} 280 2260 0 1 {name=l163 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2260 0 0 {name=MSP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2230 0 1 {name=l164 lab=outp}
+C {lab_pin.sym} 540 2290 0 1 {name=l165 lab=up3}
+C {lab_pin.sym} 500 2260 0 0 {name=l166 lab=load[3]}
+C {lab_pin.sym} 540 2260 0 1 {name=l167 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2260 0 0 {name=MTP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2230 0 1 {name=l168 lab=up3}
+C {lab_pin.sym} 800 2290 0 1 {name=l169 lab=outp}
+C {lab_pin.sym} 760 2260 0 0 {name=l170 lab=loadb3}
+C {lab_pin.sym} 800 2260 0 1 {name=l171 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 2260 0 0 {name=CP3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 2230 0 1 {name=l172 lab=up3}
+C {lab_pin.sym} 1040 2290 0 1 {name=l173 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2260 0 0 {name=MSN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2230 0 1 {name=l174 lab=outn}
+C {lab_pin.sym} 1320 2290 0 1 {name=l175 lab=un3}
+C {lab_pin.sym} 1280 2260 0 0 {name=l176 lab=load[3]}
+C {lab_pin.sym} 1320 2260 0 1 {name=l177 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2480 0 0 {name=MTN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2450 0 1 {name=l178 lab=un3}
+C {lab_pin.sym} 20 2510 0 1 {name=l179 lab=outn}
+C {lab_pin.sym} -20 2480 0 0 {name=l180 lab=loadb3}
+C {lab_pin.sym} 20 2480 0 1 {name=l181 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 2480 0 0 {name=CN3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 2450 0 1 {name=l182 lab=un3}
+C {lab_pin.sym} 260 2510 0 1 {name=l183 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MIP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 20 2730 0 1 {name=l185 lab=loadb4}
+C {lab_pin.sym} -20 2700 0 0 {name=l186 lab=load[4]}
+C {lab_pin.sym} 20 2700 0 1 {name=l187 lab=vdd}
+T {unit 4, sized as unit 0} -40 2745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2700 0 0 {name=MIN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2670 0 1 {name=l188 lab=loadb4}
+C {lab_pin.sym} 280 2730 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 240 2700 0 0 {name=l190 lab=load[4]}
+C {lab_pin.sym} 280 2700 0 1 {name=l191 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2700 0 0 {name=MSP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2670 0 1 {name=l192 lab=mp}
+C {lab_pin.sym} 540 2730 0 1 {name=l193 lab=up4}
+C {lab_pin.sym} 500 2700 0 0 {name=l194 lab=load[4]}
+C {lab_pin.sym} 540 2700 0 1 {name=l195 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MTP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2670 0 1 {name=l196 lab=up4}
+C {lab_pin.sym} 800 2730 0 1 {name=l197 lab=mp}
+C {lab_pin.sym} 760 2700 0 0 {name=l198 lab=loadb4}
+C {lab_pin.sym} 800 2700 0 1 {name=l199 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 2700 0 0 {name=CP4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 2670 0 1 {name=l200 lab=up4}
+C {lab_pin.sym} 1040 2730 0 1 {name=l201 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2700 0 0 {name=MSN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2670 0 1 {name=l202 lab=mn}
+C {lab_pin.sym} 1320 2730 0 1 {name=l203 lab=un4}
+C {lab_pin.sym} 1280 2700 0 0 {name=l204 lab=load[4]}
+C {lab_pin.sym} 1320 2700 0 1 {name=l205 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MTN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 1 {name=l206 lab=un4}
+C {lab_pin.sym} 20 2950 0 1 {name=l207 lab=mn}
+C {lab_pin.sym} -20 2920 0 0 {name=l208 lab=loadb4}
+C {lab_pin.sym} 20 2920 0 1 {name=l209 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 2920 0 0 {name=CN4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 2890 0 1 {name=l210 lab=un4}
+C {lab_pin.sym} 260 2950 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3140 0 0 {name=MIP5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3110 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} 20 3170 0 1 {name=l213 lab=loadb5}
+C {lab_pin.sym} -20 3140 0 0 {name=l214 lab=load[5]}
+C {lab_pin.sym} 20 3140 0 1 {name=l215 lab=vdd}
+T {unit 5, sized as unit 0} -40 3185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3140 0 0 {name=MIN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3110 0 1 {name=l216 lab=loadb5}
+C {lab_pin.sym} 280 3170 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 240 3140 0 0 {name=l218 lab=load[5]}
+C {lab_pin.sym} 280 3140 0 1 {name=l219 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3140 0 0 {name=MSP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3110 0 1 {name=l220 lab=outp}
+C {lab_pin.sym} 540 3170 0 1 {name=l221 lab=up5}
+C {lab_pin.sym} 500 3140 0 0 {name=l222 lab=load[5]}
+C {lab_pin.sym} 540 3140 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3140 0 0 {name=MTP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3110 0 1 {name=l224 lab=up5}
+C {lab_pin.sym} 800 3170 0 1 {name=l225 lab=outp}
+C {lab_pin.sym} 760 3140 0 0 {name=l226 lab=loadb5}
+C {lab_pin.sym} 800 3140 0 1 {name=l227 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 3140 0 0 {name=CP5 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3110 0 1 {name=l228 lab=up5}
+C {lab_pin.sym} 1040 3170 0 1 {name=l229 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3140 0 0 {name=MSN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3110 0 1 {name=l230 lab=outn}
+C {lab_pin.sym} 1320 3170 0 1 {name=l231 lab=un5}
+C {lab_pin.sym} 1280 3140 0 0 {name=l232 lab=load[5]}
+C {lab_pin.sym} 1320 3140 0 1 {name=l233 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3360 0 0 {name=MTN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 1 {name=l234 lab=un5}
+C {lab_pin.sym} 20 3390 0 1 {name=l235 lab=outn}
+C {lab_pin.sym} -20 3360 0 0 {name=l236 lab=loadb5}
+C {lab_pin.sym} 20 3360 0 1 {name=l237 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 3360 0 0 {name=CN5 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 3330 0 1 {name=l238 lab=un5}
+C {lab_pin.sym} 260 3390 0 1 {name=l239 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3580 0 0 {name=MIP6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3550 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 20 3610 0 1 {name=l241 lab=loadb6}
+C {lab_pin.sym} -20 3580 0 0 {name=l242 lab=load[6]}
+C {lab_pin.sym} 20 3580 0 1 {name=l243 lab=vdd}
+T {unit 6, sized as unit 0} -40 3625 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3580 0 0 {name=MIN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3550 0 1 {name=l244 lab=loadb6}
+C {lab_pin.sym} 280 3610 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 240 3580 0 0 {name=l246 lab=load[6]}
+C {lab_pin.sym} 280 3580 0 1 {name=l247 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3580 0 0 {name=MSP6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3550 0 1 {name=l248 lab=mp}
+C {lab_pin.sym} 540 3610 0 1 {name=l249 lab=up6}
+C {lab_pin.sym} 500 3580 0 0 {name=l250 lab=load[6]}
+C {lab_pin.sym} 540 3580 0 1 {name=l251 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3580 0 0 {name=MTP6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3550 0 1 {name=l252 lab=up6}
+C {lab_pin.sym} 800 3610 0 1 {name=l253 lab=mp}
+C {lab_pin.sym} 760 3580 0 0 {name=l254 lab=loadb6}
+C {lab_pin.sym} 800 3580 0 1 {name=l255 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 3580 0 0 {name=CP6 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3550 0 1 {name=l256 lab=up6}
+C {lab_pin.sym} 1040 3610 0 1 {name=l257 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3580 0 0 {name=MSN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3550 0 1 {name=l258 lab=mn}
+C {lab_pin.sym} 1320 3610 0 1 {name=l259 lab=un6}
+C {lab_pin.sym} 1280 3580 0 0 {name=l260 lab=load[6]}
+C {lab_pin.sym} 1320 3580 0 1 {name=l261 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MTN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l262 lab=un6}
+C {lab_pin.sym} 20 3830 0 1 {name=l263 lab=mn}
+C {lab_pin.sym} -20 3800 0 0 {name=l264 lab=loadb6}
+C {lab_pin.sym} 20 3800 0 1 {name=l265 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 3800 0 0 {name=CN6 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 3770 0 1 {name=l266 lab=un6}
+C {lab_pin.sym} 260 3830 0 1 {name=l267 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4020 0 0 {name=MIP7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3990 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 20 4050 0 1 {name=l269 lab=loadb7}
+C {lab_pin.sym} -20 4020 0 0 {name=l270 lab=load[7]}
+C {lab_pin.sym} 20 4020 0 1 {name=l271 lab=vdd}
+T {unit 7, sized as unit 0} -40 4065 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4020 0 0 {name=MIN7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3990 0 1 {name=l272 lab=loadb7}
+C {lab_pin.sym} 280 4050 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 240 4020 0 0 {name=l274 lab=load[7]}
+C {lab_pin.sym} 280 4020 0 1 {name=l275 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4020 0 0 {name=MSP7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3990 0 1 {name=l276 lab=outp}
+C {lab_pin.sym} 540 4050 0 1 {name=l277 lab=up7}
+C {lab_pin.sym} 500 4020 0 0 {name=l278 lab=load[7]}
+C {lab_pin.sym} 540 4020 0 1 {name=l279 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 4020 0 0 {name=MTP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3990 0 1 {name=l280 lab=up7}
+C {lab_pin.sym} 800 4050 0 1 {name=l281 lab=outp}
+C {lab_pin.sym} 760 4020 0 0 {name=l282 lab=loadb7}
+C {lab_pin.sym} 800 4020 0 1 {name=l283 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 4020 0 0 {name=CP7 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3990 0 1 {name=l284 lab=up7}
+C {lab_pin.sym} 1040 4050 0 1 {name=l285 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4020 0 0 {name=MSN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3990 0 1 {name=l286 lab=outn}
+C {lab_pin.sym} 1320 4050 0 1 {name=l287 lab=un7}
+C {lab_pin.sym} 1280 4020 0 0 {name=l288 lab=load[7]}
+C {lab_pin.sym} 1320 4020 0 1 {name=l289 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4240 0 0 {name=MTN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4210 0 1 {name=l290 lab=un7}
+C {lab_pin.sym} 20 4270 0 1 {name=l291 lab=outn}
+C {lab_pin.sym} -20 4240 0 0 {name=l292 lab=loadb7}
+C {lab_pin.sym} 20 4240 0 1 {name=l293 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 4240 0 0 {name=CN7 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 4210 0 1 {name=l294 lab=un7}
+C {lab_pin.sym} 260 4270 0 1 {name=l295 lab=vss}
+T {Estimated wire loads} -40 4390 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 4460 0 0 {name=cw_mp value=2.0f m=1}
+C {lab_pin.sym} 0 4430 0 1 {name=l296 lab=mp}
+C {lab_pin.sym} 0 4490 0 1 {name=l297 lab=vss}
+T {10 um along four units} -40 4505 0 0 0.2 0.2 {}
+C {devices/capa.sym} 260 4460 0 0 {name=cw_mn value=2.0f m=1}
+C {lab_pin.sym} 260 4430 0 1 {name=l298 lab=mn}
+C {lab_pin.sym} 260 4490 0 1 {name=l299 lab=vss}
+T {10 um along four units} 220 4505 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 4460 0 0 {name=cw_outp value=3.0f m=1}
+C {lab_pin.sym} 520 4430 0 1 {name=l300 lab=outp}
+C {lab_pin.sym} 520 4490 0 1 {name=l301 lab=vss}
+T {15 um, four units and the next stage} 480 4505 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 4460 0 0 {name=cw_outn value=3.0f m=1}
+C {lab_pin.sym} 780 4430 0 1 {name=l302 lab=outn}
+C {lab_pin.sym} 780 4490 0 1 {name=l303 lab=vss}
+T {15 um, four units and the next stage} 740 4505 0 0 0.2 0.2 {}

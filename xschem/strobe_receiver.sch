@@ -34,7 +34,7 @@ C {lab_pin.sym} 280 190 0 1 {name=l17 lab=ta}
 C {lab_pin.sym} 280 250 0 1 {name=l18 lab=xa}
 C {lab_pin.sym} 240 220 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 280 220 0 1 {name=l20 lab=ta}
-T {L=0.2u lowers Vth for the 0.25 V input CM} 220 265 0 0 0.2 0.2 {}
+T {L=0.2u lowers Vth, works from 0.2 to 0.5 V input CM} 220 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=M2A l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l21 lab=ta}
 C {lab_pin.sym} 540 250 0 1 {name=l22 lab=oa}
