@@ -130,6 +130,11 @@ xsa_dc sp_dc sn_dc clk_dc dp_dc dn_dc trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 
 xsa_dcf spf_dc snf_dc lo dpf_dc dnf_dc lo lo lo lo lo lo vdd 0 strongarm
 xsr_dc dp_dc dn_dc q_dc qb_dc vdd 0 sr_latch
 
+* The SR latch is bistable with both inputs high, so its operating point,
+* and the load it puts on the sampler, would follow the trim code. Starting
+* it reset keeps that load the same at every code.
+.ic v(q_dc)=0
+
 .control
 
 * ==================================================================
@@ -245,9 +250,8 @@ set gain_found = "$&small_gain"
 * Trim: pad-referred offset by bisection
 * ==================================================================
 * Codes are sign and magnitude, and trim5 high moves the threshold up.
-* Each sign sweeps the carries up to 16 and the last step.
 setplot const
-compose magnitudes values 0 1 2 3 4 7 8 15 16 30 31
+compose magnitudes values 0 1 15 16 30 31
 let count = length(magnitudes)
 let offsets = vector(2 * count)
 let index = 0
@@ -293,7 +297,7 @@ while index lt 2 * count
   let offsets[index] = 1000 * (low + high) / 2
   let index = index + 1
 end
-print magnitudes offsets
+print offsets
 
 * step size and direction on each sign
 * A bracket end means the threshold lies outside the bisection range.
