@@ -265,10 +265,12 @@ proc write_deck {name code nbits saves aggressors} {
 # ------------------------------------------------------------------
 # Strobe code search
 # ------------------------------------------------------------------
-# The sampling phase is set on transistors. Short runs at three codes
+# The sampling phase is set on transistors. Short runs at five codes
 # give the clk edge phase at sampler R against code and the crossing
 # phase of its data, and the least code that puts clk mid-eye is kept,
-# then checked once more at that code. The same runs time the victim's
+# then checked once more at that code. Phases repeat every clock period
+# (two UI), so the probe codes are spaced for a delay step under 1.6 ns
+# even at slow_hot, where the line spans about 4.2 ns. The same runs time the victim's
 # pad edges and the aggressor path, so the aggressors can switch with
 # the victim in the PRBS run.
 
@@ -315,7 +317,7 @@ proc timing_run {code} {
                 aggressor_delay $aggressor_delay
 }
 
-set codes {0 64 127}
+set codes {0 32 64 96 127}
 set phases {}
 foreach probe_code $codes {
     set timing [timing_run $probe_code]

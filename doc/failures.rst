@@ -53,8 +53,33 @@ pair is started high with ``.ic``; ``.nodeset`` did not converge.
 2.4 Delay range short at fast_cold
 ----------------------------------
 The first unit (1.6 um MIM-sized MOS load behind a 0.3 um switch) gave
-458 ps of range at fast_cold. A 2.3 um unit behind a 0.5 um switch gives
-1019 ps.
+458 ps of range at fast_cold. A 2.3 um unit behind a 0.5 um switch gave
+1019 ps, which still left no whole eye inside the range at fast_cold
+(second review, R2-1).
+
+2.5 Strobe sliced away from its crossing
+----------------------------------------
+The first strobe receiver was AC-coupled into self-biased inverters,
+which settle where their input's average equals their output's, so the
+strobe was sliced away from its differential crossing and clk duty was
+57 % at typ and 70 % at slow_cold. It was replaced by two mirror-loaded
+PMOS-pair comparators with exchanged inputs whose restoring inverters
+are cross-coupled, and duty is within 0.3 % of 50 % at every corner.
+
+2.6 Narrow half-cycle lost at slow_hot
+--------------------------------------
+With all the range on 16 nodes, slow_hot edges at code 127 took much of
+the half period and the narrow half of the clock shrank along the line
+until the bench lost it at codes 126 and 127. Each stage now has two
+inverters a chain, so the units spread over 32 nodes at four a node, and
+the range grows to 1820 ps at fast_cold.
+
+2.7 Unit switches with a memory
+-------------------------------
+NMOS-only unit switches stop conducting near the trip point. At
+slow_hot their subthreshold tail left each unit with a memory of the
+previous half-cycle, and clk duty drifted to 42 % to 46 % at code 127.
+Transmission-gate switches let each unit swing rail to rail.
 
 3 Logic
 =======
@@ -164,8 +189,32 @@ by 2^k fixed both.
 ------------------------------------------
 A current-segment trim gave +-92 mV at the sampler alone but only
 +-6 mV with the followers in front of it, so the capacitor trim was
-kept. The cause was not confirmed, and the capacitor trim's range is
-short of the specification (Section 8).
+kept. The cause was not confirmed.
+
+6.8 Trim range saturated at 43 mV
+---------------------------------
+The pad-referred trim range stopped at +-43 mV, short of the
+specification's +-60 mV. A short-channel MOS unit carries an off
+capacitance that grows with its width as fast as the switched part, and
+every off unit of both banks loaded both integration nodes (about 30 fF
+each), so wider units did not widen the range. The units are now
+0.3 um by 0.32 um, and each side has an add bank (off at code 0) and a
+remove bank (on at code 0), so a code of magnitude m moves m units from
+one node to the other. The range is +-67.7 mV or more at typ, slow_cold
+and fast_cold, with steps of 3.52 mV or less (bench frontend).
+
+6.9 Compressed first trim steps
+-------------------------------
+A one-sided long-channel bank gave first steps of 6 mV to 8 mV at the
+sampler, because the offset grows with the log of the capacitance ratio.
+Moving each unit from one node to the other makes the steps linear.
+
+6.10 Precharge left a memory of the last decision
+-------------------------------------------------
+The always-on half of the trim bank (about 40 fF a side) was not fully
+recharged by 1 um precharge devices, which left a 6 mV imbalance that
+depended on the previous decision at slow_hot. The precharge devices are
+1.5 um (0.5 mV).
 
 7 Measurement code
 ==================
