@@ -10,7 +10,7 @@ Hardix frontend: PRBS7 at 1.2 Gb/s through an RC channel into the front end
 * Bench cells
 * ==================================================================
 
-* pad driver stand-in, about 60 ohm each way
+* pad driver, about 60 ohm each way
 .subckt bench_driver a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=3
 xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=3

@@ -32,9 +32,9 @@ otherwise, and its figures are those of the run named in Section 3.
      - Delay bench with absolute delay per code at every corner. Lane bench
        reporting the model's code against the transistor eye centre.
      - Not run (model and delay bench are release 2). In release 1 the lane
-       bench sets the code from transistor timing runs and prints
-       ``strobe_miss_ps``, the clock's distance from the data eye centre at
-       the chosen code.
+       bench sets the code from transistor timing runs at five codes and
+       prints ``strobe_miss_ps``, the clock's distance from the data eye
+       centre at its first choice (−11.1 ps at typ, 1.3 ps at slow_hot).
    * - DR-2
      - Toggles changing on the same clk edge as the retiming flip-flops
        race, and nine free-running toggles start in random states.
@@ -231,20 +231,43 @@ design as built, and the answer is given.
 3 Runs
 ======
 
-The runs named above are schematic simulations at typ unless stated. Their
-figures are listed here.
+The figures below come from schematic simulation in the sign-off run of
+this release (``signoff run signoff/hardix.toml``), which runs each
+bench at the corners its rows name. The channel test is a plain ngspice
+run of the channel model alone.
 
 .. list-table:: Review runs
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 22 28 50
 
-   * - Run
-     - Command
+   * - Item
+     - Bench
      - Result
-   * - Channel loss
-     - ``signoff sim signoff/hardix.toml channel --corner CORNER``
+   * - DR-2
+     - ``deser_start``
+     - 0 mismatched bits over 16 words at typ, slow_hot, slow_cold and
+       fast_cold
+   * - DR-5
+     - ``delay_glitch``
+     - 0 extra edges over 20 cycles at typ and slow_hot
+   * - DR-8
+     - ``channel``
      - −2.0007 dB (typ), −2.0233 dB (slow_hot), −1.9849 dB (slow_cold),
-       −1.9796 dB (fast_cold)
-   * - Channel pulse
-     - ``python3 tests/test_channel.py``
-     - Pulse against inverse FFT of S21 within 0.015 % of the peak
+       −1.9796 dB (fast_cold) at 600 MHz
+   * - DR-8
+     - ``tests/test_channel.py``
+     - Pulse against the inverse FFT of S21 within 0.015 % of the
+       0.979 V peak, −2.0004 dB at 600 MHz
+   * - DR-10
+     - ``frontend``
+     - Pad-referred trim step 3.52 mV at most and range ±91.1 mV at typ,
+       0 errors in 68 bits
+   * - DR-12
+     - ``divider_step``
+     - 0.39 % (typ), 1.29 % (slow_hot), 1.19 % (slow_cold), 1.47 %
+       (fast_cold) largest deviation from 1 UI on
+   * - DR-13, R2-5
+     - ``lane``
+     - 2.04 pJ/bit at typ, of which the strobe path, ladder and toggle
+       over 8 bits take 0.57 pJ/bit with the other eight lanes' loads on
+       the trunk, toggle and ladder; 0 errors in 128 bits at every corner

@@ -20,14 +20,22 @@ Figure 1 shows one lane: a victim DQ between two aggressors, with its byte's str
 
 ## 2 Results
 
-The table gives the lane's figures against the specification's limits at the typical corner (tt, 1.20 V, 25 °C). Every figure comes from a schematic simulation with junction areas and estimated wire loads. None comes from an extracted layout, because no block is drawn yet.
+The table gives the lane's figures against the specification's limits. Every figure comes from a schematic simulation with junction areas and estimated wire loads, in the sign-off run of this release (`signoff run signoff/hardix.toml`, bench `lane`, 128 bits compared a corner after one alignment search). None comes from an extracted layout, because no block is drawn yet. The lane carries the byte's other eight lanes on its shared nets, and its strobe code comes from a transistor-level search inside the bench; the sampler trim codes are at zero, because the nominal schematic has no mismatch.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| PRBS7 errors | 0 | see below | `signoff run signoff/hardix.toml`, bench `lane`, typ |
-| Bits compared | at least 127 | see below | same |
-| Eye height at the RX pad, both neighbours switching | at least 350 mV | see below | same |
-| Energy per bit, strobe path over 8 bits | at most 6 pJ/bit | see below | same |
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | 0 (128) |
+| Inner eye height at the RX pad, both neighbours switching | at least 350 mV | 948.0 mV | 872.1 mV | 890.2 mV | 1021.8 mV |
+| Energy per bit, strobe path over 8 bits | at most 6 pJ/bit (typ) | 2.04 pJ/bit | 1.73 pJ/bit | 1.68 pJ/bit | 2.41 pJ/bit |
+| Strobe code chosen | | 16 | 1 | 11 | 14 |
+
+At typ the energy splits into 0.61 pJ/bit for the serializer and driver, 0.86 pJ/bit for the receiver, capture cell and 1:4 tree, and 0.57 pJ/bit for the strobe path, ladder and byte toggle over 8 bits. A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient.
+
+Figure 2 shows the eye at the RX pad from the typ run.
+
+![Eye at the RX pad, typ](doc/eye_rx_pad.png)
+
+The block benches of the design review and their figures are listed in `doc/design_review.rst`, Section 3.
 
 ## 3 Set-up and use
 
