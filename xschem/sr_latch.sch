@@ -52,3 +52,7 @@ C {lab_pin.sym} 280 170 0 1 {name=l35 lab=m2_x}
 C {lab_pin.sym} 280 230 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 240 200 0 0 {name=l37 lab=q}
 C {lab_pin.sym} 280 200 0 1 {name=l38 lab=vss}
+T {pull-ups 0.5u: one latch input, light load on the strongarm output} -40 45 0 0 0.2 0.2 {}
+T {pull-ups 0.5u: same as set side} 1000 45 0 0 0.2 0.2 {}
+T {stacked 0.5u pull-downs: two in series roughly balance the 0.5u pull-up} 480 45 0 0 0.2 0.2 {}
+T {stacked 0.5u pull-downs: matched to the set side} -40 245 0 0 0.2 0.2 {}
