@@ -168,3 +168,118 @@ proc lane::pattern_from {pattern offset count} {
     }
     return $bits
 }
+
+# ------------------------------------------------------------------
+# Trained codes
+# ------------------------------------------------------------------
+# Reads the codes file that the logic harness writes after training
+# on a corner's table. Every record is checked, both bytes and all 36
+# trims must be there, and a failed training is an error that names
+# its flags.
+proc lane::read_codes {path} {
+    if {![file readable $path]} {
+        error "lane::read_codes: cannot read \"$path\""
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set ranges {swap 1 strobe 127 vref 31 trim 63}
+    set codes [dict create flags {} swap {} strobe {} vref {} trim {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set key [lindex $fields 0]
+        set where "lane::read_codes: $path line $number"
+        switch -- $key {
+            result {
+                lane::require_fields $where $fields 2
+                if {[lindex $fields 1] ni {trained failed}} {
+                    error "$where: result must be trained or failed, got \"[lindex $fields 1]\""
+                }
+                dict set codes result [lindex $fields 1]
+            }
+            flags {
+                lane::require_fields $where $fields 3
+                set byte [lane::require_code $where byte [lindex $fields 1] 1]
+                dict set codes flags $byte [lindex $fields 2]
+            }
+            swap - strobe - vref {
+                lane::require_fields $where $fields 3
+                set byte [lane::require_code $where byte [lindex $fields 1] 1]
+                set value [lane::require_code $where $key [lindex $fields 2] [dict get $ranges $key]]
+                dict set codes $key $byte $value
+            }
+            trim {
+                lane::require_fields $where $fields 5
+                set byte [lane::require_code $where byte [lindex $fields 1] 1]
+                set wire [lane::require_code $where wire [lindex $fields 2] 8]
+                set half [lindex $fields 3]
+                if {$half ni {r f}} {
+                    error "$where: half must be r or f, got \"$half\""
+                }
+                set value [lane::require_code $where trim [lindex $fields 4] 63]
+                dict set codes trim "$byte $wire $half" $value
+            }
+            cycles - requests - ack_cycles {
+                lane::require_fields $where $fields 2
+                dict set codes $key [lane::require_code $where $key [lindex $fields 1] 1000000000]
+            }
+            default {
+                error "$where: unknown record \"$key\""
+            }
+        }
+    }
+
+    # completeness
+    foreach key {result cycles requests ack_cycles} {
+        if {![dict exists $codes $key]} {
+            error "lane::read_codes: $path has no $key record"
+        }
+    }
+    if {[dict get $codes result] ne "trained"} {
+        error "lane::read_codes: training failed, flags [dict get $codes flags]"
+    }
+    foreach key {flags swap strobe vref} {
+        foreach byte {0 1} {
+            if {![dict exists $codes $key $byte]} {
+                error "lane::read_codes: $path has no $key record for byte $byte"
+            }
+        }
+    }
+    foreach byte {0 1} {
+        for {set wire 0} {$wire <= 8} {incr wire} {
+            foreach half {r f} {
+                if {![dict exists [dict get $codes trim] "$byte $wire $half"]} {
+                    error "lane::read_codes: $path has no trim for byte $byte wire $wire half $half"
+                }
+            }
+        }
+    }
+    return $codes
+}
+
+proc lane::require_fields {where fields count} {
+    if {[llength $fields] != $count} {
+        error "$where: expected $count fields, got [llength $fields]"
+    }
+}
+
+proc lane::require_code {where name value largest} {
+    if {![string is entier -strict $value] || $value < 0 || $value > $largest} {
+        error "$where: $name must be a whole number from 0 to $largest, got \"$value\""
+    }
+    return [expr {$value}]
+}
+
+# Bits of a code, most significant first
+proc lane::code_bits {code width} {
+    set bits {}
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
+        lappend bits [expr {($code >> $k) & 1}]
+    }
+    return $bits
+}

@@ -306,7 +306,9 @@ proc measure::align {received sent} {
 # Eye
 # ------------------------------------------------------------------
 
-proc measure::eye_height {times values ui t0 bits {bins 64}} {
+# Samples of every labelled UI inside the waveform at bins phases,
+# in UI order, with the bits of those UIs
+proc measure::fold_eye {times values ui t0 bits bins} {
     require_waveform $times $values
     require_number "ui" $ui
     require_number "t0" $t0
@@ -344,26 +346,38 @@ proc measure::eye_height {times values ui t0 bits {bins 64}} {
     if {$ones < 8 || $zeros < 8} {
         error "eye needs 8 UIs of each bit inside the waveform, got $ones ones and $zeros zeros"
     }
-    set samples [sample $times $values $points]
+    dict create used $used samples [sample $times $values $points]
+}
+
+# Lowest 1 and highest 0 at one phase
+proc measure::eye_bounds {used samples bins phase} {
+    set low_one  Inf
+    set high_zero -Inf
+    set position $phase
+    foreach bit $used {
+        set v [lindex $samples $position]
+        if {$bit} {
+            if {$v < $low_one} {
+                set low_one $v
+            }
+        } elseif {$v > $high_zero} {
+            set high_zero $v
+        }
+        incr position $bins
+    }
+    list $low_one $high_zero
+}
+
+proc measure::eye_height {times values ui t0 bits {bins 64}} {
+    set folded [fold_eye $times $values $ui $t0 $bits $bins]
+    set used [dict get $folded used]
+    set samples [dict get $folded samples]
 
     # Best phase
     set best_height {}
     set best_phase 0
     for {set phase 0} {$phase < $bins} {incr phase} {
-        set low_one  Inf
-        set high_zero -Inf
-        set position $phase
-        foreach bit $used {
-            set v [lindex $samples $position]
-            if {$bit} {
-                if {$v < $low_one} {
-                    set low_one $v
-                }
-            } elseif {$v > $high_zero} {
-                set high_zero $v
-            }
-            incr position $bins
-        }
+        lassign [eye_bounds $used $samples $bins $phase] low_one high_zero
         set height [expr {$low_one - $high_zero}]
         if {$best_height eq {} || $height > $best_height} {
             set best_height $height
@@ -372,6 +386,38 @@ proc measure::eye_height {times values ui t0 bits {bins 64}} {
     }
     return [dict create height $best_height \
                 phase [expr {$best_phase * $ui / $bins}] count [llength $used]]
+}
+
+# Horizontal opening at a threshold: the longest run of phases at
+# which every 1 lies above the threshold and every 0 below it. t0 must
+# put the eye centre near mid-UI (register_bits's t_centre less half a
+# UI), because a run is not followed across the UI boundary.
+proc measure::eye_width {times values ui t0 bits threshold {bins 128}} {
+    require_number "threshold" $threshold
+    set folded [fold_eye $times $values $ui $t0 $bits $bins]
+    set used [dict get $folded used]
+    set samples [dict get $folded samples]
+
+    set best 0
+    set best_start 0
+    set run 0
+    for {set phase 0} {$phase < $bins} {incr phase} {
+        lassign [eye_bounds $used $samples $bins $phase] low_one high_zero
+        if {$low_one > $threshold && $high_zero < $threshold} {
+            if {$run == 0} {
+                set run_start $phase
+            }
+            incr run
+            if {$run > $best} {
+                set best $run
+                set best_start $run_start
+            }
+        } else {
+            set run 0
+        }
+    }
+    return [dict create width [expr {$best * $ui / $bins}] \
+                start [expr {$best_start * $ui / $bins}] count [llength $used]]
 }
 
 proc measure::find_start {times values threshold ui bits t_lo t_hi {steps 200}} {

@@ -10,6 +10,9 @@
 
 * reference side of eight receivers
 * Their pads are held low, so only the reference-side divider loads vref.
+* They stay eight instances: an m= on an input_amp reaches the kit
+* resistor subcircuits inside it and scaled the loads of every
+* input_amp in the deck, the victim's and the strobe's too.
 xamp1 vss vref vss amp1_p amp1_n vdd_other vss input_amp
 xamp2 vss vref vss amp2_p amp2_n vdd_other vss input_amp
 xamp3 vss vref vss amp3_p amp3_n vdd_other vss input_amp
@@ -28,55 +31,12 @@ cw_trunk_byte_n clkb vss 60f
 * sixteen more stub buffers on the trunk
 * Each stub drives one sampler clock, its retiming latches and 20 um of
 * stub, about 22 fF a side (gate widths of strongarm and latch plus
-* 4 fF of wire).
-xstub1  clk clkb s1p  s1n  vdd_other vss clock_buffer
-xstub2  clk clkb s2p  s2n  vdd_other vss clock_buffer
-xstub3  clk clkb s3p  s3n  vdd_other vss clock_buffer
-xstub4  clk clkb s4p  s4n  vdd_other vss clock_buffer
-xstub5  clk clkb s5p  s5n  vdd_other vss clock_buffer
-xstub6  clk clkb s6p  s6n  vdd_other vss clock_buffer
-xstub7  clk clkb s7p  s7n  vdd_other vss clock_buffer
-xstub8  clk clkb s8p  s8n  vdd_other vss clock_buffer
-xstub9  clk clkb s9p  s9n  vdd_other vss clock_buffer
-xstub10 clk clkb s10p s10n vdd_other vss clock_buffer
-xstub11 clk clkb s11p s11n vdd_other vss clock_buffer
-xstub12 clk clkb s12p s12n vdd_other vss clock_buffer
-xstub13 clk clkb s13p s13n vdd_other vss clock_buffer
-xstub14 clk clkb s14p s14n vdd_other vss clock_buffer
-xstub15 clk clkb s15p s15n vdd_other vss clock_buffer
-xstub16 clk clkb s16p s16n vdd_other vss clock_buffer
-cw_s1p  s1p  vss 22f
-cw_s1n  s1n  vss 22f
-cw_s2p  s2p  vss 22f
-cw_s2n  s2n  vss 22f
-cw_s3p  s3p  vss 22f
-cw_s3n  s3n  vss 22f
-cw_s4p  s4p  vss 22f
-cw_s4n  s4n  vss 22f
-cw_s5p  s5p  vss 22f
-cw_s5n  s5n  vss 22f
-cw_s6p  s6p  vss 22f
-cw_s6n  s6n  vss 22f
-cw_s7p  s7p  vss 22f
-cw_s7n  s7n  vss 22f
-cw_s8p  s8p  vss 22f
-cw_s8n  s8n  vss 22f
-cw_s9p  s9p  vss 22f
-cw_s9n  s9n  vss 22f
-cw_s10p s10p vss 22f
-cw_s10n s10n vss 22f
-cw_s11p s11p vss 22f
-cw_s11n s11n vss 22f
-cw_s12p s12p vss 22f
-cw_s12n s12n vss 22f
-cw_s13p s13p vss 22f
-cw_s13n s13n vss 22f
-cw_s14p s14p vss 22f
-cw_s14n s14n vss 22f
-cw_s15p s15p vss 22f
-cw_s15n s15n vss 22f
-cw_s16p s16p vss 22f
-cw_s16n s16n vss 22f
+* 4 fF of wire). The sixteen see the same trunk and the same load, so
+* one instance carries them all (m=16), with its load multiplied alike.
+* clock_buffer holds MOS devices only, which take m as they should.
+xstub clk clkb stub_p stub_n vdd_other vss clock_buffer m=16
+cw_stub_p stub_p vss 22f m=16
+cw_stub_n stub_n vss 22f m=16
 
 * clk300 to eight more 1:4 trees and gearbox registers
 * Gate loads as MOS capacitors, sized as the inputs they stand for:

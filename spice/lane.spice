@@ -2,7 +2,7 @@
 * lane.spice  Victim DQ, two aggressors, strobe pair and byte blocks
 * ------------------------------------------------------------------
 .subckt lane
-+ dv0 dv1 dv2 dv3 agg_a agg_b
++ dv0 dv1 dv2 dv3 agg_a_even agg_a_odd agg_b_even agg_b_odd
 + clk600 clk600b rst_tx rst_rx cal swap
 + vcode4 vcode3 vcode2 vcode1 vcode0
 + trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
@@ -27,9 +27,13 @@
 xtx_v dv0 dv1 dv2 dv3 clk600 clk600b rst_tx pad_tx_v clk300_tx clk300b_tx vdd_tx vss transmitter
 xtx_s clk600 clk600b pad_tx_p pad_tx_n vdd_stb vss strobe_transmitter
 
-* aggressor drivers
-* The neighbours' serial streams enter at their drivers; their own
-* serializers only add simulation time, not coupling.
+* aggressor transmitters
+* The neighbours' half-rate streams enter at their 600 MHz selectors,
+* the last stage of their serializers, so their edges leave on the same
+* clk600 edges as the victim's. The stages before it only add
+* simulation time, not coupling.
+xsel_a agg_a_even agg_a_odd agg_a clk600 clk600b vdd_agg vss selector
+xsel_b agg_b_even agg_b_odd agg_b clk600 clk600b vdd_agg vss selector
 xdrv_a agg_a pad_tx_a vdd_agg vss driver
 xdrv_b agg_b pad_tx_b vdd_agg vss driver
 

@@ -150,4 +150,47 @@ test register-4 {an empty waveform fails} -body {
     lane::register_bits {} {} 0.6 1e-9 10e-9 60 $pattern 40
 } -returnCodes error -result *  -match glob
 
+
+# ------------------------------------------------------------------
+# Trained codes
+# ------------------------------------------------------------------
+set codes_dir [file join $here cases codes]
+
+test read_codes-1 {byte codes and trims are read apart} -body {
+    set codes [lane::read_codes [file join $codes_dir trained.txt]]
+    list [dict get $codes strobe 0] [dict get $codes strobe 1] \
+         [dict get $codes vref 0] [dict get $codes vref 1] \
+         [dict get $codes swap 0] [dict get $codes swap 1] \
+         [dict get $codes trim "0 1 r"] [dict get $codes trim "0 1 f"] \
+         [dict get $codes cycles] [dict get $codes requests]
+} -result {45 71 17 14 0 1 6 9 3000 4}
+
+test read_codes-2 {a failed training names its flags} -body {
+    lane::read_codes [file join $codes_dir failed.txt]
+} -returnCodes error -match glob -result {*training failed*out_of_trim_range*}
+
+test read_codes-3 {a missing trim fails} -body {
+    lane::read_codes [file join $codes_dir missing_trim.txt]
+} -returnCodes error -match glob -result {*no trim for byte 1 wire 8 half f*}
+
+test read_codes-4 {a garbled code fails} -body {
+    lane::read_codes [file join $codes_dir garbled_strobe.txt]
+} -returnCodes error -match glob -result {*strobe must be a whole number*"7l"*}
+
+test read_codes-5 {a strobe code past 127 fails} -body {
+    lane::read_codes [file join $codes_dir strobe_out_of_range.txt]
+} -returnCodes error -match glob -result {*from 0 to 127*"128"*}
+
+test read_codes-6 {an unknown record fails} -body {
+    lane::read_codes [file join $codes_dir unknown_record.txt]
+} -returnCodes error -match glob -result {*unknown record "phase"*}
+
+test read_codes-7 {a missing file fails} -body {
+    lane::read_codes [file join $codes_dir no_such_file.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test code_bits-1 {most significant bit first} -body {
+    list [lane::code_bits 6 3] [lane::code_bits 37 6]
+} -result {{1 1 0} {1 0 0 1 0 1}}
+
 cleanupTests

@@ -455,6 +455,108 @@ test eye_height-10 {fewer than 8 zeros inside the waveform} -body {
 } -returnCodes error -match glob -result {*8 UIs of each bit*34 ones and 7 zeros}
 
 # ------------------------------------------------------------------
+# eye_width
+# ------------------------------------------------------------------
+
+# NRZ with rising edges ramping over 0.4 UI from the UI start and
+# falling edges over 0.2 UI from 0.2 UI, so every rising edge crosses
+# 0.5 at 0.2 UI and every falling edge at 0.3 UI. The eye is open from
+# 0.3 to 1.2 UI, 0.9 UI wide. Labelled from 0.25 UI, phases 7 to 121 of
+# 128 are open.
+proc split_edges {bits ui rise_start rise_edge fall_start fall_edge} {
+    set corner_times  [list 0.0]
+    set corner_values [list [lindex $bits 0]]
+    set previous [lindex $bits 0]
+    set index 0
+    foreach bit $bits {
+        if {$index > 0 && $bit != $previous} {
+            if {$bit} {
+                set start [expr {($index + $rise_start) * $ui}]
+                set edge  [expr {$rise_edge * $ui}]
+            } else {
+                set start [expr {($index + $fall_start) * $ui}]
+                set edge  [expr {$fall_edge * $ui}]
+            }
+            lappend corner_times $start [expr {$start + $edge}]
+            lappend corner_values $previous $bit
+        }
+        set previous $bit
+        incr index
+    }
+    lappend corner_times [expr {($index + 1) * $ui}]
+    lappend corner_values $previous
+    pwl $corner_times $corner_values
+}
+
+test eye_width-1 {rising edges cross early, falling edges late} -body {
+    lassign [split_edges $bits $ui 0.0 0.4 0.2 0.2] times values
+    set eye [measure::eye_width $times $values $ui [expr {0.25 * $ui}] $bits 0.5]
+    list [dict get $eye width] [dict get $eye start] [dict get $eye count]
+} -match approx -result [list [expr {115 * $ui / 128}] [expr {7 * $ui / 128}] 40]
+
+test eye_width-2 {falling edges cross early, rising edges late} -body {
+    lassign [split_edges $bits $ui 0.2 0.2 0.0 0.4] times values
+    set eye [measure::eye_width $times $values $ui [expr {0.25 * $ui}] $bits 0.5]
+    list [dict get $eye width] [dict get $eye start]
+} -match approx -result [list [expr {115 * $ui / 128}] [expr {7 * $ui / 128}]]
+
+# The diamond starts from an idle 0, so its first UI is left out
+set later [lrange $bits 1 end]
+
+test eye_width-3 {a diamond is open but at the crossing phase} -body {
+    lassign [diamond $bits $ui 0.5] times values
+    dict get [measure::eye_width $times $values $ui $ui $later 0.5] width
+} -match approx -result [expr {127 * $ui / 128}]
+
+test eye_width-4 {a threshold near the top narrows the eye} -body {
+    lassign [diamond $bits $ui 0.5] times values
+    dict get [measure::eye_width $times $values $ui $ui $later 0.75] width
+} -match approx -result [expr {63 * $ui / 128}]
+
+# One 1 dips below the threshold at one phase, which splits the open
+# phases into two runs; the longer is kept wherever the dip lies
+proc dipped {bits ui phase} {
+    lassign [diamond $bits $ui 0.5] times values
+    set one [lsearch -exact [lrange $bits 4 end] 1]
+    set at [expr {(4 + $one + $phase) * $ui}]
+    set points {}
+    foreach t $times v $values {
+        lappend points [list $t $v]
+    }
+    lappend points [list [expr {$at - 1e-4 * $ui}] 0.9] [list $at 0.1] [list [expr {$at + 1e-4 * $ui}] 0.9]
+    set points [lsort -real -index 0 $points]
+    list [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}]
+}
+
+test eye_width-5 {dip late in the UI leaves the longer run early} -body {
+    lassign [dipped $bits $ui [expr {96.0 / 128}]] times values
+    set eye [measure::eye_width $times $values $ui $ui $later 0.5]
+    list [dict get $eye width] [dict get $eye start]
+} -match approx -result [list [expr {95 * $ui / 128}] [expr {1 * $ui / 128}]]
+
+test eye_width-6 {dip early in the UI leaves the longer run late} -body {
+    lassign [dipped $bits $ui [expr {32.0 / 128}]] times values
+    set eye [measure::eye_width $times $values $ui $ui $later 0.5]
+    list [dict get $eye width] [dict get $eye start]
+} -match approx -result [list [expr {95 * $ui / 128}] [expr {33 * $ui / 128}]]
+
+test eye_width-7 {inverted bits leave no opening} -body {
+    lassign [diamond $bits $ui 0.5] times values
+    set inverted [lmap bit $later {expr {1 - $bit}}]
+    dict get [measure::eye_width $times $values $ui $ui $inverted 0.5] width
+} -match approx -result 0.0
+
+test eye_width-8 {garbled threshold} -body {
+    lassign [diamond $bits $ui] times values
+    measure::eye_width $times $values $ui 0.0 $bits half
+} -returnCodes error -match glob -result {threshold must be a number*}
+
+test eye_width-9 {fewer than 8 zeros} -body {
+    lassign [diamond $bits $ui] times values
+    measure::eye_width $times $values $ui 0.0 [concat [lrepeat 34 1] [lrepeat 7 0]] 0.5
+} -returnCodes error -match glob -result {*8 UIs of each bit*}
+
+# ------------------------------------------------------------------
 # find_start
 # ------------------------------------------------------------------
 
