@@ -64,6 +64,7 @@ module tb_gearbox;
   hardix_tx_gearbox #(.LANES(LANES)) tx (
     .clk300     (clk300),
     .rst        (tx_rst),
+    .pattern    (2'd0),
     .word       (tx_word),
     .word_ready (tx_ready),
     .d          (d)
@@ -75,7 +76,11 @@ module tb_gearbox;
     .rotation   (rotation),
     .q          (q),
     .word       (rx_word),
-    .word_valid (rx_valid)
+    .word_valid (rx_valid),
+    .clk        (clock_free),
+    .hold       (1'b0),
+    .read_word  (),
+    .read_valid ()
   );
 
   // ----------------------------------------------------------------

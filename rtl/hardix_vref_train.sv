@@ -1,0 +1,277 @@
+// ------------------------------------------------------------------
+// hardix_vref_train.sv  Ladder code with the widest strobe window
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module hardix_vref_train #(
+  parameter int SURVEY = 4,   // ladder codes between survey points
+  parameter int FINE   = 2    // codes either side of the survey's best
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       halt,
+
+  input  logic       load,        // ladder to its middle code
+  input  logic [4:0] middle,
+  input  logic       start,
+  input  logic [6:0] middle_low,  // window at the middle code, from the sweep
+  input  logic [6:0] middle_high,
+  output logic [4:0] vref,
+  output logic       busy,
+  output logic       done,
+  output logic       no_range,
+  output logic [6:0] best_low,
+  output logic [6:0] best_high,
+
+  // fine edge search of the eye trainer
+  output logic       search_start,
+  output logic [6:0] search_low,
+  output logic [6:0] search_high,
+  output logic       search_high_first,
+  input  logic       search_done,
+  input  logic       search_found,
+  input  logic [6:0] search_edge_low,
+  input  logic [6:0] search_edge_high
+);
+
+  // The vertical opening is far wider than the ladder's span, so every
+  // code passes and a pass or fail sweep would land on the middle code.
+  // The strobe window narrows either side of the data centre, so the
+  // centre of the widest ladder codes is taken. Widths come in whole
+  // codes and stay flat over several ladder codes near the top, so the
+  // survey walks out from the middle on both sides until the window is
+  // clearly narrower, and the fine search is centred on the flat top.
+  typedef enum logic [3:0] {
+    IDLE, MEASURE, DOWN, UP, PLATEAU, FINE_NEXT, FINE_ADVANCE, PICK, FINAL
+  } stage_t;
+
+  stage_t      stage, after;
+  logic [31:0] known;
+  logic [7:0]  width [32];
+  logic [6:0]  low_edge [32];
+  logic [6:0]  high_edge [32];
+  logic [6:0]  last_low, last_high;
+  logic [7:0]  widest;
+  logic [4:0]  scan, top_first, top_last;
+  logic [4:0]  fine_first, fine_last, fine_code;
+  logic [7:0]  fine_widest;
+  logic [4:0]  plateau_first, plateau_last;
+  logic [7:0]  measured;
+
+  // flat top of the survey, with the code being scanned
+  logic       on_top;
+  logic [4:0] top_middle;
+
+  assign on_top     = known[scan] && width[scan] == widest;
+  assign top_middle = 5'((6'(on_top && scan < top_first ? scan : top_first) +
+                          6'(on_top ? scan : top_last)) >> 1);
+
+  // widest codes of the fine range, with the code being picked
+  logic [7:0] widest_next;
+  logic [4:0] first_next, last_next;
+
+  always_comb begin
+    widest_next = fine_widest;
+    first_next  = plateau_first;
+    last_next   = plateau_last;
+    if (width[fine_code] > fine_widest) begin
+      widest_next = width[fine_code];
+      first_next  = fine_code;
+      last_next   = fine_code;
+    end else if (width[fine_code] == fine_widest)
+      last_next = fine_code;
+  end
+
+  assign measured = search_found ? 8'(search_edge_high) - 8'(search_edge_low) + 8'd1 : 8'd0;
+  assign busy     = stage != IDLE;
+
+  function automatic logic [4:0] step_from(input logic [4:0] ladder, input logic up,
+                                           input int distance);
+    if (up)
+      return ladder <= 5'(31 - distance) ? ladder + 5'(distance) : 5'd31;
+    else
+      return ladder >= 5'(distance) ? ladder - 5'(distance) : 5'd0;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage         <= IDLE;
+      after         <= IDLE;
+      known         <= '0;
+      for (int i = 0; i < 32; i++) begin
+        width[i]     <= '0;
+        low_edge[i]  <= '0;
+        high_edge[i] <= '0;
+      end
+      search_high_first <= 1'b0;
+      vref          <= 5'd16;
+      last_low      <= '0;
+      last_high     <= '0;
+      widest        <= '0;
+      scan          <= '0;
+      top_first     <= '0;
+      top_last      <= '0;
+      fine_first    <= '0;
+      fine_last     <= '0;
+      fine_code     <= '0;
+      fine_widest   <= '0;
+      plateau_first <= '0;
+      plateau_last  <= '0;
+      search_start  <= 1'b0;
+      search_low    <= '0;
+      search_high   <= '0;
+      done          <= 1'b0;
+      no_range      <= 1'b0;
+      best_low      <= '0;
+      best_high     <= '0;
+    end else begin
+      search_start <= 1'b0;
+      done         <= 1'b0;
+
+      if (load && stage == IDLE)
+        vref <= middle;
+
+      if (halt)
+        stage <= IDLE;
+      else
+        case (stage)
+          IDLE:
+            if (start) begin
+              known         <= 32'(1) << middle;
+              width[middle] <= 8'(middle_high) - 8'(middle_low) + 8'd1;
+              low_edge[middle]  <= middle_low;
+              high_edge[middle] <= middle_high;
+              search_high_first <= 1'b1;
+              widest        <= 8'(middle_high) - 8'(middle_low) + 8'd1;
+              last_low      <= middle_low;
+              last_high     <= middle_high;
+              no_range      <= 1'b0;
+              if (middle == '0)
+                stage <= UP;
+              else begin
+                vref         <= step_from(middle, 1'b0, SURVEY);
+                search_low   <= middle_low;
+                search_high  <= middle_high;
+                search_start <= 1'b1;
+                stage        <= MEASURE;
+                after        <= DOWN;
+              end
+            end
+
+          // One fine edge search at the current ladder code
+          MEASURE:
+            if (search_done) begin
+              // the code now rests at the edge searched last, which the
+              // next search takes first
+              search_high_first <= !search_high_first;
+              known[vref]     <= 1'b1;
+              width[vref]     <= measured;
+              low_edge[vref]  <= search_edge_low;
+              high_edge[vref] <= search_edge_high;
+              if (measured > widest)
+                widest <= measured;
+              if (search_found) begin
+                last_low  <= search_edge_low;
+                last_high <= search_edge_high;
+              end
+              stage <= after;
+            end
+
+          // Survey below the middle, then above it
+          DOWN:
+            if (vref == '0 || width[vref] + 8'd2 <= widest) begin
+              if (middle == 5'd31)
+                stage <= PLATEAU;
+              else begin
+                vref         <= step_from(middle, 1'b1, SURVEY);
+                search_low   <= last_low;
+                search_high  <= last_high;
+                search_start <= 1'b1;
+                stage        <= MEASURE;
+                after        <= UP;
+              end
+            end else begin
+              vref         <= step_from(vref, 1'b0, SURVEY);
+              search_low   <= last_low;
+              search_high  <= last_high;
+              search_start <= 1'b1;
+              stage        <= MEASURE;
+            end
+
+          UP:
+            if (vref == 5'd31 || width[vref] + 8'd2 <= widest) begin
+              stage     <= PLATEAU;
+              scan      <= '0;
+              top_first <= 5'd31;
+              top_last  <= '0;
+            end else begin
+              vref         <= step_from(vref, 1'b1, SURVEY);
+              search_low   <= last_low;
+              search_high  <= last_high;
+              search_start <= 1'b1;
+              stage        <= MEASURE;
+            end
+
+          // Survey codes at the widest width bound the flat top
+          PLATEAU: begin
+            if (on_top) begin
+              if (scan < top_first) top_first <= scan;
+              if (scan > top_last)  top_last  <= scan;
+            end
+            scan <= scan + 1'b1;
+            if (scan == 5'd31) begin
+              fine_first <= step_from(top_middle, 1'b0, FINE);
+              fine_last  <= step_from(top_middle, 1'b1, FINE);
+              fine_code  <= step_from(top_middle, 1'b0, FINE);
+              stage      <= FINE_NEXT;
+            end
+          end
+
+          FINE_NEXT:
+            if (!known[fine_code]) begin
+              vref         <= fine_code;
+              search_low   <= last_low;
+              search_high  <= last_high;
+              search_start <= 1'b1;
+              stage        <= MEASURE;
+              after        <= FINE_ADVANCE;
+            end else
+              stage <= FINE_ADVANCE;
+
+          FINE_ADVANCE:
+            if (fine_code == fine_last) begin
+              fine_code   <= fine_first;
+              fine_widest <= '0;
+              stage       <= PICK;
+            end else begin
+              fine_code <= fine_code + 1'b1;
+              stage     <= FINE_NEXT;
+            end
+
+          // Centre of the widest codes of the fine range
+          PICK: begin
+            fine_widest   <= widest_next;
+            plateau_first <= first_next;
+            plateau_last  <= last_next;
+            if (fine_code == fine_last) begin
+              vref  <= 5'((6'(first_next) + 6'(last_next)) >> 1);
+              stage <= FINAL;
+            end else
+              fine_code <= fine_code + 1'b1;
+          end
+
+          // Every code of the fine range has been searched, so the edges
+          // at the chosen code are already known.
+          FINAL: begin
+            stage     <= IDLE;
+            done      <= 1'b1;
+            best_low  <= low_edge[vref];
+            best_high <= high_edge[vref];
+            no_range  <= width[vref] == '0 || vref == 5'd0 || vref == 5'd31;
+          end
+
+          default: stage <= IDLE;
+        endcase
+    end
+
+endmodule
