@@ -14,12 +14,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lane plots test unit rtl-test channel-test tcl-test signoff pending clean
+.PHONY: all setup netlist logic lane plots test unit rtl-test channel-test model-test tcl-test signoff pending clean
 
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
-all: netlist lane
+all: netlist logic lane
 
 # Debian packages and the Python modules that the tests import; the EDA
 # tools and the PDK come with the machine and are only checked
@@ -27,7 +27,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make tcl tcllib python3-pip >/dev/null
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
-	@for tool in ngspice xschem iverilog vvp yosys signoff tclsh python3; do \
+	@for tool in ngspice xschem iverilog vvp verilator yosys signoff tclsh python3 g++; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
@@ -43,8 +43,15 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 build/netlist:
 	mkdir -p $@
 
-lane: netlist
+# Verilated slice logic and its table harness, which the model and
+# lane benches train on
+logic:
+	$(MAKE) -C rtl harness bench-build
+
+lane: netlist logic
 	signoff sim signoff/hardix.toml lane --corner typ
+
+include model/tables.mk
 
 # Plots for the documents, from the last lane run at typ; they need
 # matplotlib, which the tests do not
@@ -59,9 +66,9 @@ plots:
 # ------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------
-test: netlist unit signoff pending
+test: netlist logic unit signoff pending
 
-unit: tcl-test rtl-test channel-test
+unit: tcl-test rtl-test channel-test model-test
 
 tcl-test:
 	tclsh tests/all.tcl
@@ -72,7 +79,10 @@ rtl-test:
 channel-test:
 	python3 tests/test_channel.py
 
-signoff: netlist
+model-test:
+	python3 tests/test_model.py
+
+signoff: netlist logic
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

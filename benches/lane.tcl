@@ -1,13 +1,17 @@
 # ------------------------------------------------------------------
-# lane.tcl  PRBS7 through the transistor lane at one corner
+# lane.tcl  Transistor lane on the codes trained on the model
 # ------------------------------------------------------------------
-# Run by signoff from the project root, once a corner. Exits non-zero
-# when a simulation fails or a figure cannot be measured.
+# Run by signoff from the project root, once a corner. The model
+# bench's steps run first (block measurements, model, logic); the
+# transistor lane then runs with exactly the codes that the logic
+# found. Exits non-zero when a simulation fails or a figure cannot be
+# measured.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require hardix_measure
 package require hardix_lane
+source [file join $root benches model.tcl]
 
 # ------------------------------------------------------------------
 # Settings
@@ -19,11 +23,12 @@ set step          5e-12
 set max_step      20e-12
 set settle_bits   16
 set compare_bits  128
-set tail_bits     24
-set timing_bits   36
-set vref_code     16
-set trim_code     {0 0 0 0 0 0}
+set tail_bits     6
 set aggressor_offsets {42 85}
+
+# the lane's victim is DQ1 of byte 0
+set byte          0
+set victim_wire   1
 
 # serial position of each 1:4 tree output within a word
 set tree_order    {0 1 2 3}
@@ -49,55 +54,49 @@ set netlist  [need SIGNOFF_NETLIST]
 set workdir  [need SIGNOFF_DIR]
 set vdd      [need SIGNOFF_VDD]
 set corner   [need SIGNOFF_CORNER]
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 file mkdir $workdir
 
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
 # ------------------------------------------------------------------
-# Simulator set-up
+# Model and logic
 # ------------------------------------------------------------------
+if {[catch {model::run -training} model]} {
+    fail "model bench steps failed: $model"
+}
+set codes_file [file join [dict get $model tables] $corner.codes]
+if {[catch {lane::read_codes $codes_file} codes]} {
+    fail $codes
+}
+
+set strobe_code [dict get $codes strobe $byte]
+set swap        [dict get $codes swap $byte]
+set vref_code   [dict get $codes vref $byte]
+set trim_r      [dict get $codes trim "$byte $victim_wire r"]
+set trim_f      [dict get $codes trim "$byte $victim_wire f"]
+
 proc write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
 }
 
-set osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
-set init "set num_threads=1\nset ng_nomodcheck\nset noaskquit\n"
-foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-    append init "osdi [file join $osdi $model]\n"
-}
-write_file [file join $workdir .spiceinit] $init
-
-# ngspice reads .spiceinit from its working folder
-cd $workdir
-
 proc run_ngspice {deck} {
-    set log [file rootname $deck].log
-    set status [catch {exec -ignorestderr ngspice -b $deck -o $log 2>@1} message]
-    if {![file exists $log]} {
-        puts stderr "lane: ngspice left no log for $deck: $message"
-        exit 1
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{^Error} {^ERROR} {[Tt]imestep too small} {simulation\(s\) aborted} {[Ff]atal}} {
-        if {[regexp -line $pattern $text line]} {
-            puts stderr "lane: ngspice failed on $deck: $line"
-            exit 1
-        }
-    }
-    if {$status} {
-        puts stderr "lane: ngspice exited abnormally on $deck: $message"
-        exit 1
+    if {[catch {model::run_ngspice $deck} message]} {
+        fail $message
     }
 }
+
+model::spiceinit $workdir
+cd $workdir
 
 # ------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------
-# Repeated PRBS7 from a chosen phase
 proc serial_bits {count offset} {
     lane::pattern_from [measure::prbs7 127] $offset $count
 }
@@ -125,17 +124,21 @@ proc group_pwl {bits lane first_change} {
     return "pwl([join $points { }])"
 }
 
-# Serial stream at 1.2 Gb/s for an aggressor driver, bit i from
-# first + (i - 1) UI; complemented for the source inverter
-proc serial_pwl {bits first} {
-    global ui vdd
+# Half-rate stream into an aggressor's 600 MHz selector, complemented
+# for the source inverter. The selector passes its even input while
+# clk600 is high and its odd input while it is low, so the even input
+# changes in the middle of the low phase and the odd one in the middle
+# of the high phase, away from both switching edges.
+proc half_rate_pwl {bits parity} {
+    global period600 clock_start vdd
     set edge 40e-12
-    set level [expr {[lindex $bits 0] ? 0.0 : $vdd}]
+    set shift [expr {$parity ? 0.25 : -0.25}]
+    set level [expr {[lindex $bits $parity] ? 0.0 : $vdd}]
     set points [list 0 $level]
-    for {set i 1} {$i < [llength $bits]} {incr i} {
+    for {set i [expr {$parity + 2}]} {$i < [llength $bits]} {incr i 2} {
         set next [expr {[lindex $bits $i] ? 0.0 : $vdd}]
         if {$next != $level} {
-            set time [expr {$first + ($i - 1) * $ui - $edge / 2}]
+            set time [expr {$clock_start + ($i / 2 + $shift) * $period600}]
             lappend points [format %.5e $time] $level [format %.5e [expr {$time + $edge}]] $next
             set level $next
         }
@@ -155,26 +158,17 @@ proc thermometer {code} {
     return $wires
 }
 
-proc code_bits {code width} {
-    set bits {}
-    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
-        lappend bits [expr {($code >> $k) & 1}]
-    }
-    return $bits
-}
-
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
-# aggressors: "probe" toggles aggressor a every four UI from a known
-# time and holds b, to time the aggressor path; otherwise a list of
-# the first edge time of each aggressor's PRBS stream.
-proc write_deck {name code nbits saves aggressors} {
-    global root header netlist workdir vdd ui period600 word300 step max_step
-    global clock_start tx_reset_end rx_reset_end vref_code trim_code
-    global aggressor_offsets
+# The run ends tail_bits after the last compared bit, which leaves the
+# phase search at the pad and the last word read inside the waveform.
+proc write_deck {name nbits saves} {
+    global root header netlist workdir vdd ui period600 step max_step
+    global clock_start tx_reset_end rx_reset_end aggressor_offsets
+    global strobe_code swap vref_code trim_r trim_f
 
-    set stop [expr {$clock_start + ($nbits + 8) * $ui}]
+    set stop [expr {$rx_reset_end + $nbits * $ui}]
     set first_change [expr {$clock_start + 3 * $period600}]
 
     set deck "* Hardix lane, $name\n"
@@ -193,11 +187,17 @@ proc write_deck {name code nbits saves aggressors} {
     # balanced DC state, so one side of each pair is started high.
     set strobe xlane.xstb
     append deck ".ic v($strobe.xrx.dp)=$vdd v($strobe.xrx.dn)=0 v($strobe.rxp)=0 v($strobe.rxn)=$vdd\n"
-    append deck ".ic v($strobe.swp)=0 v($strobe.swn)=$vdd\n"
-    for {set node 1} {$node < 16} {incr node} {
-        append deck ".ic v($strobe.xline.p$node)=0 v($strobe.xline.n$node)=$vdd\n"
+    if {$swap} {
+        append deck ".ic v($strobe.swp)=$vdd v($strobe.swn)=0\n"
+    } else {
+        append deck ".ic v($strobe.swp)=0 v($strobe.swn)=$vdd\n"
     }
-    append deck ".ic v($strobe.linep)=0 v($strobe.linen)=$vdd v(xlane.clk)=0 v(xlane.clkb)=$vdd\n"
+    set low  [expr {$swap ? $vdd : 0}]
+    set high [expr {$swap ? 0 : $vdd}]
+    for {set node 1} {$node < 16} {incr node} {
+        append deck ".ic v($strobe.xline.p$node)=$low v($strobe.xline.n$node)=$high\n"
+    }
+    append deck ".ic v($strobe.linep)=$low v($strobe.linen)=$high v(xlane.clk)=$low v(xlane.clkb)=$high\n"
 
     append deck "\n* supplies\n"
     foreach supply {vdd_tx vdd_rx vdd_stb vdd_agg vdd_src} {
@@ -219,32 +219,29 @@ proc write_deck {name code nbits saves aggressors} {
     append deck "xrst_rx rst_rx_in rst_rx vdd_src 0 source_inverter\n"
 
     append deck "\n* victim gearbox output register\n"
-    set victim [serial_bits $nbits 0]
+    set victim [serial_bits [expr {$nbits + 24}] 0]
     for {set lane 0} {$lane < 4} {incr lane} {
         append deck "vdv$lane src_v$lane 0 [group_pwl $victim $lane $first_change]\n"
         append deck "xdiv$lane src_v$lane dsrc_v$lane vdd_src 0 source_inverter\n"
         append deck "xdfv$lane dv$lane dnv$lane clk300_tx dsrc_v$lane vdd_src vdd_src 0 sg13g2_dfrbp_1\n"
     }
 
-    append deck "\n* aggressor streams\n"
-    if {$aggressors eq "probe"} {
-        set probe_edge [expr {$rx_reset_end + 0.3 * $ui}]
-        append deck "vagg_a src_a 0 pulse($vdd 0 $probe_edge 40e-12 40e-12 [expr {4 * $ui - 40e-12}] [expr {8 * $ui}])\n"
-        append deck "vagg_b src_b 0 $vdd\n"
-    } else {
-        foreach tag {a b} first $aggressors offset $aggressor_offsets {
-            append deck "vagg_$tag src_$tag 0 [serial_pwl [serial_bits $nbits $offset] $first]\n"
+    append deck "\n* aggressor half-rate streams\n"
+    foreach tag {a b} offset $aggressor_offsets {
+        set bits [serial_bits [expr {$nbits + 24}] $offset]
+        foreach parity {0 1} side {even odd} {
+            append deck "vagg_${tag}_$side src_${tag}_$side 0 [half_rate_pwl $bits $parity]\n"
+            append deck "xagg_${tag}_$side src_${tag}_$side agg_${tag}_$side vdd_src 0 source_inverter\n"
         }
     }
-    append deck "xagg_a src_a agg_a vdd_src 0 source_inverter\n"
-    append deck "xagg_b src_b agg_b vdd_src 0 source_inverter\n"
 
     append deck "\n* lane\n"
-    set ports {dv0 dv1 dv2 dv3 agg_a agg_b clk600 clk600b rst_tx rst_rx 0 0}
-    foreach bit [code_bits $vref_code 5] { lappend ports [tie $bit vdd_stb] }
-    foreach bit $trim_code { lappend ports [tie $bit vdd_rx] }
-    foreach bit $trim_code { lappend ports [tie $bit vdd_rx] }
-    set ports [concat $ports [thermometer $code]]
+    set ports {dv0 dv1 dv2 dv3 agg_a_even agg_a_odd agg_b_even agg_b_odd clk600 clk600b rst_tx rst_rx 0}
+    lappend ports [tie $swap vdd_stb]
+    foreach bit [lane::code_bits $vref_code 5] { lappend ports [tie $bit vdd_stb] }
+    foreach bit [lane::code_bits $trim_r 6] { lappend ports [tie $bit vdd_rx] }
+    foreach bit [lane::code_bits $trim_f 6] { lappend ports [tie $bit vdd_rx] }
+    set ports [concat $ports [thermometer $strobe_code]]
     lappend ports clk300_tx clk300b_tx clk300_rx clk300b_rx q0 q1 q2 q3 w0 w1 w2 w3
     lappend ports vdd_tx vdd_rx vdd_stb vdd_agg 0
     append deck "xlane [join $ports { }] lane\n"
@@ -263,19 +260,22 @@ proc write_deck {name code nbits saves aggressors} {
 }
 
 # ------------------------------------------------------------------
-# Strobe code search
+# PRBS run
 # ------------------------------------------------------------------
-# The sampling phase is set on transistors. Short runs at five codes
-# give the clk edge phase at sampler R against code and the crossing
-# phase of its data, and the least code that puts clk mid-eye is kept,
-# then checked once more at that code. Phases repeat every clock period
-# (two UI), so the probe codes are spaced for a delay step under 1.6 ns
-# even at slow_hot, where the line spans about 4.2 ns. The same runs time the victim's
-# pad edges and the aggressor path, so the aggressors can switch with
-# the victim in the PRBS run.
+puts stderr "lane: transistor lane at $corner, strobe code $strobe_code, swap $swap, vref code $vref_code, trims $trim_r and $trim_f"
 
-set probes {v(xlane.xrx.xcap.sp_r) v(xlane.xrx.xcap.sn_r) v(xlane.xrx.xcap.ck_r)
-            v(xlane.pad_tx_v) v(xlane.pad_tx_a)}
+set total_bits [expr {$settle_bits + $compare_bits + $tail_bits}]
+set saves {v(xlane.pad_rx_v) v(xlane.pad_rx_a) v(xlane.pad_rx_b) v(clk300_rx) v(w0) v(w1) v(w2) v(w3)
+           v(xlane.xrx.xcap.sp_r) v(xlane.xrx.xcap.sn_r) v(xlane.xrx.xcap.ck_r)
+           v(xlane.xrx.xcap.sp_f) v(xlane.xrx.xcap.sn_f) v(xlane.xrx.xcap.ckb_f)}
+run_ngspice [write_deck prbs $total_bits $saves]
+
+puts stderr "lane: measurements"
+if {[catch {measure::read_table prbs.wave.txt} table]} {
+    fail $table
+}
+set time  [measure::column $table time]
+set half  [expr {$vdd / 2}]
 
 proc edges_after {times values threshold direction start} {
     set found {}
@@ -285,73 +285,6 @@ proc edges_after {times values threshold direction start} {
     return $found
 }
 
-proc timing_run {code} {
-    global probes timing_bits vdd ui period600 rx_reset_end
-    set name timing_$code
-    run_ngspice [write_deck $name $code $timing_bits $probes probe]
-    set table [measure::read_table $name.wave.txt]
-    set time  [measure::column $table time]
-    set diff {}
-    foreach p [measure::column $table [lindex $probes 0]] n [measure::column $table [lindex $probes 1]] {
-        lappend diff [expr {$p - $n}]
-    }
-
-    set start [expr {$rx_reset_end + 4 * $ui}]
-    set half [expr {$vdd / 2}]
-    set data  [edges_after $time $diff 0.0 both $start]
-    set clock [edges_after $time [measure::column $table [lindex $probes 2]] $half rise $start]
-    set pad   [edges_after $time [measure::column $table [lindex $probes 3]] $half both $start]
-    set aggressor [edges_after $time [measure::column $table [lindex $probes 4]] $half both $rx_reset_end]
-    if {[llength $data] < 8 || [llength $clock] < 4 || [llength $pad] < 8 || [llength $aggressor] < 2} {
-        puts stderr "lane: timing run at code $code found too few edges"
-        exit 1
-    }
-
-    # aggressor path delay from the first probe edge (source at 50 %)
-    set probe_mid [expr {$rx_reset_end + 0.3 * $ui + 20e-12}]
-    set aggressor_delay [expr {[lindex $aggressor 0] - $probe_mid}]
-
-    dict create data [lane::circular_mean $data $ui] \
-                clock [lane::circular_mean $clock $period600] \
-                pad [lane::circular_mean $pad $ui] \
-                aggressor_delay $aggressor_delay
-}
-
-set codes {0 32 64 96 127}
-set phases {}
-foreach probe_code $codes {
-    set timing [timing_run $probe_code]
-    lappend phases [dict get $timing clock]
-    if {$probe_code == 0} {
-        set target [expr {[dict get $timing data] + $ui / 2}]
-        set pad_phase [dict get $timing pad]
-        set aggressor_delay [dict get $timing aggressor_delay]
-    }
-}
-set code [lane::choose_code $codes $phases $target $ui]
-
-# one check at the chosen code
-set timing [timing_run $code]
-set miss [lane::phase_error [expr {[dict get $timing data] + $ui / 2}] [dict get $timing clock] $ui]
-set delays [lane::unwrap_delays $codes $phases $period600]
-set per_code [lane::local_slope $codes $delays $code]
-set code [expr {max(0, min(127, $code - round($miss / $per_code)))}]
-
-# ------------------------------------------------------------------
-# PRBS run
-# ------------------------------------------------------------------
-set total_bits [expr {$settle_bits + $compare_bits + $tail_bits}]
-set first_edge [expr {$pad_phase - $aggressor_delay}]
-while {$first_edge < $clock_start + $ui} {
-    set first_edge [expr {$first_edge + $ui}]
-}
-set saves {v(xlane.pad_rx_v) v(clk300_rx) v(w0) v(w1) v(w2) v(w3)}
-run_ngspice [write_deck prbs $code $total_bits $saves [list $first_edge $first_edge]]
-
-set table [measure::read_table prbs.wave.txt]
-set time  [measure::column $table time]
-set half  [expr {$vdd / 2}]
-
 # received words
 # The gearbox register is read at clk300 falling edges, mid-way
 # between its captures.
@@ -359,8 +292,7 @@ set start [expr {$rx_reset_end + $settle_bits * $ui}]
 set read_times [lrange [edges_after $time [measure::column $table v(clk300_rx)] $half fall $start] \
                     0 [expr {$compare_bits / 4 - 1}]]
 if {[llength $read_times] < $compare_bits / 4} {
-    puts stderr "lane: only [llength $read_times] words received"
-    exit 1
+    fail "only [llength $read_times] words received"
 }
 set words {}
 foreach column {v(w0) v(w1) v(w2) v(w3)} {
@@ -375,13 +307,53 @@ for {set word 0} {$word < [llength $read_times]} {incr word} {
 set result [measure::align $received [measure::prbs7 127]]
 
 # eye at the RX pad
-set pad [measure::column $table v(xlane.pad_rx_v)]
-set registered [lane::register_bits $time $pad $half $ui $start $compare_bits [measure::prbs7 127]]
-set eye_bits [lane::pattern_from [measure::prbs7 127] [dict get $registered offset] $compare_bits]
-set eye [measure::eye_height $time $pad $ui [expr {[dict get $registered t_centre] - $ui / 2}] $eye_bits]
+# Each pad is registered against the pattern on its own; the
+# aggressors leave on the victim's clk600 edges, so their bit grids
+# coincide with the victim's to within a fraction of a UI.
+set prbs [measure::prbs7 127]
+foreach tag {v a b} {
+    set pad($tag) [measure::column $table v(xlane.pad_rx_$tag)]
+    set registered($tag) [lane::register_bits $time $pad($tag) $half $ui $start $compare_bits $prbs]
+    if {[dict get $registered($tag) errors] > 0} {
+        fail "pad $tag does not carry the pattern: [dict get $registered($tag) errors] errors"
+    }
+}
+set t_centre [dict get $registered(v) t_centre]
+set eye_start [expr {$t_centre - $ui / 2}]
+set eye_bits [lane::pattern_from $prbs [dict get $registered(v) offset] $compare_bits]
+set eye [measure::eye_height $time $pad(v) $ui $eye_start $eye_bits]
+set width [measure::eye_width $time $pad(v) $ui $eye_start $eye_bits $half]
+
+# aggressor bits on the victim's UI grid
+# The fraction of a UI left over is the aggressor's own lead or lag,
+# which the model takes as its delay.
+foreach tag {a b} {
+    set lag [expr {([dict get $registered($tag) t_centre] - $t_centre) / $ui}]
+    set shift [expr {round($lag)}]
+    set aggressor_offset($tag) [expr {([dict get $registered($tag) offset] - $shift) % 127}]
+    set aggressor_delay($tag) [expr {$lag - $shift}]
+}
+
+# strobe edges against the data eye at both samplers
+set data_start [expr {$start + 4 * $ui}]
+foreach half_name {r f} clock_column {ck_r ckb_f} {
+    set diff {}
+    foreach p [measure::column $table v(xlane.xrx.xcap.sp_$half_name)] n [measure::column $table v(xlane.xrx.xcap.sn_$half_name)] {
+        lappend diff [expr {$p - $n}]
+    }
+    set crossings [edges_after $time $diff 0.0 both $data_start]
+    set clock [edges_after $time [measure::column $table v(xlane.xrx.xcap.$clock_column)] $half rise $data_start]
+    if {[llength $crossings] < 16 || [llength $clock] < 16} {
+        fail "too few edges at sampler $half_name"
+    }
+    set centre [expr {[lane::circular_mean $crossings $ui] + $ui / 2}]
+    set miss($half_name) [lane::phase_error $centre [lane::circular_mean $clock $ui] $ui]
+}
 
 # energy over the compared bits
-set supply [measure::read_table prbs.supply.txt]
+if {[catch {measure::read_table prbs.supply.txt} supply]} {
+    fail $supply
+}
 set supply_time [measure::column $supply time]
 set window_start [lindex $read_times 0]
 set window_end   [expr {$window_start + $compare_bits * $ui}]
@@ -389,18 +361,56 @@ foreach name {tx rx stb} {
     set energy($name) [measure::supply_energy $supply_time \
         [measure::column $supply i(vvdd_$name)] $vdd $window_start $window_end]
 }
-set per_bit [expr {($energy(tx) + $energy(rx) + $energy(stb) / 8.0) / $compare_bits}]
+
+# The DBI wire is a ninth lane whose energy is shared over the eight
+# data bits, as is the strobe path's.
+set lane_energy [expr {$energy(tx) + $energy(rx)}]
+set per_bit [expr {($lane_energy * 9.0 / 8.0 + $energy(stb) / 8.0) / $compare_bits}]
+
+# ------------------------------------------------------------------
+# Model against the transistors
+# ------------------------------------------------------------------
+puts stderr "lane: model prediction for the same bits"
+set victim_bits [join $eye_bits ""]
+foreach tag {a b} {
+    set aggressor_bits($tag) [join [lane::pattern_from $prbs $aggressor_offset($tag) $compare_bits] ""]
+}
+if {[catch {model::python eye --characterisation [dict get $model characterisation] \
+        --victim $victim_bits --aggressor-a $aggressor_bits(a) --aggressor-b $aggressor_bits(b) \
+        --delay-a $aggressor_delay(a) --delay-b $aggressor_delay(b)} output]
+        || [catch {model::figures_of $output} predicted]} {
+    fail "model eye prediction failed: $output"
+}
+set height_mv [expr {[dict get $eye height] * 1e3}]
+set width_ps  [expr {[dict get $width width] * 1e12}]
+if {$height_mv <= 0 || $width_ps <= 0} {
+    fail "the transistor eye at the RX pad is closed"
+}
+set height_error [expr {100.0 * abs([dict get $predicted eye_height_mv] - $height_mv) / $height_mv}]
+set width_error  [expr {100.0 * abs([dict get $predicted eye_width_ps] - $width_ps) / $width_ps}]
 
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
-puts "strobe_code = $code"
-puts [format "strobe_step_ps = %.2f" [expr {$per_code * 1e12}]]
-puts [format "strobe_miss_ps = %.1f" [expr {$miss * 1e12}]]
-puts "pad_errors = [dict get $registered errors]"
+foreach {name value} [dict get $model figures] {
+    puts "$name = $value"
+}
+puts "strobe_code = $strobe_code"
+puts "swap = $swap"
+puts "vref_code = $vref_code"
+puts "trim_r = $trim_r"
+puts "trim_f = $trim_f"
+puts [format "strobe_miss_r_ps = %.1f" [expr {$miss(r) * 1e12}]]
+puts [format "strobe_miss_f_ps = %.1f" [expr {$miss(f) * 1e12}]]
+puts "pad_errors = [dict get $registered(v) errors]"
 puts "errors = [dict get $result errors]"
 puts "bits = [dict get $result bits]"
-puts [format "eye_height_mv = %.1f" [expr {[dict get $eye height] * 1e3}]]
+puts [format "eye_height_mv = %.1f" $height_mv]
+puts [format "eye_width_ps = %.1f" $width_ps]
+puts [format "model_eye_height_mv = %.1f" [dict get $predicted eye_height_mv]]
+puts [format "model_eye_width_ps = %.1f" [dict get $predicted eye_width_ps]]
+puts [format "model_height_error_pct = %.2f" $height_error]
+puts [format "model_width_error_pct = %.2f" $width_error]
 puts [format "energy_pj_per_bit = %.3f" [expr {$per_bit * 1e12}]]
 foreach name {tx rx stb} {
     puts [format "energy_%s_pj = %.2f" $name [expr {$energy($name) * 1e12}]]

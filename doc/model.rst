@@ -1,0 +1,498 @@
+==================
+Hardix slice model
+==================
+
+1 Description
+=============
+
+The model predicts the eye of the 16-bit slice at a bit error ratio of
+1e-12 from block simulations made at the same corner. It is written in
+Python with numpy and lives in ``model/``. The model bench
+(``benches/model.tcl``) simulates the blocks on transistors at one corner,
+builds the model from them, writes the corner's lane tables, trains the
+logic on those tables with the logic's harness and prints the figures of
+Section 5. The lane bench sources the same script and calls
+``model::run -training``, which makes the tables and trains the logic but
+leaves out the drift and data runs and the drift figures. The model also
+predicts the eye at the RX pad for the lane's own bit pattern.
+
+Every number the model uses comes from a simulation of the project's
+blocks at the corner, from the budget of Section 4, which restates the
+budget of the architecture (Section 9), or from the stated mismatch of
+the samplers and wires that the transistor lane does not hold
+(Section 3.5). No figure is typed in.
+
+2 Block simulations
+===================
+
+All decks include the corner's header and netlist from signoff, so every
+block is a transistor schematic with its estimated wire loads. Sources
+reach the blocks through the bench inverters of ``benches/sources.spice``.
+The table lists the simulations made at each corner.
+
+.. list-table:: Block simulations of one corner
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Deck
+     - Circuit
+     - Measured
+   * - ``steps``
+     - Victim, both aggressors and the strobe pair, each a driver with its
+       pads and ESD, through the interposer into the far pads, the
+       aggressors' input stages, the strobe input stage and the victim's
+       splitter loaded by both StrongARMs in precharge.
+     - Rising and falling step responses at the RX pad and at both sampler
+       inputs, the victim for 10 ns, each aggressor for 5 ns; the pad
+       delay of data and strobe from the driver input.
+   * - ``steps_up``, ``steps_down``
+     - The victim of ``steps`` with the memory die 60 mV above the corner's
+       supply and the compute die 60 mV below, and the reverse.
+     - The victim's step responses with the dies' supplies 120 mV apart.
+   * - ``strobe_0``, ``strobe_64``, ``strobe_127``
+     - Strobe transmitter, strobe channel and pads, strobe path with the
+       delay line at one code, byte toggle, ``byte_load`` (its reference
+       from a kit-resistor divider) and the victim's two stub buffers,
+       each output loaded with 22 fF.
+     - Delay from the strobe pad to sampler R's clock (rising pad crossing
+       to the rising edge of ``ck_r``) and to sampler F's clock (falling
+       pad crossing to the rising edge of ``ckb_f``).
+   * - ``drift_up``, ``drift_down``, ``drift_temp``
+     - As ``strobe_0`` at byte 0's trained code, with the compute die 5 %
+       above and below the corner's supply, and 40 C away from the
+       corner's temperature inside the junction range.
+     - Strobe delay at each supply and temperature.
+   * - ``data_nominal``, ``data_up``, ``data_down``, ``data_temp``
+     - Victim driver toggling every UI with its neighbours' drivers held
+       low, the interposer, the far pads, the ladder and the victim's
+       splitter loaded by both StrongARMs in precharge, at the corner and
+       at the supplies and temperature of the drift runs.
+     - Data delay from the pad crossing of the reference to the zero
+       crossing at sampler R's input, rising and falling edges after
+       3 ns taken apart and averaged.
+   * - ``frontend``
+     - Ladder and splitter with a DC source holding the pad against the
+       reference.
+     - Ladder output at codes 0, 16 and 31, DC transfer from pad to sampler
+       input, the common mode at balance and the output noise.
+   * - ``trim``
+     - One StrongARM at that common mode, clocked by a bench clock.
+     - Input at which it decides 1, by bisection, at trim codes 0, 31
+       and 63.
+   * - ``divider``
+     - Input stage with its pad held low, entering calibration.
+     - Settling of the pad-side divider's middle node to 1 mV.
+
+The strobe path is started from its operating point at each code, because
+a jump of many units settles over several periods. The clock edges are
+paired with the pad edges by count, and the last one of each run is
+timed. The receiver lets the first pad edge pass unseen, so every delay
+carries one whole period, the same at every code, which moves no
+sampling phase.
+
+A strobe run stops 0.2 ns after the second clock edge of each half can
+have arrived, which is the third pad edge of its polarity (by 1.5 ns plus
+2.5 periods) plus the longest delay allowed for the run. Code 0 allows
+2.6 ns, above the 2.22 ns of the slowest corner. Codes 64 and 127 allow
+the delay measured at code 0 plus 36 ps a unit, 10 % above the slowest
+corner's unit delay. The drift runs allow 1.3 times the delay at the
+trained code, because 5 % less supply lengthens it by 20 % at slow_hot.
+The strobe runs take at most 30 ps a step, which moves the delay at code
+127 by 6 ps against 20 ps and saves a quarter of the run.
+
+The data path has its own runs, each from its own operating point, so no
+supply step has to settle through the front end's slow divider. The strobe runs carry none of the data lane, and the
+splitter, StrongARMs and ladder load only the data runs.
+
+3 Equations
+===========
+
+3.1 Pulses
+----------
+Time is counted from the driver's input edge of the bit sampled, and T is
+one UI (833.333 ps). A rising step s\ :sub:`r` from the low level L and a
+falling step s\ :sub:`f` from the high level H give two pulse responses:
+
+.. math::
+
+   p(t) = s_r(t) - s_r(t - T), \qquad q(t) = s_f(t - T) - s_f(t)
+
+The victim's waveform at a sampler input is L plus the sum of p over its
+1 bits, or H less the sum of q over its 0 bits.
+
+3.2 Peak-distortion eye
+-----------------------
+At sampling time t the lowest level of a 1 and the highest level of a 0
+over every bit pattern are taken from both pulses, with p\ :sub:`k` =
+p(t + kT):
+
+.. math::
+
+   V_1(t) = \min\Big(L + p_0 + \sum_{k \ne 0} \min(0, p_k),\;
+                     H - \sum_{k \ne 0} \max(0, q_k)\Big)
+
+   V_0(t) = \max\Big(L + \sum_{k \ne 0} \max(0, p_k),\;
+                     H - q_0 - \sum_{k \ne 0} \min(0, q_k)\Big)
+
+Each aggressor adds its crosstalk pulse x\ :sub:`j` (from its rising or
+falling step, whichever is larger at each instant). With no limit on
+switching, V\ :sub:`1` falls by the sum of min(0, x\ :sub:`j,k`) over
+every aggressor and UI, and V\ :sub:`0` rises by the sum of the positive
+parts. Transition-limiting DBI lets at most four of a byte's nine wires
+change state in one UI. Where more aggressors couple than that, the
+worst pattern is found by dynamic programming over the aggressors' joint
+state, one UI at a time, with at most four changes between UIs. The
+victim's own transition is not counted against the four, which keeps the
+bound safe. With the channel's two coupled neighbours the limit does not
+bind. Each aggressor's crosstalk is taken at the worst of -15 ps, 0 and
++15 ps of skew to the victim.
+
+3.3 Thresholds
+--------------
+The sampler decides 1 when the pad, less the reference, plus its
+pad-referred offset and trim transfer, is positive. The DC transfer
+F(v) from pad (less the reference at ladder code 16) to sampler input
+maps a pad-referred threshold onto the sampler waveform:
+
+.. math::
+
+   V_{th} = F\big(V_{ladder}(c) - V_{ladder}(16) - \textit{offset} - \textit{transfer}(n)\big)
+
+The StrongARM's input threshold at trim code n, mapped back through F,
+gives the pad-referred threshold theta(n). The table's offset is
+-theta(0) and its transfer is theta(0) - theta(n). Codes between the
+measured ones are linear in the magnitude bits, each sign on its own.
+Calibration is taken to land on the code with the least residual.
+
+3.4 Eye width and strobe margin at 1e-12
+----------------------------------------
+The eye is open at time t when V\ :sub:`1` lies above the threshold
+raised by the threshold error and V\ :sub:`0` below it lowered by the same
+error. The open interval's width, less the timing items of Section 4, is
+the eye width common to all 16 bits, taken at the worse half and the
+worse byte. The strobe margin is the distance from the trained sampling
+time of each half to the nearer edge of that interval, each edge moved in
+by half of the timing items, at the worse half and byte.
+
+The sampling time of sampler R at strobe code c is the strobe pad delay
+of a rising edge plus the delay from the pad to ``ck_r`` at c, taken
+modulo one UI about the eye; sampler F uses the falling edge and
+``ckb_f``. Swap exchanges the two clocks between the samplers. The delay
+at every code is the parabola through codes 0, 64 and 127, which follows
+the line's bow between its ends.
+
+3.5 Training windows
+--------------------
+A strobe code passes for a wire when the sampling times of both halves
+lie inside the peak-distortion eye of that wire, at its sampler's
+threshold (ladder code and trim residual) and shifted by its per-bit
+skew. The jitter items are left out, because training compares a few
+hundred words. The transistor victim (byte 0, DQ1) has the nominal
+offsets measured at the corner and no skew. The other 35 samplers add a
+seeded draw of 10 mV sigma to the nominal offset, and the other wires
+carry a seeded skew uniform within ±15 ps.
+
+3.6 Drift and retraining
+------------------------
+The position of the strobe against the data is the mean strobe delay of
+both halves less the data delay from pad to sampler input, each from the
+runs at the same supply and temperature. Its drift against supply comes
+from the runs 5 % above and below the corner's supply, and against
+temperature from the runs 40 C away and the nominal strobe delay at the
+same code with the data delay at the corner. The memory die's supply
+stays at the corner in these runs, because it moves strobe and data
+launch alike.
+
+The room before retraining is the strobe margin less 0.15 UI. Half of it
+goes to supply and half to temperature, each rounded down to whole 5 mV
+and 5 C, and the margin after both steps is printed. With no room both
+steps are zero and the margin is printed as it stands.
+
+3.7 Eye at the RX pad
+---------------------
+For the lane comparison, the pad waveform for given victim and aggressor
+bits is the sum of the measured pad step responses, one for each
+transition, with the aggressors' first bits delayed by a given number of
+UI. The eye height is the inner height at the best of 64 phases, as in
+the lane's measurement code. For the eye width the UI is split into 128
+phases, and a phase is open when every 1 lies above VDD/2 and every 0
+below it there. The width is the longest circular run of open phases
+times UI/128::
+
+   python3 -m model eye --characterisation RUN/blocks/characterisation.json \
+       --victim BITS --aggressor-a BITS --aggressor-b BITS --delay-a UI --delay-b UI
+
+4 Budget
+========
+
+The timing budget used at 1e-12 is that of the architecture (Section 9),
+with the half-to-half skew at its 20 ps limit unless the measured skew is
+larger. The table lists the items.
+
+.. list-table:: Timing and threshold budget
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Item
+     - Width
+     - Source
+   * - Random jitter, 5 ps rms on data and on strobe, ±7.03 sigma
+     - 99.4 ps
+     - specification
+   * - Strobe deterministic jitter, 30 ps peak
+     - 60 ps
+     - specification
+   * - Half-to-half skew
+     - 20 ps
+     - specification's limit
+   * - Per-bit skew within a byte, ±15 ps
+     - 30 ps
+     - architecture
+   * - Sampler aperture
+     - 30 ps
+     - architecture
+   * - Threshold error either way: 12 mV of trim residual and half a
+       ladder step
+     - from the eye's slope
+     - specification's limit and the ladder's simulated step
+   * - ISI and crosstalk at the sampler
+     - from the eye
+     - block simulations
+
+5 Figures
+=========
+
+The bench prints the figures below, all from the model on schematic
+block simulations. The training time counts the logic's word cycles at
+150 MHz, far-end waits included.
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``eye_width_ui``
+     - Peak-distortion eye width common to all 16 bits at 1e-12
+     - at least 0.4 UI
+   * - ``strobe_margin_ui``
+     - Trained strobe to the nearer edge of that eye
+     - at least 0.15 UI
+   * - ``training_us``
+     - Offset calibration and training, logic's cycles
+     - at most 40 us (stretch)
+   * - ``eye_width_split_up_ui``, ``eye_width_split_down_ui``
+     - Eye width with the memory die 120 mV above or below the compute
+       die, at the ladder code the logic chose on the split table
+     - reported
+   * - ``drift_ps_per_10mv``, ``drift_ps_per_c``
+     - Drift of the trained strobe against the data
+     - reported
+   * - ``retrain_supply_mv``, ``retrain_temp_c``, ``margin_after_step_ui``
+     - Retraining step and the margin left after it
+     - reported
+
+6 Results
+=========
+
+The table gives the figures of the model bench at each corner, from
+``signoff sim signoff/hardix.toml model --corner CORNER``. All are model
+figures on schematic block simulations. The strobe and ladder codes are
+those the logic's harness trained on the corner's tables, and the training
+time counts its word cycles with each far-end request acknowledged after
+150 cycles.
+
+.. list-table:: Model figures at each corner
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``eye_width_ui`` (UI)
+     - 0.5825
+     - 0.567
+     - 0.475
+     - 0.6073
+   * - ``strobe_margin_ui`` (UI)
+     - 0.2868
+     - 0.2666
+     - 0.2169
+     - 0.2806
+   * - ``training_us`` (us)
+     - 32.51
+     - 24.41
+     - 27.53
+     - 39.77
+   * - ``eye_width_split_up_ui`` (UI)
+     - 0.5374
+     - 0.5173
+     - 0.412
+     - 0.5815
+   * - ``eye_width_split_down_ui`` (UI)
+     - 0.5553
+     - 0.5582
+     - 0.4661
+     - 0.5365
+   * - ``strobe_code_byte0``
+     - 53
+     - 26
+     - 36
+     - 70
+   * - ``strobe_code_byte1``
+     - 53
+     - 26
+     - 36
+     - 70
+   * - ``vref_code_byte0``
+     - 15
+     - 16
+     - 13
+     - 16
+   * - ``vref_code_byte1``
+     - 15
+     - 16
+     - 14
+     - 17
+   * - ``data_centre_code``
+     - 16
+     - 16
+     - 13
+     - 17
+   * - ``strobe_range_ps`` (ps)
+     - 2706.3
+     - 4159.5
+     - 3901.6
+     - 1790.5
+   * - ``trim_step_mv`` (mV)
+     - 3.06
+     - 3.46
+     - 2.25
+     - 2.98
+   * - ``drift_ps_per_10mv`` (ps)
+     - -63.4
+     - -80.68
+     - -107.48
+     - -43.94
+   * - ``drift_ps_per_c`` (ps/C)
+     - 1.846
+     - 2.282
+     - 1.587
+     - 1.731
+   * - ``retrain_supply_mv`` (mV)
+     - 5
+     - 5
+     - 0
+     - 10
+   * - ``retrain_temp_c`` (C)
+     - 30
+     - 20
+     - 15
+     - 30
+   * - ``margin_after_step_ui`` (UI)
+     - 0.1823
+     - 0.1634
+     - 0.1883
+     - 0.1656
+
+The strobe path is very sensitive to the compute die's supply. From 5 %
+above to 5 % below the corner's supply, its delay from the pad to the
+samplers at the trained code grows from 1.82 ns to 2.59 ns at typ, while
+the data path from pad to sampler moves by 8 ps. Half of the room above
+0.15 UI is therefore spent by a supply step of 5 mV to 10 mV, and at
+slow_cold no whole 5 mV step is left. Retraining must rest on the periodic
+margin check rather than on a stated supply step. The trim step printed
+is the mean step from code 0 to code 31.
+
+7 Approximations
+================
+
+The model rests on these approximations, each chosen to keep the bound
+safe or the cost of the bench low.
+
+* The peak-distortion eye is the worst over every bit pattern, not only
+  PRBS7, and the front end is taken as linear around each edge when the
+  pulses are summed.
+* The step responses at the sampler inputs are taken with both StrongARMs
+  in precharge, so their kickback while clocked is left out.
+* The victim's own transitions are not counted against the four wires
+  that DBI lets change in one UI.
+* The swap cell is taken as exchanging the two sampler clocks exactly.
+* The ladder is linear between its measured ends. For the dies apart, the
+  ladder scales with the compute die's supply, the front-end transfer of
+  the corner is kept, and the aggressors' crosstalk scales with the memory
+  die's supply.
+* The trim transfer is linear in the magnitude bits between codes 0 and
+  31 of each sign, and code 32 is taken equal to code 0.
+* The vote noise is the front end's output noise referred to the pad; the
+  StrongARM's own noise is not included.
+* The temperature drift compares the run at the moved temperature with the
+  corner's delay at the same code, interpolated from codes 0, 64 and 127.
+* In the strobe runs the victim's stub outputs carry 22 fF a side in place
+  of their samplers, latches and wire, and a kit-resistor divider sets the
+  reference of ``byte_load``. The data path is timed in runs of its own
+  with the samplers' clocks held.
+
+8 Run time
+==========
+
+The block simulations of one corner cost about 5 CPU minutes. The six
+strobe runs take 27 s to 40 s each, of which about 3 s is the netlist
+setup and 3.5 s the operating point, and the rest is about 2.5 s of CPU
+a simulated ns of the strobe path. The bench with ``-training`` leaves
+out the three drift and four data runs, about 120 s. The table gives the
+CPU time of each run, reported by the bench, and of the whole bench
+(user time of ``signoff sim``), measured on a machine shared with other
+runs, where the same deck varied by up to 40 % from one run to the next.
+
+.. list-table:: CPU time of the model bench
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``steps``
+     - 24.2 s
+     - 24.4 s
+     - 27.0 s
+     - 25.8 s
+   * - ``steps_up``, ``steps_down``
+     - 16.6 s, 19.1 s
+     - 10.7 s, 11.5 s
+     - 12.8 s, 11.0 s
+     - 12.9 s, 10.9 s
+   * - ``strobe_0``, ``strobe_64``, ``strobe_127``
+     - 31.7 s, 32.4 s, 37.7 s
+     - 27.4 s, 31.1 s, 39.9 s
+     - 26.9 s, 26.2 s, 31.4 s
+     - 30.6 s, 29.9 s, 33.9 s
+   * - ``frontend``, ``trim``, ``divider``
+     - 11.9 s, 18.4 s, 1.7 s
+     - 11.6 s, 20.7 s, 1.3 s
+     - 11.2 s, 17.1 s, 1.5 s
+     - 9.2 s, 17.1 s, 1.9 s
+   * - ``drift_up``, ``drift_down``, ``drift_temp``
+     - 31.1 s, 30.8 s, 31.0 s
+     - 31.1 s, 34.0 s, 35.6 s
+     - 32.1 s, 28.4 s, 32.4 s
+     - 32.2 s, 26.4 s, 27.3 s
+   * - ``data_nominal``, ``data_up``, ``data_down``, ``data_temp``
+     - 6.8 s, 8.8 s, 4.4 s, 5.6 s
+     - 7.1 s, 6.3 s, 5.2 s, 7.0 s
+     - 5.2 s, 4.8 s, 5.5 s, 6.1 s
+     - 6.8 s, 8.1 s, 7.1 s, 6.1 s
+   * - Whole bench
+     - 318 s
+     - 310 s
+     - 284 s
+     - 292 s
+
+The earlier decks, which carried the victim's whole receiver and a
+victim lane with two aggressor front ends in every strobe run, cost 737 s
+to 780 s a corner on the same machine.

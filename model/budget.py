@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------
+# budget.py  Timing and threshold budget at 1e-12
+# ------------------------------------------------------------------
+import math
+
+UI = 833.333e-12                 # s, one bit at 1.2 Gb/s
+
+# jitter and skew
+Q_1E12 = 7.03                    # two-sided Gaussian multiple at 1e-12
+RANDOM_JITTER = 5e-12            # s rms, on data and on strobe
+STROBE_JITTER_PEAK = 30e-12      # s, deterministic, either side
+HALF_SKEW_LIMIT = 20e-12         # s, the specification's limit between halves
+BIT_SKEW = 15e-12                # s, each wire within a byte, either side
+APERTURE = 30e-12                # s, sampler
+
+# threshold
+TRIM_RESIDUAL = 12e-3            # V, the specification's residual after trim
+DBI_TOGGLE_LIMIT = 4             # wires of a byte that may change in one UI
+
+# training windows, and retraining
+EDGE_MARGIN = 0.15               # UI, trained strobe to the nearer edge
+
+
+def random_jitter_width():
+    """Width lost to random jitter on data and strobe together."""
+    return 2 * Q_1E12 * math.hypot(RANDOM_JITTER, RANDOM_JITTER)
+
+
+def timing_items(half_skew):
+    """The timing budget's items in seconds, with the half-to-half
+    skew at its limit or as measured, whichever is larger."""
+    return {
+        "random jitter": random_jitter_width(),
+        "strobe deterministic jitter": 2 * STROBE_JITTER_PEAK,
+        "half-to-half skew": max(HALF_SKEW_LIMIT, abs(half_skew)),
+        "per-bit skew": 2 * BIT_SKEW,
+        "sampler aperture": APERTURE,
+    }
+
+
+def threshold_error(ladder_step):
+    """Threshold error either side: trim residual and half a ladder step."""
+    return TRIM_RESIDUAL + ladder_step / 2

@@ -1,0 +1,430 @@
+# ------------------------------------------------------------------
+# test_model.py  Tests of the peak-distortion model
+# ------------------------------------------------------------------
+import os
+import subprocess
+import sys
+import tempfile
+import traceback
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import blocks, budget, drift, eye, pda, tables, trainer, waves  # noqa: E402
+from model.__main__ import read_codes  # noqa: E402
+from model.blocks import read_meta, read_results  # noqa: E402
+from model.waves import InputError  # noqa: E402
+
+STEP = 5e-12
+UI = 800e-12
+
+
+def ramp_step(levels=(0.8, 1.0)):
+    """Step that ramps to levels[0] over the first UI and to levels[1]
+    over the second, then holds."""
+    time = np.arange(0, 8 * UI, STEP)
+    first, second = levels
+    return np.interp(time, [0, UI, 2 * UI], [0, first, second])
+
+
+def raises(error, call, *args):
+    try:
+        call(*args)
+    except error:
+        return True
+    return False
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# ------------------------------------------------------------------
+# Peak distortion
+# ------------------------------------------------------------------
+def test_known_pulse_eye():
+    # Pulse cursors 0.8 and 0.2 with a linear precursor: by hand the
+    # eye at 0.5 opens from 0.625 UI to 1.5 UI after the edge, and at
+    # 1 UI a 1 sits no lower than 0.8 and a 0 no higher than 0.2.
+    rise = ramp_step()
+    fall = 1.0 - rise
+    times = np.arange(0.2 * UI, 2.2 * UI, STEP)
+    ones, zeros = pda.victim_contour(rise, fall, STEP, UI, times)
+    left, right = pda.open_interval(times, ones, zeros, 0.5, 0.5)
+    assert abs(left - 0.625 * UI) < 1e-12, left
+    assert abs(right - 1.5 * UI) < 1e-12, right
+    at_cursor = np.argmin(np.abs(times - UI))
+    assert abs(ones[at_cursor] - 0.8) < 1e-6 and abs(zeros[at_cursor] - 0.2) < 1e-6
+
+
+def test_threshold_band_narrows_eye():
+    rise = ramp_step()
+    times = np.arange(0.2 * UI, 2.2 * UI, STEP)
+    ones, zeros = pda.victim_contour(rise, 1.0 - rise, STEP, UI, times)
+    # a 0.1 band either way: 0.8 - 0.6 x > 0.6 gives x < 1/3
+    left, right = pda.open_interval(times, ones, zeros, 0.4, 0.6)
+    assert abs(right - (1 + 1 / 3) * UI) < 1e-12, right
+    assert abs(left - 0.75 * UI) < 1e-12, left
+
+
+def test_worse_edge_polarity_in_both_orders():
+    # A slow fall shuts the eye earlier than the rise; the contour takes
+    # the worse whichever polarity carries it.
+    fast = ramp_step()
+    slow = ramp_step((0.6, 1.0))
+    times = np.arange(0.2 * UI, 2.2 * UI, STEP)
+    one_a, zero_a = pda.victim_contour(fast, 1.0 - slow, STEP, UI, times)
+    one_b, zero_b = pda.victim_contour(slow, 1.0 - fast, STEP, UI, times)
+    one_c, zero_c = pda.victim_contour(slow, 1.0 - slow, STEP, UI, times)
+    at_cursor = np.argmin(np.abs(times - UI))
+    for ones, zeros in ((one_a, zero_a), (one_b, zero_b)):
+        assert abs(ones[at_cursor] - one_c[at_cursor]) < 1e-9
+        assert abs(zeros[at_cursor] - zero_c[at_cursor]) < 1e-9
+    assert abs(one_c[at_cursor] - 0.6) < 1e-6
+
+
+def test_shut_eye():
+    # A ramp over three UIs makes every cursor 1/3: a 1 can sit at 1/3
+    # and a 0 at 2/3.
+    time = np.arange(0, 8 * UI, STEP)
+    rise = np.interp(time, [0, 3 * UI], [0, 1])
+    times = np.arange(0.2 * UI, 4.2 * UI, STEP)
+    ones, zeros = pda.victim_contour(rise, 1.0 - rise, STEP, UI, times)
+    assert pda.open_interval(times, ones, zeros, 0.5, 0.5) is None
+
+
+# ------------------------------------------------------------------
+# Crosstalk under DBI
+# ------------------------------------------------------------------
+def made_up_coupling(order):
+    # Eight aggressors, each +c in one UI and -c in the next, c = 1..8 mV.
+    pulses = []
+    for c in order:
+        pulses.append(np.array([[c * 1e-3], [-c * 1e-3]]))
+    return pulses
+
+
+def test_dbi_bounds_crosstalk():
+    # Without DBI every aggressor adds its own c: 36 mV either way. With
+    # at most 4 toggles a UI only the 4 largest can swing between the
+    # two UIs, 8 + 7 + 6 + 5 = 26 mV.
+    for order in (range(1, 9), range(8, 0, -1)):
+        pulses = made_up_coupling(order)
+        down, up = pda.crosstalk_bounds(pulses, None)
+        assert abs(up[0] - 36e-3) < 1e-12 and abs(down[0] + 36e-3) < 1e-12
+        down, up = pda.crosstalk_bounds(pulses, 4)
+        assert abs(up[0] - 26e-3) < 1e-12, up
+        assert abs(down[0] + 26e-3) < 1e-12, down
+
+
+def test_dbi_limit_above_count_changes_nothing():
+    pulses = made_up_coupling(range(1, 3))
+    assert np.allclose(pda.crosstalk_bounds(pulses, 4), pda.crosstalk_bounds(pulses, None))
+
+
+# ------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------
+def test_budget_items():
+    items = budget.timing_items(5e-12)
+    assert abs(items["random jitter"] - 99.4e-12) < 0.1e-12
+    assert items["half-to-half skew"] == 20e-12
+    assert budget.timing_items(-26e-12)["half-to-half skew"] == 26e-12
+    assert abs(sum(budget.timing_items(0.0).values()) - 239.4e-12) < 0.1e-12
+
+
+# ------------------------------------------------------------------
+# Front end and trim
+# ------------------------------------------------------------------
+def made_up_front_end(gain=2.0):
+    from model.frontend import FrontEnd
+    pad = np.linspace(-0.6, 0.6, 241)
+    sampler = {"dc_pad": (pad + 0.6).tolist(), "dc_vref": [0.6] * pad.size,
+               "dc_diff_r": (gain * pad).tolist(), "dc_diff_f": (gain * pad).tolist(),
+               "vref_0": 0.51, "vref_16": 0.603, "vref_31": 0.696, "output_noise": 2e-3,
+               "strongarm_0": 0.004, "strongarm_31": -0.124, "strongarm_63": 0.128}
+    return FrontEnd(sampler, 16)
+
+
+def test_trim_transfer_and_offset():
+    # Thresholds at the StrongARM of +4, -124 and +128 mV behind a gain
+    # of 2 are +2, -62 and +64 mV at the pad: offset -2 mV, and the
+    # transfer runs to +64 mV at code 31 and -62 mV at code 63.
+    front = made_up_front_end()
+    assert abs(front.offset["r"] + 2e-3) < 1e-9
+    assert abs(front.transfer[31] - 64e-3) < 1e-9 and abs(front.transfer[63] + 62e-3) < 1e-9
+    assert abs(front.transfer[16] - 64e-3 * 16 / 31) < 1e-9
+    assert abs(front.noise - 1e-3) < 1e-9
+    assert abs(front.ladder_step - 0.186 / 31) < 1e-12
+
+
+def test_trim_takes_least_residual_in_both_orders():
+    # An offset of 11.4 mV needs -11.4 mV: code 37 leaves +1.4 mV and
+    # code 38 leaves -0.6 mV; and -11.4 mV mirrors it on the other sign.
+    front = made_up_front_end()
+    code, residual = front.best_trim(11.4e-3)
+    assert code == 38 and abs(residual + 0.6e-3) < 1e-9, (code, residual)
+    code, residual = front.best_trim(-11.4e-3)
+    assert code in (5, 6) and abs(residual) < 1.5e-3, (code, residual)
+    assert abs(front.best_trim(-11.4e-3)[1]) == min(abs(-11.4e-3 + front.transfer[c]) for c in range(64))
+
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+def test_ranges_round_trip():
+    passing = np.zeros(128, dtype=bool)
+    passing[3:9] = True
+    passing[100:128] = True
+    text = tables.ranges(passing)
+    assert text == "3:8,100:127", text
+    assert np.array_equal(tables.parse_ranges(text), passing)
+    assert tables.ranges(np.zeros(128, dtype=bool)) == "-"
+    assert raises(InputError, tables.parse_ranges, "5:200")
+
+
+def test_reference_trainer_takes_least_delay_whole_window():
+    wire = np.zeros(128, dtype=bool)
+    wire[0:10] = True        # touches code 0: not whole
+    wire[30:51] = True
+    wire[90:121] = True
+    assert trainer.reference_strobe_code([wire, wire]) == 40
+    other = wire.copy()
+    other[30:51] = False
+    assert trainer.reference_strobe_code([wire, other]) == 105
+    assert trainer.reference_strobe_code([other, wire]) == 105
+
+
+def table_text():
+    lines = ["# test table", "corner typ", "ui_ps 833.333", "settle_ns 40.0", "noise_mv 0.8",
+             "vref_mid 16", "vref_step_mv 5.8", "data_centre 16"]
+    lines += [f"transfer {code} {code * 0.1:.1f}" for code in range(64)]
+    lines += [f"offset {b} {w} {h} 1.0" for b in range(2) for w in range(9) for h in "rf"]
+    lines += [f"window {b} {w} {s} {v} 10:40" for b in range(2) for w in range(9)
+              for s in range(2) for v in range(32)]
+    return "\n".join(lines) + "\n"
+
+
+def test_table_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        good = write(folder, "good.table", table_text())
+        table = tables.read(good)
+        assert table["window"][0, 1, 0, 16][25] and not table["window"][0, 1, 0, 16][41]
+        assert raises(InputError, tables.read, os.path.join(folder, "missing.table"))
+        garbled = write(folder, "garbled.table", table_text().replace("offset 1 3 r 1.0", "offset 1 3 r x"))
+        assert raises(InputError, tables.read, garbled)
+        short = write(folder, "short.table", table_text().replace("transfer 5 0.5\n", ""))
+        assert raises(InputError, tables.read, short)
+
+
+# ------------------------------------------------------------------
+# Inputs from the simulations and the logic
+# ------------------------------------------------------------------
+def test_wave_table_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        good = write(folder, "good.txt", " time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+        assert np.allclose(waves.read_table(good)["v(a)"], [1, 2, 3])
+        assert raises(InputError, waves.read_table, os.path.join(folder, "missing.txt"))
+        assert raises(InputError, waves.read_table, write(folder, "b.txt", " time v(a)\n 0 1\n 1e-9 2x\n 2e-9 3\n"))
+        assert raises(InputError, waves.read_table, write(folder, "c.txt", " time v(a)\n 0 1\n 1e-9\n 2e-9 3\n"))
+        assert raises(InputError, waves.read_table, write(folder, "d.txt", " 0 1\n 1e-9 2\n"))
+        assert raises(InputError, waves.read_table, write(folder, "e.txt", " time v(a)\n 0 1\n 0 2\n 2e-9 3\n"))
+        assert raises(InputError, waves.read_table, write(folder, "f.txt", ""))
+
+
+def test_results_and_meta_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        good = write(folder, "a.log", "noise\nresult vref_0 = 0.5\n")
+        assert read_results(good) == {"vref_0": 0.5}
+        assert raises(InputError, read_results, write(folder, "b.log", "result vref_0 = abc\n"))
+        assert raises(InputError, read_results, write(folder, "c.log", "result vref_0 = 0.5\nresult failed = 1\n"))
+        assert raises(InputError, read_results, write(folder, "d.log", "no results here\n"))
+        assert raises(InputError, read_results, os.path.join(folder, "none.log"))
+        assert read_meta(write(folder, "a.meta", "vdd 1.2\nedge v 1e-9 2e-9\n"))[1] == ("edge", ["v", 1e-9, 2e-9])
+        assert raises(InputError, read_meta, write(folder, "b.meta", "# only a comment\n"))
+        assert raises(InputError, read_meta, os.path.join(folder, "none.meta"))
+
+
+def write_wave(folder, name, columns):
+    names = list(columns)
+    rows = zip(*(columns[key] for key in names))
+    text = " " + " ".join(names) + "\n" + "".join(" " + " ".join(f"{v:.6e}" for v in row) + "\n"
+                                                for row in rows)
+    return write(folder, name, text)
+
+
+def square(time, period, start, delay=0.0, high=1.2):
+    """Square wave of the given period rising at start + delay, with 20 ps edges."""
+    phase = np.mod(time - start - delay, period)
+    wave = np.interp(phase, [0, 20e-12, period / 2, period / 2 + 20e-12, period], [0, 1, 1, 0, 0])
+    return np.where(time < start + delay, 0.0, wave) * high
+
+
+def test_strobe_delay_known_answer():
+    period = 1.6667e-9
+    time = np.arange(0, 9e-9, 5e-12)
+    pad = square(time, period, 0.5e-9)
+    columns = {"time": time, "v(pad_p)": pad, "v(pad_n)": 1.2 - pad,
+               "v(ck_r)": square(time, period, 0.5e-9, 2.5e-9),
+               "v(ckb_f)": square(time, period, 0.5e-9 + period / 2, 2.8e-9)}
+    with tempfile.TemporaryDirectory() as folder:
+        write(folder, "s.meta", "code 7\nvdd 1.2\n")
+        write_wave(folder, "s.wave.txt", columns)
+        record = blocks.measure_strobe(folder, "s")
+        assert record["code"] == 7, record
+        assert abs(record["r"] - 2.5e-9) < 2e-12 and abs(record["f"] - 2.8e-9) < 2e-12, record
+        # a clock with a single edge in the run
+        short = dict(columns, **{"v(ck_r)": np.where(time < 4e-9, columns["v(ck_r)"], 0.0)})
+        write_wave(folder, "s.wave.txt", short)
+        assert raises(InputError, blocks.measure_strobe, folder, "s")
+        del columns["v(ckb_f)"]
+        write_wave(folder, "s.wave.txt", columns)
+        assert raises(InputError, blocks.measure_strobe, folder, "s")
+
+
+def test_data_delay_known_answer():
+    ui = 833e-12
+    time = np.arange(0, 6e-9, 5e-12)
+    pad = 0.4 + 0.4 * square(time, 2 * ui, 0.6e-9, high=1.0)
+    sampler = 0.1 * (square(time, 2 * ui, 0.6e-9, 120e-12, high=1.0) - 0.5)
+    columns = {"time": time, "v(pad_rx_v)": pad, "v(vref)": np.full(time.size, 0.6),
+               "v(sp_r)": 0.6 + sampler, "v(sn_r)": 0.6 - sampler}
+    with tempfile.TemporaryDirectory() as folder:
+        write(folder, "d.meta", "vdd 1.26\n")
+        write_wave(folder, "d.wave.txt", columns)
+        record = blocks.measure_data(folder, "d", 3e-9)
+        assert record["vdd"] == 1.26 and abs(record["data"] - 120e-12) < 2e-12, record
+        assert raises(InputError, blocks.measure_data, folder, "d", 5.5e-9)
+        write(folder, "d.meta", "\n")
+        assert raises(InputError, blocks.measure_data, folder, "d", 3e-9)
+
+
+def codes_text():
+    lines = ["result trained", "flags 0 none", "flags 1 none", "swap 0 0", "swap 1 0",
+             "strobe 0 40", "strobe 1 42", "vref 0 16", "vref 1 17"]
+    lines += [f"trim {b} {w} {h} 3" for b in range(2) for w in range(9) for h in "rf"]
+    lines += ["cycles 3000", "requests 4", "ack_cycles 64"]
+    return "\n".join(lines) + "\n"
+
+
+def test_codes_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        codes = read_codes(write(folder, "good.codes", codes_text()))
+        assert codes["strobe"] == {0: 40, 1: 42} and codes["cycles"] == 3000
+        assert raises(InputError, read_codes, os.path.join(folder, "none.codes"))
+        assert raises(InputError, read_codes, write(folder, "b.codes", codes_text().replace("strobe 1 42", "strobe 1")))
+        assert raises(InputError, read_codes, write(folder, "c.codes", codes_text().replace("cycles 3000\n", "")))
+        status = subprocess.run([sys.executable, "-m", "model", "figures", "--characterisation",
+                                 os.path.join(folder, "none.json"), "--codes", "x", "--codes-up", "x",
+                                 "--codes-down", "x"], cwd=ROOT, capture_output=True, text=True)
+        assert status.returncode != 0 and "model:" in status.stderr
+
+
+# ------------------------------------------------------------------
+# Eye at the pad
+# ------------------------------------------------------------------
+def square_wave(bits, ui, high=1.0, low=0.1, shift=None):
+    time = np.arange(0, (len(bits) + 1) * ui, 1e-12)
+    values = np.full(time.size, low)
+    for index, bit in enumerate(bits):
+        start = index * ui + (0 if shift is None else shift[index])
+        values[(time >= start) & (time < start + ui)] = high if bit else low
+    return time, values
+
+
+def test_pad_eye_height_and_width():
+    pattern = [0, 1] * 12 + [1, 1, 0, 0] * 4
+    time, values = square_wave(pattern, 833e-12)
+    height = eye.eye_height(time, values, 833e-12, 0.0, pattern)
+    assert abs(height - 0.9) < 1e-9, height
+    shifts = [(10e-12 if index % 3 else -10e-12) for index in range(len(pattern))]
+    time, values = square_wave(pattern, 833e-12, shift=shifts)
+    # edges 10 ps early and late leave 813 ps, in 6.5 ps phases
+    width = eye.eye_width(time, values, 833e-12, 0.55, 0.0, pattern)
+    assert abs(width - (833e-12 - 20e-12)) < 833e-12 / 128, width
+    # a 40 ps dip through the threshold in mid-UI: the open phases either
+    # side join across the UI boundary into one run
+    time, values = square_wave(pattern, 833e-12)
+    dip = np.abs(np.mod(time, 833e-12) - 416e-12) < 20e-12
+    dipped = np.where(dip, 0.55 - 0.2 * (values - 0.55), values)
+    wrapped = eye.eye_width(time, dipped, 833e-12, 0.55, 3e-12, pattern[:-1])
+    assert abs(wrapped - (833e-12 - 40e-12)) < 2 * 833e-12 / 128, wrapped
+    # threshold above every 1: shut
+    assert eye.eye_width(time, values, 833e-12, 1.05, 0.0, pattern) == 0.0
+    # bits one UI off: shut as well
+    assert eye.eye_width(time, values, 833e-12, 0.55, 0.0, pattern[1:] + [0]) == 0.0
+    assert raises(InputError, eye.eye_height, time, values, 833e-12, 0.0, [1] * 20)
+
+
+# ------------------------------------------------------------------
+# Retraining
+# ------------------------------------------------------------------
+class Line:
+    ui = budget.UI
+    vdd = 1.2
+
+    class timing:
+        data_delay = 100e-12
+
+        @staticmethod
+        def at(half, code):
+            return 1e-9 + code * 20e-12
+
+
+def drift_records(data_move=0.0, code=50):
+    nominal = 1e-9 + code * 20e-12
+    high = {"code": code, "vdd": 1.26, "temp": 25.0, "r": nominal - 100e-12, "f": nominal - 100e-12,
+            "data": 100e-12 - data_move}
+    low = {"code": code, "vdd": 1.14, "temp": 25.0, "r": nominal + 100e-12, "f": nominal + 100e-12,
+           "data": 100e-12 + data_move}
+    hot = {"code": code, "vdd": 1.2, "temp": 65.0, "r": nominal + 30e-12, "f": nominal + 50e-12,
+           "data": 100e-12}
+    return [high, low, hot]
+
+
+def test_retraining_step():
+    # 200 ps of strobe over 120 mV: -16.67 ps per 10 mV. 40 ps over
+    # 40 C: 1 ps/C. A margin of 0.3 UI leaves 125 ps of room, 62.5 ps
+    # to each: 35 mV (58.3 ps) and 60 C (60 ps).
+    margin = 0.3 * budget.UI
+    steps = drift.retraining(Line, drift_records(), 25.0, 40.0, 50, margin)
+    assert abs(steps["per_10mv"] + 16.667e-12) < 0.01e-12, steps
+    assert abs(steps["per_degree"] - 1e-12) < 1e-15, steps
+    assert abs(steps["supply_step"] - 0.035) < 1e-9, steps
+    assert abs(steps["temperature_step"] - 60.0) < 1e-9, steps
+    assert abs(steps["margin_after"] - (margin - 58.33e-12 - 60e-12)) < 0.01e-12, steps
+    # data moving with the strobe takes back part of the drift
+    moved = drift.retraining(Line, drift_records(50e-12), 25.0, 40.0, 50, margin)
+    assert abs(moved["per_10mv"] + 8.333e-12) < 0.01e-12, moved
+    # no room: no step, the margin as it stands
+    short = drift.retraining(Line, drift_records(), 25.0, 40.0, 50, 0.1 * budget.UI)
+    assert short["supply_step"] == 0 and short["margin_after"] == 0.1 * budget.UI
+    # a run at another code is not the trained code's
+    assert raises(InputError, drift.retraining, Line, drift_records(code=49), 25.0, 40.0, 50, margin)
+
+
+# ------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------
+def main():
+    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
+    passed = failed = 0
+    for test in tests:
+        try:
+            test()
+            passed += 1
+        except Exception:
+            failed += 1
+            print(f"FAIL {test.__name__}")
+            traceback.print_exc()
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
