@@ -6,13 +6,12 @@ strobe edges at the trunk while one code unit switches
 .include spice/strobe.spice
 .include spice/toggle.spice
 .include spice/ff_ms.spice
+.include spice/byte_load.spice
 
 .param code = 64
-
-* unit 65 switching instants, set from a first run
-.param up1 = 10n down1 = 13n up2 = 16n down2 = 19n
-.param up3 = 22n down3 = 25n up4 = 28n down4 = 31n
 .param period = 1.6667n
+.csparam supply_level = {vdd}
+.csparam strobe_period = {period}
 
 * A floating unit-cap node (switch off) has only junction leakage to
 * ground, and the operating point fails without a shunt.
@@ -21,9 +20,16 @@ strobe edges at the trunk while one code unit switches
 * ------------------------------------------------------------------
 * Supply and static controls
 * ------------------------------------------------------------------
-vsupply vdd_stb 0 {vdd}
-vswap   swap    0 0
-vrst    rst     0 0
+vsupply vdd_stb   0 {vdd}
+vother  vdd_other 0 {vdd}
+vswap   swap      0 0
+vrst    rst       0 0
+
+* reference for the other lanes' dividers in byte_load
+* Only their load on the shared nets matters here, so a kit-resistor
+* divider at mid-supply stands for the ladder.
+xrefu   vdd_other vref 0 rppd w=0.5u l=19.2u m=1 b=0
+xrefd   vref      0    0 rppd w=0.5u l=19.2u m=1 b=0
 
 * ------------------------------------------------------------------
 * Thermometer code
@@ -159,17 +165,13 @@ vt127  t127  0 {code >= 127 ? vdd : 0}
 * ------------------------------------------------------------------
 * Switched thermometer wire
 * ------------------------------------------------------------------
-* The PWL is the inverse of the wire, because a CMOS inverter drives it.
+* The source is the inverse of the wire, because a CMOS inverter drives
+* it; the control section steps it.
 .subckt wire_driver in out vdd vss
 xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends wire_driver
-.param edge = 30p
-vt65src t65_src 0 pwl(0 {vdd}
-+ {up1} {vdd} {up1+edge} 0 {down1} 0 {down1+edge} {vdd}
-+ {up2} {vdd} {up2+edge} 0 {down2} 0 {down2+edge} {vdd}
-+ {up3} {vdd} {up3+edge} 0 {down3} 0 {down3+edge} {vdd}
-+ {up4} {vdd} {up4+edge} 0 {down4} 0 {down4+edge} {vdd})
+vt65src t65_src 0 {vdd}
 
 * ------------------------------------------------------------------
 * Strobe drivers and 3 mm wires
@@ -213,18 +215,18 @@ xs stbp stbn swap rst t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t124 t125 t126 t127 clk clkb clk300 clk300b vdd_stb 0 strobe
 
 * ------------------------------------------------------------------
-* Trunk load: two stub buffers on 20 um stubs
+* The lane's two stubs and the byte's other eight lanes
 * ------------------------------------------------------------------
+* Each stub output carries a sampler clock, its retiming latches and
+* 20 um of stub, about 22 fF a side, as in byte_load.
 xstub_r clk clkb ck_r ckb_r vdd_stb 0 clock_buffer
 xstub_f clk clkb ck_f ckb_f vdd_stb 0 clock_buffer
-cw_stub_r_p clk  0 4f
-cw_stub_r_n clkb 0 4f
-cw_stub_f_p clk  0 4f
-cw_stub_f_n clkb 0 4f
-cload_r_p ck_r  0 20f
-cload_r_n ckb_r 0 20f
-cload_f_p ck_f  0 20f
-cload_f_n ckb_f 0 20f
+cw_ck_r  ck_r  0 22f
+cw_ckb_r ckb_r 0 22f
+cw_ck_f  ck_f  0 22f
+cw_ckb_f ckb_f 0 22f
+
+xbyte vref clk clkb clk300 clk300b vdd_other 0 byte_load
 
 * The cross-coupled pairs in the receiver, line and trunk each have a
 * metastable operating point. The values below are the state that the
@@ -249,81 +251,104 @@ cload_f_n ckb_f 0 20f
 .ic v(xs.linep)=0 v(xs.linen)={vdd} v(clk)=0 v(clkb)={vdd}
 
 .control
-set wr_singlescale
+set num_threads=1
+set supply_text = "$&supply_level"
+set period_text = "$&strobe_period"
 
-* first run: find the mid-transitions of the loaded node
-* Unit 65 is load[4] of stage 1, which sits on the inner node mp.
-tran 2p 8n
-let half = mean(v(vdd_stb)) / 2
-let period = 1.6667e-9
-meas tran tnode_r when v(xs.xline.xs1.mp)=$&half rise=1 td=6n
-meas tran tnode_f when v(xs.xline.xs1.mp)=$&half fall=1 td=6n
-* the wire crosses mid-supply about one inverter delay after the PWL edge
+* ==================================================================
+* Unit 65 switched on and off with the strobe running
+* ==================================================================
+* Unit 65 is load[4] of stage 1, on its inner node mp. It is switched
+* on and off just ahead of a rising transition of that node, then on
+* and off just ahead of a falling one, each step two periods after the
+* last: both directions at both phases where a step can pull the node
+* through its trip point.
+let start_periods = 6
+let first_stop = 0.3e-9 + start_periods * strobe_period
+stop when time = $&first_stop
+tran 10p 40n 0 20p
+let supply = $supply_text
+let period = $period_text
+let half = supply / 2
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(xs.xline.xs1.mp)=$&half rise=LAST
+meas tran t_fall when v(xs.xline.xs1.mp)=$&half fall=LAST
+if t_rise lt 0 or t_fall lt 0
+  echo "no transitions at stage 1 before the code steps"
+  quit 1
+end
+* the wire crosses mid-supply about one inverter delay after the step
 let lead = 25e-12
-let e1 = tnode_r + 2 * period - lead
-let e2 = tnode_r + 4 * period - lead
-let e3 = tnode_f + 6 * period - lead
-let e4 = tnode_f + 8 * period - lead
-let e5 = tnode_r + 10.25 * period - lead
-let e6 = tnode_r + 12.25 * period - lead
-let e7 = tnode_r + 14 * period + 30e-12 - lead
-let e8 = tnode_r + 16 * period - 30e-12 - lead
-alterparam up1 = $&e1
-alterparam down1 = $&e2
-alterparam up2 = $&e3
-alterparam down2 = $&e4
-alterparam up3 = $&e5
-alterparam down3 = $&e6
-alterparam up4 = $&e7
-alterparam down4 = $&e8
-let tstop = tnode_r + 24 * period
-* the second run opens a new plot, so the first run's results are carried
-* across as strings
-set node_rise = "$&tnode_r"
-set stop_time = "$&tstop"
-reset
-tran 2p $stop_time
-let half = mean(v(vdd_stb)) / 2
-let period = 1.6667e-9
-let tnode_r = $node_rise
+let now = time[length(time) - 1]
+let t_event = t_rise + period - lead
+while t_event lt now + 50e-12
+  let t_event = t_event + period
+end
+let events = 0 * vector(4)
+let events[0] = t_event
+let events[1] = t_event + 2 * period
+let t_event = t_fall + period - lead
+while t_event lt events[1] + 2 * period
+  let t_event = t_event + period
+end
+let events[2] = t_event
+let events[3] = t_event + 2 * period
+let step = 0
+while step lt 4
+  let t_event = events[step]
+  stop when time = $&t_event
+  resume
+  if step % 2 eq 0
+    alter vt65src dc = 0
+  else
+    alter vt65src dc = $&supply
+  end
+  let step = step + 1
+end
 
-* count edges over whole periods with the window edges away from the
-* edges being counted
-* The last switching event reaches clk about three periods after it
-* happens at slow_hot, so the window runs past 21 periods after tnode_r.
-let cycles = 20
-let wstart = tnode_r + 1 * period
+* The last step reaches the trunk about three periods later at
+* slow_hot, so the count runs five periods past it.
+let t_end = events[3] + 6 * period
+stop when time = $&t_end
+resume
+
+* ==================================================================
+* Edge count over whole periods around the steps
+* ==================================================================
+let wstart = events[0] - period
+let tclk_fall = -1
 meas tran tclk_fall when v(clk)=$&half fall=1 td=$&wstart
+if tclk_fall lt 0
+  echo "no clk edge before the code steps"
+  quit 1
+end
+let cycles = floor((t_end - period - tclk_fall) / period)
 let extra = 0
 let signal = 0
-while signal < 2
-  if signal = 0
-    let window_start = tclk_fall
-  else
+while signal lt 2
+  let window_start = tclk_fall
+  if signal eq 1
     let window_start = tclk_fall + period / 2
   end
   let window_end = window_start + cycles * period
   let count = 0
   let cursor = window_start
   let running = 1
-  while running = 1
-    let tedge = 0
-    if signal = 0
+  while running eq 1
+    let tedge = -1
+    if signal eq 0
       meas tran tedge when v(clk)=$&half rise=1 td=$&cursor
     else
       meas tran tedge when v(clkb)=$&half rise=1 td=$&cursor
     end
-    if tedge > cursor
-      if tedge < window_end
-        let count = count + 1
-        let cursor = tedge + 1e-12
-      else
-        let running = 0
-      end
+    if tedge gt cursor and tedge lt window_end
+      let count = count + 1
+      let cursor = tedge + 1e-12
     else
       let running = 0
     end
-    if count > 100
+    if count gt 100
       let running = 0
     end
   end

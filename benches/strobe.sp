@@ -246,34 +246,78 @@ while index < 5
   tran 2p 18n
 
   let half = mean(v(vdd_stb)) / 2
+  * Every measure is preset to -1, which no time in the run can be, and
+  * checked, so a failed one stops the run instead of keeping a value
+  * from the previous code.
+  let tpad = -1
   meas tran tpad when v(stbp)=v(stbn) rise=5
+  if tpad lt 0
+    echo "no strobe pad crossing at code $&c"
+    quit 1
+  end
   let t0 = tpad
   let tprev = t0
   * Each hop is one stage, shorter than half a period even at slow_hot and
   * code 127, so the first crossing after the previous one belongs to the
   * same edge. Hops of two stages lose the edge there.
+  let thop = -1
   meas tran thop when v(xs.ampp)=v(xs.ampn) cross=1 td=$&tprev
+  if thop lt tprev
+    echo "edge lost at the strobe amplifier, code $&c"
+    quit 1
+  end
   let tprev = thop
+  let thop = -1
   meas tran thop when v(xs.rxp)=v(xs.rxn) cross=1 td=$&tprev
+  if thop lt tprev
+    echo "edge lost at the strobe receiver, code $&c"
+    quit 1
+  end
   let tprev = thop
+  let thop = -1
   meas tran thop when v(xs.swp)=v(xs.swn) cross=1 td=$&tprev
+  if thop lt tprev
+    echo "edge lost at the swap cell, code $&c"
+    quit 1
+  end
   let tprev = thop
   let stage = 1
   while stage < 16
+    let thop = -1
     meas tran thop when v(xs.xline.p$&stage)=v(xs.xline.n$&stage) cross=1 td=$&tprev
+    if thop lt tprev
+      echo "edge lost at line stage $&stage, code $&c"
+      quit 1
+    end
     let tprev = thop
     let stage = stage + 1
   end
+  let thop = -1
   meas tran thop when v(xs.linep)=v(xs.linen) cross=1 td=$&tprev
+  if thop lt tprev
+    echo "edge lost at the line output, code $&c"
+    quit 1
+  end
   let tprev = thop
+  let tclkr = -1
+  let tclkf = -1
   meas tran tclkr when v(clk)=$&half rise=1 td=$&tprev
   meas tran tclkf when v(clk)=$&half fall=1 td=$&tprev
+  if tclkr lt tprev or tclkf lt tprev
+    echo "edge lost at the trunk, code $&c"
+    quit 1
+  end
   * the pad edge arrives as a falling clk edge when the path inverts,
   * and the clk rise then belongs to the opposite pad edge
   if tclkr < tclkf
     let delays[index] = (tclkr - t0) * 1e12
   else
+    let tpadf = -1
     meas tran tpadf when v(stbp)=v(stbn) fall=1 td=$&t0
+    if tpadf lt t0
+      echo "no falling strobe pad crossing at code $&c"
+      quit 1
+    end
     let delays[index] = (tclkr - tpadf) * 1e12
   end
   let dnow = delays[index]
@@ -284,13 +328,27 @@ while index < 5
   * power are taken on the steady cycle that follows the measured edge.
   if index = 4
     let tsteady = tclkr - 1e-12
+    let trise1 = -1
+    let tfall1 = -1
+    let trise2 = -1
     meas tran trise1 when v(clk)=$&half rise=1 td=$&tsteady
     meas tran tfall1 when v(clk)=$&half fall=1 td=$&trise1
     meas tran trise2 when v(clk)=$&half rise=1 td=$&tfall1
+    if trise1 lt 0 or tfall1 lt trise1 or trise2 lt tfall1
+      echo "no steady clk cycle at code 127"
+      quit 1
+    end
     let duty = 100 * (tfall1 - trise1) / (trise2 - trise1)
+    let vmax = -1
+    let vmin = 2
+    let isupply = 1
     meas tran vmax max v(clk) from=$&trise1 to=$&trise2
     meas tran vmin min v(clk) from=$&trise1 to=$&trise2
     meas tran isupply avg i(vsupply) from=$&trise1 to=$&trise2
+    if vmax lt 0 or vmin gt 1.5 or isupply ge 0
+      echo "clk swing or supply current not measured at code 127"
+      quit 1
+    end
     let swing = vmax - vmin
     let power = -isupply * 2 * half * 1e3
   end

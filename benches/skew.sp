@@ -1,0 +1,434 @@
+half-to-half skew of the capture cell at the first and last code
+* ------------------------------------------------------------------
+* skew.sp  Data and strobe skew between the two capture halves
+* ------------------------------------------------------------------
+.include spice/ff_ms.spice
+.include spice/ff_msm.spice
+.include spice/toggle.spice
+.include spice/splitter.spice
+.include spice/capture.spice
+.include spice/delay_line.spice
+.include spice/strobe.spice
+.include spice/byte_load.spice
+
+.param period = 1.6667n
+.param code_level = 0
+.csparam supply_level = {vdd}
+.csparam strobe_period = {period}
+
+* A floating unit-cap node (switch off) has only junction leakage to
+* ground, and the operating point fails without a shunt.
+.option rshunt = 1e12
+
+* ==================================================================
+* Supplies and static controls
+* ==================================================================
+vsupply vdd_stb   0 {vdd}
+vrx     vdd_rx    0 {vdd}
+vother  vdd_other 0 {vdd}
+vlo     lo        0 0
+vhi     hi        0 {vdd}
+vswap   swap      0 0
+vrst    rst       0 0
+
+* reference at mid-supply
+* Both halves share it and the skew does not depend on how it is made,
+* so a kit-resistor divider stands for the ladder here.
+xrefu vdd_stb vref 0 rppd w=0.5u l=19.2u m=1 b=0
+xrefd vref    0    0 rppd w=0.5u l=19.2u m=1 b=0
+
+* thermometer code, all units off (code 0) or on (code 127)
+vt1   t1 0 {code_level}
+vt2   t2 0 {code_level}
+vt3   t3 0 {code_level}
+vt4   t4 0 {code_level}
+vt5   t5 0 {code_level}
+vt6   t6 0 {code_level}
+vt7   t7 0 {code_level}
+vt8   t8 0 {code_level}
+vt9   t9 0 {code_level}
+vt10  t10 0 {code_level}
+vt11  t11 0 {code_level}
+vt12  t12 0 {code_level}
+vt13  t13 0 {code_level}
+vt14  t14 0 {code_level}
+vt15  t15 0 {code_level}
+vt16  t16 0 {code_level}
+vt17  t17 0 {code_level}
+vt18  t18 0 {code_level}
+vt19  t19 0 {code_level}
+vt20  t20 0 {code_level}
+vt21  t21 0 {code_level}
+vt22  t22 0 {code_level}
+vt23  t23 0 {code_level}
+vt24  t24 0 {code_level}
+vt25  t25 0 {code_level}
+vt26  t26 0 {code_level}
+vt27  t27 0 {code_level}
+vt28  t28 0 {code_level}
+vt29  t29 0 {code_level}
+vt30  t30 0 {code_level}
+vt31  t31 0 {code_level}
+vt32  t32 0 {code_level}
+vt33  t33 0 {code_level}
+vt34  t34 0 {code_level}
+vt35  t35 0 {code_level}
+vt36  t36 0 {code_level}
+vt37  t37 0 {code_level}
+vt38  t38 0 {code_level}
+vt39  t39 0 {code_level}
+vt40  t40 0 {code_level}
+vt41  t41 0 {code_level}
+vt42  t42 0 {code_level}
+vt43  t43 0 {code_level}
+vt44  t44 0 {code_level}
+vt45  t45 0 {code_level}
+vt46  t46 0 {code_level}
+vt47  t47 0 {code_level}
+vt48  t48 0 {code_level}
+vt49  t49 0 {code_level}
+vt50  t50 0 {code_level}
+vt51  t51 0 {code_level}
+vt52  t52 0 {code_level}
+vt53  t53 0 {code_level}
+vt54  t54 0 {code_level}
+vt55  t55 0 {code_level}
+vt56  t56 0 {code_level}
+vt57  t57 0 {code_level}
+vt58  t58 0 {code_level}
+vt59  t59 0 {code_level}
+vt60  t60 0 {code_level}
+vt61  t61 0 {code_level}
+vt62  t62 0 {code_level}
+vt63  t63 0 {code_level}
+vt64  t64 0 {code_level}
+vt65  t65 0 {code_level}
+vt66  t66 0 {code_level}
+vt67  t67 0 {code_level}
+vt68  t68 0 {code_level}
+vt69  t69 0 {code_level}
+vt70  t70 0 {code_level}
+vt71  t71 0 {code_level}
+vt72  t72 0 {code_level}
+vt73  t73 0 {code_level}
+vt74  t74 0 {code_level}
+vt75  t75 0 {code_level}
+vt76  t76 0 {code_level}
+vt77  t77 0 {code_level}
+vt78  t78 0 {code_level}
+vt79  t79 0 {code_level}
+vt80  t80 0 {code_level}
+vt81  t81 0 {code_level}
+vt82  t82 0 {code_level}
+vt83  t83 0 {code_level}
+vt84  t84 0 {code_level}
+vt85  t85 0 {code_level}
+vt86  t86 0 {code_level}
+vt87  t87 0 {code_level}
+vt88  t88 0 {code_level}
+vt89  t89 0 {code_level}
+vt90  t90 0 {code_level}
+vt91  t91 0 {code_level}
+vt92  t92 0 {code_level}
+vt93  t93 0 {code_level}
+vt94  t94 0 {code_level}
+vt95  t95 0 {code_level}
+vt96  t96 0 {code_level}
+vt97  t97 0 {code_level}
+vt98  t98 0 {code_level}
+vt99  t99 0 {code_level}
+vt100 t100 0 {code_level}
+vt101 t101 0 {code_level}
+vt102 t102 0 {code_level}
+vt103 t103 0 {code_level}
+vt104 t104 0 {code_level}
+vt105 t105 0 {code_level}
+vt106 t106 0 {code_level}
+vt107 t107 0 {code_level}
+vt108 t108 0 {code_level}
+vt109 t109 0 {code_level}
+vt110 t110 0 {code_level}
+vt111 t111 0 {code_level}
+vt112 t112 0 {code_level}
+vt113 t113 0 {code_level}
+vt114 t114 0 {code_level}
+vt115 t115 0 {code_level}
+vt116 t116 0 {code_level}
+vt117 t117 0 {code_level}
+vt118 t118 0 {code_level}
+vt119 t119 0 {code_level}
+vt120 t120 0 {code_level}
+vt121 t121 0 {code_level}
+vt122 t122 0 {code_level}
+vt123 t123 0 {code_level}
+vt124 t124 0 {code_level}
+vt125 t125 0 {code_level}
+vt126 t126 0 {code_level}
+vt127 t127 0 {code_level}
+
+* ==================================================================
+* Strobe drivers, 3 mm wires and pads
+* ==================================================================
+vclkp  clkp_src 0 pulse(0 {vdd} 0.3n 50p 50p {period/2-50p} {period})
+vclkn  clkn_src 0 pulse({vdd} 0 0.3n 50p 50p {period/2-50p} {period})
+xdrvp  clkp_src drvp vdd_stb 0 driver
+xdrvn  clkn_src drvn vdd_stb 0 driver
+
+* Six RC sections of 181 ohm/mm and 0.14 pF/mm with the 150 fF pad at
+* each end stand in for the interposer wire.
+.subckt wire3mm near far
+cnear near 0 150f
+r1 near w1 90.5
+c1 w1   0  70f
+r2 w1   w2 90.5
+c2 w2   0  70f
+r3 w2   w3 90.5
+c3 w3   0  70f
+r4 w3   w4 90.5
+c4 w4   0  70f
+r5 w4   w5 90.5
+c5 w5   0  70f
+r6 w5   far 90.5
+c6 far  0  70f
+cfar far 0 150f
+.ends wire3mm
+xwirep drvp stbp wire3mm
+xwiren drvn stbn wire3mm
+xesdp  stbp vdd_stb 0 pad_esd
+xesdn  stbn vdd_stb 0 pad_esd
+
+* ==================================================================
+* Data: driver, 3 mm wire and pad
+* ==================================================================
+* The driver's input is stepped by the control section, so that each
+* data edge reaches the followers mid-way between the two samplers'
+* clock edges, where training puts it.
+vdata  data_src 0 0
+xdrvd  data_src drvd vdd_stb 0 driver
+xwired drvd pad wire3mm
+xesdd  pad vdd_rx 0 pad_esd
+
+* ==================================================================
+* Strobe path, capture cell and the byte's other eight lanes
+* ==================================================================
+xs stbp stbn swap rst t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
++ t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52
++ t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70
++ t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88
++ t89 t90 t91 t92 t93 t94 t95 t96 t97 t98 t99 t100 t101 t102 t103 t104 t105
++ t106 t107 t108 t109 t110 t111 t112 t113 t114 t115 t116 t117 t118 t119 t120
++ t121 t122 t123 t124 t125 t126 t127
++ clk clkb clk300 clk300b vdd_stb 0 strobe
+
+xdut pad vref lo clk clkb rst
++ lo lo lo lo lo lo
++ lo lo lo lo lo lo
++ r f vdd_rx 0 capture
+* retimed outputs to the 1:4 tree, 20 um away
+cw_r r 0 4f
+cw_f f 0 4f
+
+xbyte vref clk clkb clk300 clk300b vdd_other 0 byte_load
+
+* The cross-coupled pairs in the receiver, line and trunk each have a
+* metastable operating point. The values below are the state that the
+* pads set at time zero, and they keep the solver off the balanced one.
+* The SR latches start reset, as their samplers have not evaluated.
+.ic v(xs.xrx.dp)={vdd} v(xs.xrx.dn)=0 v(xs.rxp)=0 v(xs.rxn)={vdd}
+.ic v(xs.swp)=0 v(xs.swn)={vdd}
+.ic v(xs.xline.p1)=0 v(xs.xline.n1)={vdd}
+.ic v(xs.xline.p2)=0 v(xs.xline.n2)={vdd}
+.ic v(xs.xline.p3)=0 v(xs.xline.n3)={vdd}
+.ic v(xs.xline.p4)=0 v(xs.xline.n4)={vdd}
+.ic v(xs.xline.p5)=0 v(xs.xline.n5)={vdd}
+.ic v(xs.xline.p6)=0 v(xs.xline.n6)={vdd}
+.ic v(xs.xline.p7)=0 v(xs.xline.n7)={vdd}
+.ic v(xs.xline.p8)=0 v(xs.xline.n8)={vdd}
+.ic v(xs.xline.p9)=0 v(xs.xline.n9)={vdd}
+.ic v(xs.xline.p10)=0 v(xs.xline.n10)={vdd}
+.ic v(xs.xline.p11)=0 v(xs.xline.n11)={vdd}
+.ic v(xs.xline.p12)=0 v(xs.xline.n12)={vdd}
+.ic v(xs.xline.p13)=0 v(xs.xline.n13)={vdd}
+.ic v(xs.xline.p14)=0 v(xs.xline.n14)={vdd}
+.ic v(xs.xline.p15)=0 v(xs.xline.n15)={vdd}
+.ic v(xs.linep)=0 v(xs.linen)={vdd} v(clk)=0 v(clkb)={vdd}
+.ic v(xdut.hold_r)=0 v(xdut.hold_f)=0
+
+.control
+set num_threads=1
+set supply_text = "$&supply_level"
+set period_text = "$&strobe_period"
+
+* ==================================================================
+* Code 0 then code 127, a short transient each
+* ==================================================================
+* Each run waits until the line has filled and the sampler clocks run
+* steadily. At code 0 four data edges follow, each at the centre of a
+* half of the clock period: falling in R's half (R evaluating, F in
+* precharge), rising in F's, falling in F's and rising in R's. A first
+* data edge, long before the clocks arrive, gives the pad-to-follower
+* delay that places them. Code 127 takes the strobe skew only.
+let strobe_skew = 0 * vector(2)
+set path_text = "0"
+let run = 0
+while run lt 2
+  if run eq 1
+    delete all
+    alterparam code_level = $supply_text
+    alter vdata dc = 0
+    reset
+  end
+  stop when time = 0.5n
+  tran 10p 30n 0 20p
+  let supply = $supply_text
+  let period = $period_text
+  let half = supply / 2
+  if run eq 0
+    alter vdata dc = $&supply
+  end
+  let t_probe = time[length(time) - 1]
+
+  * Wait for a third clk edge at sampler R with sampler F's edge half a
+  * period after it: the first edges out of the operating point come
+  * through narrowed, and the second still reads 2.5 ps of strobe skew
+  * more than the third at typ.
+  let t_poll = 3e-9
+  let steady = 0
+  while steady eq 0
+    stop when time = $&t_poll
+    resume
+    let t_r = -1
+    let t_f = -1
+    meas tran t_r when v(xdut.ck_r)=$&half rise=3
+    if t_r gt 0
+      meas tran t_f when v(xdut.ckb_f)=$&half rise=1 td=$&t_r
+      if t_f gt 0 and abs(t_f - t_r - period / 2) lt period / 8
+        let steady = 1
+      end
+    end
+    let t_poll = t_poll + period / 2
+    if t_poll gt 25e-9
+      echo "no steady sampler clocks at run $&run"
+      quit 1
+    end
+  end
+  let t_r = -1
+  meas tran t_r when v(xdut.ck_r)=$&half rise=LAST
+  let strobe_skew[run] = -1
+  if run eq 0
+    * pad-to-follower delay of the data path, from the first edge
+    let t_cross = -1
+    meas tran t_cross when v(xdut.sp_r)=v(xdut.sn_r) rise=1
+    if t_cross lt 0 or t_cross gt t_r
+      echo "first data edge not at the followers before the clocks"
+      quit 1
+    end
+    let path = t_cross - t_probe
+
+    * four data edges from the next R half
+    let now = time[length(time) - 1]
+    let centre = t_r + period / 4
+    while centre - path lt now + 50e-12
+      let centre = centre + period
+    end
+    let edges = 0 * vector(4)
+    compose offsets values 0 0.5 1.5 2
+    let edge = 0
+    while edge lt 4
+      let edges[edge] = centre + offsets[edge] * period
+      let step_at = edges[edge] - path
+      stop when time = $&step_at
+      resume
+      if edge % 2 eq 0
+        alter vdata dc = 0
+      else
+        alter vdata dc = $&supply
+      end
+      let edge = edge + 1
+    end
+    let t_end = edges[3] + period / 2
+    stop when time = $&t_end
+    resume
+
+    * data skew, R's follower crossing less F's, on each edge
+    let data_skew = 0 * vector(4)
+    let edge = 0
+    while edge lt 4
+      let t_from = edges[edge] - period / 4
+      let t_rr = -1
+      let t_ff = -1
+      meas tran t_rr when v(xdut.sp_r)=v(xdut.sn_r) cross=1 td=$&t_from
+      meas tran t_ff when v(xdut.sp_f)=v(xdut.sn_f) cross=1 td=$&t_from
+      if t_rr lt 0 or t_ff lt 0 or abs(t_rr - t_ff) gt period / 8
+        echo "data edge $&edge not found at both followers"
+        quit 1
+      end
+      let data_skew[edge] = t_rr - t_ff
+      let edge = edge + 1
+    end
+    let d0 = data_skew[0]
+    let d1 = data_skew[1]
+    let d2 = data_skew[2]
+    let d3 = data_skew[3]
+    set data0_text = "$&d0"
+    set data1_text = "$&d1"
+    set data2_text = "$&d2"
+    set data3_text = "$&d3"
+  end
+
+  * strobe skew: clkb at sampler F's pin against clk at sampler R's,
+  * less half a period, on the last steady clk edge
+  let t_ff = -1
+  meas tran t_ff when v(xdut.ckb_f)=$&half rise=1 td=$&t_r
+  if t_ff lt 0
+    echo "sampler F clock edge not found at run $&run"
+    quit 1
+  end
+  let skew_now = (t_ff - t_r) - period / 2
+  if abs(skew_now) gt period / 8
+    echo "F clock edge not half a period after R's at run $&run"
+    quit 1
+  end
+  if run eq 0
+    set strobe0_text = "$&skew_now"
+  else
+    set strobe127_text = "$&skew_now"
+  end
+  let run = run + 1
+end
+
+* ==================================================================
+* Figures
+* ==================================================================
+let fall_r_ps = 1e12 * $data0_text
+let rise_f_ps = 1e12 * $data1_text
+let fall_f_ps = 1e12 * $data2_text
+let rise_r_ps = 1e12 * $data3_text
+let strobe0_ps = 1e12 * $strobe0_text
+let strobe127_ps = 1e12 * $strobe127_text
+echo "data skew R-F, falling: $&fall_r_ps ps in R's half, $&fall_f_ps ps in F's"
+echo "data skew R-F, rising: $&rise_r_ps ps in R's half, $&rise_f_ps ps in F's"
+echo "strobe skew F-R less half a period: $&strobe0_ps ps (code 0), $&strobe127_ps ps (code 127)"
+let data_ps = abs(fall_r_ps)
+if abs(rise_f_ps) gt data_ps
+  let data_ps = abs(rise_f_ps)
+end
+if abs(rise_r_ps) gt data_ps
+  let data_ps = abs(rise_r_ps)
+end
+if abs(fall_f_ps) gt data_ps
+  let data_ps = abs(fall_f_ps)
+end
+let strobe_ps = abs(strobe0_ps)
+if abs(strobe127_ps) gt strobe_ps
+  let strobe_ps = abs(strobe127_ps)
+end
+* Data and strobe skew are added as magnitudes, so neither can hide
+* the other.
+let combined = data_ps + strobe_ps
+echo "data_skew_ps = $&data_ps"
+echo "strobe_skew_ps = $&strobe_ps"
+echo "combined_ps = $&combined"
+.endc
+.end
