@@ -1,6 +1,6 @@
-=====================
+======================
 Hardix design failures
-=====================
+======================
 
 Each note gives a failure met while the lane was designed, its cause and
 its fix. Figures come from schematic simulation at the corner named.
@@ -248,3 +248,288 @@ times the planned one CPU second a bit. Limiting the internal step to
 and driving the neighbours at their drivers instead of through their
 own serializers brought it to 17 s. The neighbours' streams are timed
 from the victim's pad edges, so they still switch with the victim.
+
+8 Slice logic
+=============
+
+8.1 Two variable indices rejected by Icarus
+-------------------------------------------
+Icarus 13 refuses a select with two variable indices into a packed array
+(``word[b][lane]`` inside a loop), so the first reset test did not
+elaborate although Verilator and Yosys took the same code. Such selects
+are now made in generate loops with constant indices, or through a flat
+vector with one variable index.
+
+8.2 Rotation missed behind a late far end
+-----------------------------------------
+With a far end that switched its pattern 60 words after its acknowledge,
+word alignment tried rotations 0 to 2 on PRBS7 before the frames arrived
+and ended with ``alignment_failed``. The rotation search now goes round
+the eight rotations twice, and eye training waits until each byte shows a
+moving wire for 16 words.
+
+8.3 Arrival check stalled by one wire
+-------------------------------------
+The first arrival check before eye training waited for 16 words in which
+every wire was moving. A stuck wire never moves, so the stuck-lane case
+ended in ``timeout`` instead of ``no_eye``. One moving wire a byte is
+enough to show that the far end has switched, and a dead wire is left for
+eye training to find.
+
+8.4 Vref search stopped on a flat top
+-------------------------------------
+The window width comes in whole strobe codes and stays flat over several
+ladder codes near its top. A survey that walked across the ladder only
+while the window widened stopped on a flat run and chose ladder code 22
+against a data centre of 26 at slow_hot with the supplies apart. The
+survey now walks out from the middle on both sides until the window is
+2 codes narrower than the widest, and the fine search is centred on the
+middle of the widest survey codes.
+
+8.5 Margin result lost with a failed realignment
+------------------------------------------------
+The margin check set its result only after realigning, so a drift large
+enough to spoil the realignment ended the run failed with no margin
+result. The result is now set once both probes are judged.
+
+8.6 Lane model errors of the bench
+----------------------------------
+Two errors were in the bench's lane model, not in the logic. A stuck wire
+was applied in calibration too, although calibration disconnects the pad,
+so the stuck lane was flagged ``out_of_trim_range``. The bit a sampler
+returns was shifted by the number of that wire's own windows below the
+code, so a window clipped to code 0 on one wire only moved that wire by a
+bit and alignment failed. Every wire of a byte now takes its shift from
+the gaps between wire 0's windows.
+
+8.7 Coarse steps jumped the crossing
+------------------------------------
+On the model's typ tables the eyes are about 33 strobe codes wide and the
+crossings between them 4 to 6 codes. With the supplies apart, coarse
+steps of eight codes passed at code 32 and again at 40, so the sweep saw
+one run from code 0 to 104, cut at the low end, and ended in ``no_eye``.
+Steps of four codes then failed on a copy of the typ table with its codes
+scaled by 0.68, as the longer steps of the slow corners would give: a
+crossing of three codes lay between two probes, two eyes were taken as
+one window, and the re-centred code fell in the crossing. The coarse step
+is now two codes, which finds any crossing of two codes or more, and each
+edge then takes one more probe.
+
+8.8 Bisection wrapped at the top of the line
+--------------------------------------------
+The midpoint of two strobe codes was summed in seven bits, so a high
+bracket of 64 and 72 gave code 4, and eye training walked between the two
+ends of the line until its time-out. Midpoints are summed in eight bits,
+and the bench has a whole window at codes 70 to 118.
+
+9 Sampler, skew and delay benches
+=================================
+
+9.1 Stops of one transient halted the next
+------------------------------------------
+The sampler bench pauses its transients at chosen times to read a
+decision and move the pad. ngspice keeps ``stop`` conditions after an
+analysis ends, so the stops of the calibration run also halted the
+data-mode run, each decision was read at the wrong moment and the first
+searches ended 2 mV off. The bench clears them with ``delete all`` before
+the second transient.
+
+9.2 Decision read before the latch had taken it
+-----------------------------------------------
+Near its threshold the StrongARM took 450 ps from its clock edge to a
+settled SR latch at typ (2 mV at the pad). Read 0.2 ns or 0.45 ns after
+the edge, the latch still held the previous decision. Every decision is
+now read about 1 ns after its edge, after the other half's edge.
+
+9.3 Reference lifted on leaving calibration
+-------------------------------------------
+Leaving calibration takes the pad-side divider's current off the
+ladder, and vref rose by 11 mV and took about 20 ns to return at typ.
+Thresholds read during that time were 2 mV off, because the two
+dividers do not track a moving reference alike. The bench starts data
+mode from its own operating point. In the byte, nine lanes leave
+calibration together on one ladder, which was not simulated.
+
+9.4 Pad moved between the two halves' edges
+-------------------------------------------
+Moving the pad half a period before each half's edge, to search both
+halves in one run, reads about 7 % of the difference between the two
+levels as offset (a code-0 threshold of -1.33 mV against 0.04 mV when
+the other half sat 20 mV away). The residual searches keep both halves
+near zero, where this is small; it is a bound on the untrimmed figure.
+
+9.5 Vectors that did not start at zero
+--------------------------------------
+``vector(2)`` in ngspice holds 0 and 1, so per-half state started with
+the second half already bracketed and flagged. State vectors are now
+made as ``0 * vector(n)``.
+
+9.6 Loose tolerances in the delay line
+--------------------------------------
+With the truncation tolerance at 15, reltol at 2e-3 and a 50 ps step
+limit, the delay at code 0 came out 123 ps late and single steps up to
+13 ps off against a run with a 2 ps step. With the default tolerances and
+a 20 ps step limit the steps agree within 1.5 ps and the delays sit
+21 ps late. The skew bench read the strobe skew 6 ps off with the loose
+settings, and all strobe benches use the defaults.
+
+9.7 Trim thresholds that depend on the path to them
+---------------------------------------------------
+A sampler measured again at code 0 after a sweep of 16 codes read 0.4 mV
+and 1.1 mV lower than at the start, and steps measured in the trim
+fixture alternate between about 2.4 mV and 3.5 mV, with single steps of
+5.5 mV to 5.7 mV at sign 1. The same steps taken through the whole
+front end (codes 41 to 42 and 55 to 56) read 3.3 mV to 3.9 mV. An
+approach from below at every code, which gives each decision the same
+history, did not finish within 220 cycles and was dropped. The cause is
+not settled.
+
+10 Model bench
+==============
+
+10.1 Strobe runs in one simulator session lost the strobe
+---------------------------------------------------------
+The first model bench ran every strobe code in one ngspice session,
+changing the code with ``alterparam`` and ``reset``. After the reset the
+start-up conditions of the receiver and the line were no longer applied,
+the line settled in its balanced state and no clock edge reached the
+samplers in any run. Each code and supply now has its own deck.
+
+10.2 Code jumps settle over several periods
+-------------------------------------------
+A single transient that stepped the code from 16 to 64 and then to 127
+gave delays that still rose from one edge to the next: 1921 ps, then
+2380 ps, against 2387 ps from a run started at code 64. Jumps of many
+units settle slowly, so every code starts from its own operating point.
+
+10.3 First strobe edge unseen
+-----------------------------
+The receiver lets the first pad edge after start-up pass without a clock
+edge, so the first clock edge belongs to the second pad edge and the
+settled one to the third. Runs sized for the second pad edge ended with
+one edge of ``ckb_f`` at 5 % below the supply at typ. Clock edges are now
+paired with pad edges by count and each run lasts a period longer. The
+pairing adds one period to every delay alike and moves no phase.
+
+10.4 Sampler threshold read from the wrong output
+-------------------------------------------------
+The StrongARM pulls ``outp`` low for a 1, so its SR latch sets when
+``outp`` falls. A bisection that read a 1 from ``outp`` above ``outn``
+put every threshold at the end of its bracket. The decision is now
+``outn`` less ``outp``, 0.6 ns into evaluation.
+
+10.5 Sampler bisection through the splitter too slow
+----------------------------------------------------
+Bisecting the pad level through the whole front end cost about 5 s a
+step, most of it in the operating point of the bistable latches, and
+365 s for the trim codes. The front end is linear in DC, so it is now
+taken from a DC sweep, and the bisection drives one StrongARM alone at
+the splitter's common mode (29 s).
+
+10.6 Operating point of the strobe decks
+----------------------------------------
+The plain Newton step never converges on the strobe path's many bistable
+cells and always falls back to gmin stepping. Skipping it
+(``noopiter``) takes the operating point from 18 s to 11 s.
+
+10.7 Step windows one sample apart
+----------------------------------
+Rising and falling step responses resampled over a window computed in
+floating point came out one sample apart, and their pulses could not be
+compared. Each window now has a fixed number of samples.
+
+10.8 Driver at half width barely moves the eye
+----------------------------------------------
+The planned fault, the driver's output stage at half its width, took the
+peak-distortion eye width at typ only from 0.584 UI to 0.577 UI, with the
+step responses rerun on the faulty driver, because the 3 mm wire's
+resistance dominates the edge. A pull-down with a quarter of its fingers
+gave 0.454 UI. The fault is a pull-up that has lost a digit of its width
+(8 um for 80 um), which gives 0.286 UI at typ in the whole bench.
+
+10.9 Strobe decks carried the whole receiver
+--------------------------------------------
+Each strobe and drift deck held the victim's splitter, both StrongARMs,
+a capture cell, a victim lane with two aggressor front ends and the
+ladder, and cost 90 s to 165 s of CPU, about 12 CPU minutes a corner
+in all. The strobe delay needs only the strobe path and its loads, so
+these decks now hold the strobe path, ``byte_load`` and the victim's two
+stub buffers with 22 fF a side, and the data delay has its own small
+decks (4 s to 9 s each). At slow_hot and code 127 a strobe run fell from
+about 165 s to 41 s at the same 20 ps step limit. The delays at typ moved
+from 2762 ps, 4048 ps and 5479 ps (codes 0, 64 and 127) to 2783 ps,
+4062 ps and 5490 ps. At slow_hot and code 127 the loads moved the delay
+by 4 ps and the 30 ps step limit by 6 ps more.
+
+10.10 Run at code 0 nearly too short at slow_hot
+------------------------------------------------
+The earlier run lengths allowed 2.2 ns of delay at code 0 plus three
+periods and 0.5 ns. At slow_hot the delay at code 0 is 2.22 ns, and the
+second edge of ``ckb_f`` arrived 28 ps before the end of the run. Code 0
+now allows 2.6 ns, and the other codes are sized from its measured
+delay.
+
+10.11 Data delay from an odd number of edges
+--------------------------------------------
+The rising and falling data edges reach the sampler input about 15 ps
+apart (155 ps and 141 ps at slow_hot). A median over the last three
+edges of a run took the falling delay alone and read 141.6 ps against
+147.5 ps for both. The medians of rising and falling edges are now taken
+apart and averaged.
+
+11 Lane on the trained codes
+============================
+
+11.1 One instance for eight input stages scaled every input stage
+-----------------------------------------------------------------
+``byte_load`` first carried the other eight lanes' reference-side input
+stages as one ``input_amp`` instance with ``m=8``. ngspice passed the
+multiplier into the kit resistor subcircuits inside it and scaled the
+loads of every ``input_amp`` in the deck, so the strobe's input stage
+swung 70 mV instead of 627 mV and the strobe path never started. The
+eight input stages are separate instances again. The sixteen stub
+buffers keep one ``clock_buffer`` instance with ``m=16``, because that
+block holds MOS devices alone: against sixteen instances it gave the
+same trunk and stub delays (257.5 ps and 392.4 ps) and the same supply
+current to the last digit in a separate check deck.
+
+11.2 Aggressors timed from probe runs
+-------------------------------------
+In release 1 the aggressors' serial streams entered at their drivers and
+were timed from five transistor runs that also searched the strobe code.
+With the code now taken from the logic, those runs would have cost 30 CPU
+minutes a corner for the aggressor timing alone. Each aggressor now enters
+at its own 600 MHz selector, the last stage of its serializer, with
+half-rate streams that change in the middle of the opposite clock phase,
+so its edges leave on the victim's clk600 edges with no timing run.
+
+11.3 Run ended before the last compared bit
+-------------------------------------------
+With the tail after the compared bits cut from 24 UI to 8, the phase
+search at the RX pad sampled past the end of the waveform and the bench
+stopped with an error. The run now ends a fixed six UI after the last
+compared bit, counted from the end of the receiver's reset.
+
+11.4 Lane cost
+--------------
+One lane run of 150 UI costs about 13.4 CPU minutes at typ and 17 to 20
+at the other corners, about 6 CPU seconds a UI: 1760 time points for
+25 ns, 3.9 Newton iterations each and 27 ms an iteration, most of it in
+the device models. One ``clock_buffer`` instance for the sixteen stub
+buffers saved 15 %. KLU made the transient 13 % faster but its operating
+point 60 s slower, a larger time-step limit (40 ps) moved clock crossings
+by up to 42 ps, and looser truncation or relative tolerances saved
+nothing, so none of them is used.
+
+11.5 Half-to-half skew from the samplers' load on the followers
+---------------------------------------------------------------
+The skew bench read 21.1 ps at typ and 36.1 ps at slow_hot against the
+20 ps limit, almost all of it data skew between the two follower
+outputs. A data edge finds one sampler evaluating and the other in
+precharge, and the evaluating StrongARM loads its follower more, so that
+follower's output crosses 12 ps to 29 ps later. The followers and their
+current sources were made three times wider at the same current density
+(18 um source followers in three fingers, 12 source units), which keeps
+the output common mode and cuts the output resistance by three. The
+bench then read 14.3 ps at slow_hot and 13.0 ps at slow_cold; twice the
+width gave 19.3 ps at slow_hot, too close to the limit.

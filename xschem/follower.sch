@@ -12,26 +12,26 @@ C {opin.sym} -160 -110 0 0 {name=p4 lab=outn}
 C {iopin.sym} -160 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -160 -50 0 0 {name=p6 lab=vss}
 T {Followers} -40 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=outp}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=outp}
 T {own n-well, no body effect} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=outn}
 C {lab_pin.sym} 280 30 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 240 0 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 280 0 0 1 {name=l14 lab=outn}
 T {matches M1} 220 45 0 0 0.2 0.2 {}
 T {Current sources and bias} -40 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 l=0.5u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 l=0.5u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l16 lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=fbias}
 C {lab_pin.sym} 20 200 0 1 {name=l18 lab=vdd}
-T {source, 4 times the bias branch} -40 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {source, 12 times the bias branch} -40 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 280 230 0 1 {name=l20 lab=outn}
 C {lab_pin.sym} 240 200 0 0 {name=l21 lab=fbias}
