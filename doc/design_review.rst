@@ -35,7 +35,7 @@ otherwise, and its figures are those of the run named in Section 3.
        and the model's strobe delays agree with it within 3 ps. The lane
        runs on the logic's code and prints ``strobe_miss_r_ps``, the
        sampler clock's distance from the transistor eye centre at the
-       sampler input (Section 8). It is 34 ps to 119 ps early, which is
+       sampler input (Section 8). It is 35 ps to 111 ps early, which is
        open (``dr1_model_code_offset``).
    * - DR-2
      - Toggles changing on the same clk edge as the retiming flip-flops
@@ -782,3 +782,62 @@ at fast_hot_low and slow_bcs; its rows hold only the bit errors. The
 sampler run at fast_wcs stopped in the simulator, not in the circuit,
 and was not repeated with other solver settings. No block was mended
 and no row was added for these corners.
+
+8 Lane on the trained codes
+===========================
+
+The lane bench runs the model bench's training steps at the corner
+(block simulations, model, lane tables and the logic's harness), then the
+transistor lane with the swap, strobe, reference and trim codes that the
+logic gave for byte 0, and compares the model's eye at the RX pad with the
+transistors' for the same bit pattern. The table gives its figures from
+the sign-off run of commit 0b7aaa7, schematic with estimated wire loads,
+128 bits compared at each corner.
+
+.. list-table:: Lane on the logic's codes
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Strobe code, reference code, trims of DQ1
+     - 54, 15, 0, 0
+     - 27, 15, 0, 0
+     - 37, 13, 0, 0
+     - 72, 16, 0, 0
+   * - PRBS7 errors in 128 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Eye height at the RX pad (model)
+     - 950.4 mV (964.4)
+     - 872.7 mV (891.7)
+     - 892.8 mV (911.5)
+     - 1022.6 mV (1037.4)
+   * - Eye width at the RX pad (model)
+     - 735.7 ps (761.7)
+     - 716.1 ps (761.7)
+     - 716.1 ps (768.2)
+     - 748.7 ps (761.7)
+   * - Sampler R's clock against the eye centre at its input (DR-1)
+     - −60.6 ps
+     - −99.3 ps
+     - −110.8 ps
+     - −35.2 ps
+   * - Energy per data bit
+     - 2.72 pJ
+     - 2.24 pJ
+     - 2.19 pJ
+     - 3.34 pJ
+
+The skew bench's 30-seed run at typ in the same sign-off run gave a
+median of 29.2 ps and a worst of 72.2 ps, with 20 of 30 seeds over the
+20 ps limit. The strobe skew between the two delay chains makes up most
+of it (up to 51 ps in one seed against 9 ps of data skew), so the
+cross-coupling of the line does not hold DR-7 under mismatch. The
+per-byte skew trim that DR-7 named as the fallback is not built, and the
+row stays open.
