@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=outp}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=outp}
-T {own n-well, no body effect} -40 45 0 0 0.2 0.2 {}
+T {own n-well, no body effect; 18 um so that a sampler in evaluation barely delays its output (half-to-half skew)} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l11 lab=outn}
 C {lab_pin.sym} 280 30 0 1 {name=l12 lab=vss}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l16 lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=fbias}
 C {lab_pin.sym} 20 200 0 1 {name=l18 lab=vdd}
-T {source, 12 times the bias branch} -40 245 0 0 0.2 0.2 {}
+T {source, 12 times the bias branch, same current density as M1 keeps the output common mode} -40 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 280 230 0 1 {name=l20 lab=outn}
