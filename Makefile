@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist logic lane plots test unit rtl-test channel-test model-test tcl-test signoff pending clean
+.PHONY: all setup netlist logic lane plots crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -62,6 +62,19 @@ plots:
 	python3 channel/plot_loss.py
 	python3 scripts/plot_eye.py $(LANE_RUN)/prbs.wave.txt doc/eye_rx_pad.png $(EYE_START) \
 	  "RX pad at typ, both neighbours switching (schematic)"
+
+# Crossed corners of the block benches, run once outside CI; the
+# figures are recorded in doc/design_review.rst
+CROSSED_BENCHES ?= channel tx deser_start frontend divider_step sampler sampler_trim skew
+CROSSED_CORNERS ?= fast_hot_low slow_bcs fast_wcs
+
+crossed: netlist
+	@for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossed/$${bench}_$$corner || exit 1; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------
 # Tests

@@ -259,6 +259,21 @@ set period_text = "$&strobe_period"
 let start_periods = 8
 let last_code = 127
 let first_stop = 0.3e-9 + start_periods * strobe_period
+
+* nets that the measures read
+* With every node voltage and device current kept, the run passed 500 MB
+* within its first 25 ns of the 260 ns it simulates.
+save v(stbp) v(stbn) v(xs.ampp) v(xs.ampn) v(xs.rxp) v(xs.rxn)
++ v(xs.swp) v(xs.swn) v(xs.linep) v(xs.linen) v(clk) v(ck_r) v(ckb_f)
++ v(xs.xline.p1) v(xs.xline.n1) v(xs.xline.p2) v(xs.xline.n2)
++ v(xs.xline.p3) v(xs.xline.n3) v(xs.xline.p4) v(xs.xline.n4)
++ v(xs.xline.p5) v(xs.xline.n5) v(xs.xline.p6) v(xs.xline.n6)
++ v(xs.xline.p7) v(xs.xline.n7) v(xs.xline.p8) v(xs.xline.n8)
++ v(xs.xline.p9) v(xs.xline.n9) v(xs.xline.p10) v(xs.xline.n10)
++ v(xs.xline.p11) v(xs.xline.n11) v(xs.xline.p12) v(xs.xline.n12)
++ v(xs.xline.p13) v(xs.xline.n13) v(xs.xline.p14) v(xs.xline.n14)
++ v(xs.xline.p15) v(xs.xline.n15)
+
 stop when time = $&first_stop
 tran 10p 300n 0 20p
 let supply = $supply_text

@@ -265,6 +265,10 @@ set period_text = "$&strobe_period"
 * through its trip point.
 let start_periods = 6
 let first_stop = 0.3e-9 + start_periods * strobe_period
+
+* nets that the measures read
+save v(xs.xline.xs1.mp) v(clk) v(clkb)
+
 stop when time = $&first_stop
 tran 10p 40n 0 20p
 let supply = $supply_text

@@ -19,8 +19,13 @@ source [file join $root benches model.tcl]
 set ui            833.333e-12
 set period600     [expr {2 * $ui}]
 set word300       [expr {4 * $ui}]
+# The strobe path sets the step limit. Against a 10 ps limit its
+# sampler clocks arrive 10 ps late at 20 ps and 46 ps late at 40 ps,
+# while the pad moves by 1 ps and 5 ps. A reltol of 2e-3 moves no
+# crossing by more than 1 ps and saves 8 % of the Newton iterations.
 set step          5e-12
 set max_step      20e-12
+set reltol        2e-3
 set settle_bits   16
 set compare_bits  128
 set tail_bits     6
@@ -86,8 +91,15 @@ proc write_file {path text} {
 }
 
 proc run_ngspice {deck} {
-    if {[catch {model::run_ngspice $deck} message]} {
-        fail $message
+    set started [clock milliseconds]
+    if {[catch {model::run_ngspice $deck} cpu]} {
+        fail $cpu
+    }
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {[string is double -strict $cpu]} {
+        puts stderr [format "lane:   %s %.1f s, %.1f s CPU" [file tail $deck] $wall $cpu]
+    } else {
+        puts stderr [format "lane:   %s %.1f s" [file tail $deck] $wall]
     }
 }
 
@@ -101,13 +113,46 @@ proc serial_bits {count offset} {
     lane::pattern_from [measure::prbs7 127] $offset $count
 }
 
+# Stimulus sources are B sources. ngspice puts a breakpoint at every
+# corner of a V source's pwl or pulse and restarts the step there at a
+# tenth of the step limit, which cost over a quarter of the time
+# points. A B source sets none, and its last point lies past the end
+# of the run.
+proc stimulus {name node points stop} {
+    if {[lindex $points end-1] < $stop} {
+        lappend points [format %.5e [expr {$stop + 1e-9}]] [lindex $points end]
+    }
+    return "b$name $node 0 v=pwl(time, [join $points {, }])\n"
+}
+
+# clk600 source edges, the same as pulse(low high clock_start rise rise
+# half-rise period)
+proc clock_points {low high rise stop} {
+    global clock_start period600
+    set half [expr {$period600 / 2}]
+    set points [list 0 $low]
+    for {set k 0} {$clock_start + $k * $period600 < $stop} {incr k} {
+        set edge [expr {$clock_start + $k * $period600}]
+        foreach time [list $edge [expr {$edge + $rise}] [expr {$edge + $half}] [expr {$edge + $half + $rise}]] \
+                level [list $low $high $high $low] {
+            lappend points [format %.8e $time] $level
+        }
+    }
+    return $points
+}
+
+proc reset_points {end} {
+    global vdd
+    list 0 0 [format %.5e $end] 0 [format %.5e [expr {$end + 50e-12}]] $vdd
+}
+
 # The gearbox register that feeds d0..d3 is clocked by clk300 rising,
 # which always follows a clk600 falling edge (the TX toggle runs on
 # clk600b). Its D inputs change on clk600 rising edges, half a period
 # from any capture, so either start state of the TX toggle captures
-# each group once. The source inverter inverts, so the PWL carries the
-# complement.
-proc group_pwl {bits lane first_change} {
+# each group once. The source inverter inverts, so the points carry
+# the complement.
+proc group_points {bits lane first_change} {
     global word300 vdd
     set edge 50e-12
     set level [expr {[lindex $bits $lane] ? 0.0 : $vdd}]
@@ -121,7 +166,7 @@ proc group_pwl {bits lane first_change} {
             set level $next
         }
     }
-    return "pwl([join $points { }])"
+    return $points
 }
 
 # Half-rate stream into an aggressor's 600 MHz selector, complemented
@@ -129,7 +174,7 @@ proc group_pwl {bits lane first_change} {
 # clk600 is high and its odd input while it is low, so the even input
 # changes in the middle of the low phase and the odd one in the middle
 # of the high phase, away from both switching edges.
-proc half_rate_pwl {bits parity} {
+proc half_rate_points {bits parity} {
     global period600 clock_start vdd
     set edge 40e-12
     set shift [expr {$parity ? 0.25 : -0.25}]
@@ -143,7 +188,7 @@ proc half_rate_pwl {bits parity} {
             set level $next
         }
     }
-    return "pwl([join $points { }])"
+    return $points
 }
 
 proc tie {bit supply} {
@@ -164,7 +209,7 @@ proc thermometer {code} {
 # The run ends tail_bits after the last compared bit, which leaves the
 # phase search at the pad and the last word read inside the waveform.
 proc write_deck {name nbits saves} {
-    global root header netlist workdir vdd ui period600 step max_step
+    global root header netlist workdir vdd ui period600 step max_step reltol
     global clock_start tx_reset_end rx_reset_end aggressor_offsets
     global strobe_code swap vref_code trim_r trim_f
 
@@ -205,23 +250,22 @@ proc write_deck {name nbits saves} {
     }
 
     append deck "\n* clk600 through a clock buffer\n"
-    set half [expr {$period600 / 2}]
     set rise 40e-12
-    append deck "vclk_in  clk_in  0 pulse(0 $vdd $clock_start $rise $rise [expr {$half - $rise}] $period600)\n"
-    append deck "vclkb_in clkb_in 0 pulse($vdd 0 $clock_start $rise $rise [expr {$half - $rise}] $period600)\n"
+    append deck [stimulus clk_in  clk_in  [clock_points 0 $vdd $rise $stop] $stop]
+    append deck [stimulus clkb_in clkb_in [clock_points $vdd 0 $rise $stop] $stop]
     append deck "xclk  clk_in  clk600  vdd_src 0 source_clock\n"
     append deck "xclkb clkb_in clk600b vdd_src 0 source_clock\n"
 
     append deck "\n* resets, high at power-up\n"
-    append deck "vrst_tx_in rst_tx_in 0 pwl(0 0 $tx_reset_end 0 [expr {$tx_reset_end + 50e-12}] $vdd)\n"
-    append deck "vrst_rx_in rst_rx_in 0 pwl(0 0 $rx_reset_end 0 [expr {$rx_reset_end + 50e-12}] $vdd)\n"
+    append deck [stimulus rst_tx_in rst_tx_in [reset_points $tx_reset_end] $stop]
+    append deck [stimulus rst_rx_in rst_rx_in [reset_points $rx_reset_end] $stop]
     append deck "xrst_tx rst_tx_in rst_tx vdd_src 0 source_inverter\n"
     append deck "xrst_rx rst_rx_in rst_rx vdd_src 0 source_inverter\n"
 
     append deck "\n* victim gearbox output register\n"
     set victim [serial_bits [expr {$nbits + 24}] 0]
     for {set lane 0} {$lane < 4} {incr lane} {
-        append deck "vdv$lane src_v$lane 0 [group_pwl $victim $lane $first_change]\n"
+        append deck [stimulus dv$lane src_v$lane [group_points $victim $lane $first_change] $stop]
         append deck "xdiv$lane src_v$lane dsrc_v$lane vdd_src 0 source_inverter\n"
         append deck "xdfv$lane dv$lane dnv$lane clk300_tx dsrc_v$lane vdd_src vdd_src 0 sg13g2_dfrbp_1\n"
     }
@@ -230,7 +274,7 @@ proc write_deck {name nbits saves} {
     foreach tag {a b} offset $aggressor_offsets {
         set bits [serial_bits [expr {$nbits + 24}] $offset]
         foreach parity {0 1} side {even odd} {
-            append deck "vagg_${tag}_$side src_${tag}_$side 0 [half_rate_pwl $bits $parity]\n"
+            append deck [stimulus agg_${tag}_$side src_${tag}_$side [half_rate_points $bits $parity] $stop]
             append deck "xagg_${tag}_$side src_${tag}_$side agg_${tag}_$side vdd_src 0 source_inverter\n"
         }
     }
@@ -246,11 +290,14 @@ proc write_deck {name nbits saves} {
     lappend ports vdd_tx vdd_rx vdd_stb vdd_agg 0
     append deck "xlane [join $ports { }] lane\n"
 
+    # Only the measured vectors are kept, at the simulator's own time
+    # points, which the measures interpolate.
     append deck "\n.control\n"
     append deck "set wr_singlescale\nset wr_vecnames\n"
+    append deck "option reltol=$reltol\n"
+    append deck "save [join $saves { }] vvdd_tx#branch vvdd_rx#branch vvdd_stb#branch\n"
     append deck "tran $step $stop 0 $max_step\n"
     append deck "wrdata [file join $workdir $name.supply.txt] i(vvdd_tx) i(vvdd_rx) i(vvdd_stb)\n"
-    append deck "linearize\n"
     append deck "wrdata [file join $workdir $name.wave.txt] [join $saves { }]\n"
     append deck "quit\n.endc\n.end\n"
 

@@ -14,19 +14,25 @@ namespace eval model {
     variable ui          833.333e-12
     variable period600   [expr {2 * 833.333e-12}]
     variable step        5e-12
-    variable max_step    20e-12
-
-    # The strobe line's delay at code 127 moves 6 ps from 20 ps to 30 ps
-    # of largest step, and its runs take a quarter less.
-    variable strobe_max_step 30e-12
     variable vref_mid    16
+
+    # The strobe runs keep the lane's largest step too. At 30 ps the
+    # sampler clock came 15 ps later than the lane's at code 54 (typ).
+    variable max_step    20e-12
 
     # step response windows, one driver at a time
     variable settle      1.0e-9
     variable window      10.0e-9
+    variable crosstalk_window 3.5e-9
 
-    # strobe codes simulated; the rest lie on the parabola through them
-    variable strobe_codes {0 64 127}
+    # Strobe codes simulated; the model interpolates between them. The
+    # line's delay bends most over the lower codes, where a parabola
+    # through 0, 64 and 127 was 25 ps off at slow_hot.
+    variable strobe_codes {0 32 64 127}
+
+    # A code switch or supply ramp in the strobe run is given this long
+    # before the pad edges that are timed.
+    variable strobe_settle 0.5e-9
 
     # sampler threshold search
     variable trim_codes   {0 31 63}
@@ -139,14 +145,16 @@ proc model::code_bits {code width} {
     return $bits
 }
 
-# Step source for a bench inverter: the inverter inverts, so the PWL
-# carries the complement. edges: list of {time level} after the start.
-proc model::step_pwl {start_level edges supply} {
+# Select input of a selector that passes the supply while high and
+# ground while low, so its output steps as the select switches, as the
+# serializer's and the strobe's last stages do. switches: the times it
+# goes high and back low; inverted gives the complement.
+proc model::select_pwl {switches inverted supply} {
     set edge 40e-12
-    set level [expr {$start_level ? 0.0 : $supply}]
+    set level [expr {$inverted ? $supply : 0.0}]
     set points [list 0 $level]
-    foreach {time bit} $edges {
-        set next [expr {$bit ? 0.0 : $supply}]
+    foreach time $switches {
+        set next [expr {$supply - $level}]
         lappend points [format %.5e $time] $level [format %.5e [expr {$time + $edge}]] $next
         set level $next
     }
@@ -162,7 +170,6 @@ proc model::save_wave {name columns} {
 # ------------------------------------------------------------------
 # Each driver steps up and back down in its own window while the others
 # hold low: the victim first, then aggressor a, then aggressor b. The
-# strobe pair steps with the victim on its own shielded channel. The
 # victim's samplers stay in precharge, so their inputs load the
 # followers without kicking back on them. drivers: the wires that step.
 proc model::steps_deck {folder name vdd_tx vdd_rx temp drivers} {
@@ -177,7 +184,7 @@ proc model::steps_deck {folder name vdd_tx vdd_rx temp drivers} {
     append deck "\n* supplies\n"
     append deck "vvdd_tx vdd_tx 0 $vdd_tx\nvvdd_rx vdd_rx 0 $vdd_rx\n"
 
-    append deck "\n* step sources through bench inverters into the drivers\n"
+    append deck "\n* steps from the serializer's output selector into the drivers\n"
     set time $settle
     set edges [dict create]
     foreach wire $drivers {
@@ -185,44 +192,37 @@ proc model::steps_deck {folder name vdd_tx vdd_rx temp drivers} {
         dict set edges $wire [list $time [expr {$time + $length}]]
         set time [expr {$time + 2 * $length}]
     }
-    dict set edges p [dict get $edges v]
-    dict set edges n [dict get $edges v]
     set stop $time
-    foreach wire {v a b p n} {
-        set up [expr {$wire ne "n"}]
-        if {[dict exists $edges $wire]} {
-            lassign [dict get $edges $wire] rise fall
-            set pwl [step_pwl [expr {!$up}] [list $rise $up $fall [expr {!$up}]] $vdd_tx]
-        } else {
-            set pwl [step_pwl 0 {} $vdd_tx]
-        }
-        append deck "vsrc_$wire src_$wire 0 $pwl\n"
-        append deck "xinv_$wire src_$wire in_$wire vdd_tx 0 source_inverter\n"
+    foreach wire {v a b} {
+        set switches [expr {[dict exists $edges $wire] ? [dict get $edges $wire] : {}}]
+        append deck "vsel_$wire sel_in_$wire 0 [select_pwl $switches 0 $vdd_tx]\n"
+        append deck "vselb_$wire selb_in_$wire 0 [select_pwl $switches 1 $vdd_tx]\n"
+        append deck "xclk_$wire sel_in_$wire sel_$wire vdd_tx 0 source_clock\n"
+        append deck "xclkb_$wire selb_in_$wire selb_$wire vdd_tx 0 source_clock\n"
+        append deck "xsel_$wire vdd_tx 0 in_$wire sel_$wire selb_$wire vdd_tx 0 selector\n"
         append deck "xdrv_$wire in_$wire pad_tx_$wire vdd_tx 0 driver\n"
         append deck "xesd_tx_$wire pad_tx_$wire vdd_tx 0 pad_esd\n"
     }
 
     append deck "\n* interposer\n"
     append deck "xch_dq pad_tx_a pad_tx_v pad_tx_b pad_rx_a pad_rx_v pad_rx_b interposer_dq\n"
-    append deck "xch_stb pad_tx_p pad_tx_n pad_rx_p pad_rx_n interposer_strobe\n"
 
     append deck "\n* far pads and the input stages that load them\n"
-    foreach wire {v a b p n} {
+    foreach wire {v a b} {
         append deck "xesd_rx_$wire pad_rx_$wire vdd_rx 0 pad_esd\n"
     }
     set code [lmap bit [code_bits $vref_mid 5] {tie $bit vdd_rx}]
     append deck "xref [join $code { }] vref vdd_rx 0 vref_ladder\n"
     append deck "xamp_a pad_rx_a vref 0 amp_a_p amp_a_n vdd_rx 0 input_amp\n"
     append deck "xamp_b pad_rx_b vref 0 amp_b_p amp_b_n vdd_rx 0 input_amp\n"
-    append deck "xamp_s pad_rx_p pad_rx_n 0 amp_s_p amp_s_n vdd_rx 0 input_amp\n"
     append deck "xsplit pad_rx_v vref 0 sp_r sn_r sp_f sn_f vdd_rx 0 splitter\n"
     append deck "xsa_r sp_r sn_r 0 dp_r dn_r 0 0 0 0 0 0 vdd_rx 0 strongarm\n"
     append deck "xsa_f sp_f sn_f 0 dp_f dn_f 0 0 0 0 0 0 vdd_rx 0 strongarm\n"
 
     append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "tran $step $stop 0 $max_step\nlinearize\n"
-    append deck [save_wave $name {v(in_v) v(in_a) v(in_b) v(in_p) v(pad_rx_v) v(pad_rx_a)
-        v(pad_rx_b) v(pad_rx_p) v(pad_rx_n) v(sp_r) v(sn_r) v(sp_f) v(sn_f) v(vref)}]
+    append deck [save_wave $name {v(in_v) v(in_a) v(in_b) v(pad_rx_v) v(pad_rx_a)
+        v(pad_rx_b) v(sp_r) v(sn_r) v(sp_f) v(sn_f) v(vref)}]
     append deck "quit\n.endc\n.end\n"
 
     set path [file join $folder $name.sp]
@@ -231,29 +231,37 @@ proc model::steps_deck {folder name vdd_tx vdd_rx temp drivers} {
 }
 
 # The victim's own step leaves the front end's slow divider tail, so its
-# window is long; crosstalk pulses carry no DC and die out sooner.
+# window is long. Crosstalk pulses carry no DC, and at the sampler they
+# are within 0.3 mV of their end 2.9 ns after the edge (typ, slow_hot).
 proc model::window_length {wire} {
     variable window
-    expr {$wire eq "v" ? $window : $window / 2}
+    variable crosstalk_window
+    expr {$wire eq "v" ? $window : $crosstalk_window}
 }
 
 # ------------------------------------------------------------------
 # Strobe path from the pad to both sampler clocks
 # ------------------------------------------------------------------
-# One deck for each code and supply, started from the operating point
-# at that code, because a jump of many units settles over several
-# periods. The deck holds the strobe path and its real loads only: the
-# victim's two stub buffers, loaded as their samplers and latches load
-# them, and the byte's other lanes on the trunk. The receiver lets the first
-# pad edge pass unseen, so each run lasts until the second clock edge
-# of each half, past the longest delay the line may have at that code.
-# The memory die's supply stays at the corner, because it moves strobe
-# and data launch alike.
-proc model::strobe_deck {folder name code supply vdd temp {stop ""}} {
+# One transient visits each code and supply in turn. The first segment
+# starts from the operating point at its own code and supply, and each
+# later one switches the thermometer wires and ramps the compute die's
+# supply at its start. The deck holds the strobe path and its real
+# loads only: the victim's two stub buffers, loaded as their samplers
+# and latches load them, and the byte's other lanes on the trunk. The
+# receiver lets the first pad edge pass unseen, so the first segment
+# lasts until the second clock edge of each half. A later one lasts
+# until the clock edge paired with the first pad edge of each polarity
+# after its settle time, past the longest delay the line may have at
+# that code. The memory die's supply stays at the corner, because it
+# moves strobe and data launch alike. segments: {code supply bound},
+# the bound as strobe_stop takes it.
+proc model::strobe_deck {folder name segments vdd temp} {
     variable step
-    variable strobe_max_step
+    variable max_step
+    variable strobe_settle
     variable period600
 
+    lassign [lindex $segments 0] first_code first_supply
     set deck "* Hardix model, strobe path against code and supply\n"
     append deck [includes] [corner_lines $temp]
 
@@ -271,8 +279,38 @@ proc model::strobe_deck {folder name code supply vdd temp {stop ""}} {
     }
     append deck ".ic v(xstb.linep)=0 v(xstb.linen)=$vdd v(clk)=0 v(clkb)=$vdd\n"
 
+    # segment times
+    set starts {}
+    set time 0.0
+    set meta ""
+    foreach segment $segments {
+        lassign $segment code supply bound
+        if {$time == 0.0} {
+            set end [strobe_stop $bound]
+        } else {
+            set end [expr {$time + $strobe_settle + 2 * $period600 + $bound + 0.2e-9}]
+        }
+        lappend starts $time
+        append meta [format "segment %d %.6f %.5e %.5e\n" $code $supply $time $end]
+        set time $end
+    }
+    set stop $time
+
     append deck "\n* supplies\n"
-    append deck "vvdd_tx vdd_tx 0 $vdd\nvvdd_rx vdd_rx 0 $supply\n"
+    set ramp 0.2e-9
+    set points [list 0 $first_supply]
+    set level $first_supply
+    foreach segment [lrange $segments 1 end] start [lrange $starts 1 end] {
+        set supply [lindex $segment 1]
+        lappend points [format %.5e $start] $level [format %.5e [expr {$start + $ramp}]] $supply
+        set level $supply
+    }
+    append deck "vvdd_tx vdd_tx 0 $vdd\n"
+    if {[llength $points] == 2} {
+        append deck "vvdd_rx vdd_rx 0 $first_supply\n"
+    } else {
+        append deck "vvdd_rx vdd_rx 0 pwl([join $points { }])\n"
+    }
 
     append deck "\n* clk600 through a clock buffer into the strobe transmitter\n"
     set half [expr {$period600 / 2}]
@@ -291,10 +329,24 @@ proc model::strobe_deck {folder name code supply vdd temp {stop ""}} {
     append deck "vrst_in rst_in 0 pwl(0 0 $release 0 [expr {$release + 50e-12}] $vdd)\n"
     append deck "xrst rst_in rst vdd_tx 0 source_inverter\n"
 
-    append deck "\n* thermometer code\n"
+    append deck "\n* thermometer code, switched at each segment's start\n"
+    set edge 50e-12
     set wires {}
     for {set k 1} {$k <= 127} {incr k} {
-        append deck "vt$k t$k 0 [expr {$k <= $code ? $vdd : 0}]\n"
+        set level [expr {$k <= $first_code ? $vdd : 0}]
+        set points [list 0 $level]
+        foreach segment [lrange $segments 1 end] start [lrange $starts 1 end] {
+            set next [expr {$k <= [lindex $segment 0] ? $vdd : 0}]
+            if {$next != $level} {
+                lappend points [format %.5e $start] $level [format %.5e [expr {$start + $edge}]] $next
+                set level $next
+            }
+        }
+        if {[llength $points] == 2} {
+            append deck "vt$k t$k 0 $level\n"
+        } else {
+            append deck "vt$k t$k 0 pwl([join $points { }])\n"
+        }
         lappend wires t$k
     }
 
@@ -309,7 +361,9 @@ proc model::strobe_deck {folder name code supply vdd temp {stop ""}} {
     append deck "xref_dn vref 0 0 rppd w=0.5u l=19.2u m=1 b=0\n"
 
     # Each stub output carries a sampler clock, its retiming latches and
-    # 20 um of stub, about 22 fF a side, as in byte_load.
+    # 20 um of stub, about 22 fF a side, as in byte_load. The capture cell
+    # itself in their place moved the clocks 2 to 4 ps and cost a quarter
+    # more time.
     append deck "\n* the victim's two stubs\n"
     append deck "xstub_r clk clkb ck_r ckb_r vdd_rx 0 clock_buffer\n"
     append deck "xstub_f clk clkb ck_f ckb_f vdd_rx 0 clock_buffer\n"
@@ -317,17 +371,14 @@ proc model::strobe_deck {folder name code supply vdd temp {stop ""}} {
         append deck "cw_$node $node 0 22f\n"
     }
 
-    if {$stop eq ""} {
-        set stop [strobe_stop [strobe_delay_bound $code]]
-    }
     append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran $step $stop 0 $strobe_max_step\nlinearize\n"
-    append deck [save_wave $name {v(pad_p) v(pad_n) v(ck_r) v(ckb_f)}]
+    append deck "tran $step $stop 0 $max_step\nlinearize\n"
+    append deck [save_wave $name {v(xtx.sp) v(xtx.sn) v(pad_p) v(pad_n) v(ck_r) v(ckb_f)}]
     append deck "quit\n.endc\n.end\n"
 
     set path [file join $folder $name.sp]
     write_file $path $deck
-    write_file [file join $folder $name.meta] "code $code\nvdd $supply\n"
+    write_file [file join $folder $name.meta] "vdd_tx $vdd\nsettle $strobe_settle\n$meta"
     return $path
 }
 
@@ -396,14 +447,11 @@ proc model::strobe_stop {delay} {
     expr {1.5e-9 + 2.5 * $period600 + $delay + 0.2e-9}
 }
 
-# Code 0 runs first, with room above its delay at the slowest corner
-# (2.22 ns at slow_hot). The other codes add 36 ps a unit to the
-# delay measured there, 10 % above the slowest corner's unit delay.
-proc model::strobe_delay_bound {code {delay_0 ""}} {
-    if {$delay_0 eq ""} {
-        return 2.6e-9
-    }
-    expr {$delay_0 + $code * 36e-12}
+# Room above the delay at code 0 at the slowest corner (2.22 ns at
+# slow_hot), and 36 ps a unit above it, 10 % above the slowest corner's
+# unit delay.
+proc model::strobe_delay_bound {code} {
+    expr {2.6e-9 + $code * 36e-12}
 }
 
 # A drift run at the trained code allows 30 % above the delay at the
@@ -432,44 +480,42 @@ proc model::frontend_deck {folder name vdd} {
 
     set deck "* Hardix model, front-end transfer, noise and ladder\n"
     append deck [includes]
-    append deck "\n.param vd=0\n"
-    foreach bit {4 3 2 1 0} value [code_bits $vref_mid 5] {
-        append deck ".param lb$bit=$value\n"
-    }
     append deck "vvdd vdd 0 $vdd\n"
-    foreach bit {4 3 2 1 0} {
-        append deck "vlb$bit lb$bit 0 {lb$bit * $vdd}\n"
+    foreach bit {4 3 2 1 0} value [code_bits $vref_mid 5] {
+        append deck "vlb$bit lb$bit 0 [expr {$value * $vdd}]\n"
     }
     append deck "xref lb4 lb3 lb2 lb1 lb0 vref vdd 0 vref_ladder\n"
 
-    append deck "\n* front end, pad vd above the reference, samplers in precharge\n"
-    append deck "vpad pad vref dc {vd} ac 1\n"
+    append deck "\n* front end, pad against the reference, samplers in precharge\n"
+    append deck "vpad pad vref dc 0 ac 1\n"
     append deck "xesd pad vdd 0 pad_esd\n"
     append deck "xsplit pad vref 0 sp_r sn_r sp_f sn_f vdd 0 splitter\n"
     foreach half {r f} {
         append deck "xsl_$half sp_$half sn_$half 0 dl_$half el_$half 0 0 0 0 0 0 vdd 0 strongarm\n"
     }
 
+    # Sources are altered rather than parameters, which would reload the
+    # deck and the kit models for every code.
     append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "\n* ladder at its ends and middle\n"
     foreach code [list 0 $vref_mid 31] {
         foreach bit {4 3 2 1 0} value [code_bits $code 5] {
-            append deck "alterparam lb$bit = $value\n"
+            append deck "alter vlb$bit dc = [expr {$value * $vdd}]\n"
         }
-        append deck "reset\nop\necho result vref_$code = \$&v(vref)\n"
+        append deck "op\necho result vref_$code = \$&v(vref)\n"
     }
     foreach bit {4 3 2 1 0} value [code_bits $vref_mid 5] {
-        append deck "alterparam lb$bit = $value\n"
+        append deck "alter vlb$bit dc = [expr {$value * $vdd}]\n"
     }
 
     append deck "\n* DC transfer, pad against reference\n"
-    append deck "reset\nop\nlet balance = (v(sp_r) + v(sn_r)) / 2\n"
+    append deck "op\nlet balance = (v(sp_r) + v(sn_r)) / 2\n"
     append deck "echo result common_mode = \$&balance\n"
     append deck "dc vpad -0.6 0.6 0.005\n"
     append deck "wrdata $name.dc.txt v(pad) v(sp_r) v(sn_r) v(sp_f) v(sn_f) v(vref)\n"
 
     append deck "\n* noise at the sampler input, referred to the pad by the DC gain\n"
-    append deck "reset\nnoise v(sp_r,sn_r) vpad dec 20 1e6 2e10\n"
+    append deck "noise v(sp_r,sn_r) vpad dec 20 1e6 2e10\n"
     append deck "echo result output_noise = \$&onoise_total\n"
     append deck "quit\n.endc\n.end\n"
 
@@ -485,27 +531,29 @@ proc model::trim_deck {folder name vdd common_mode} {
 
     set deck "* Hardix model, StrongARM threshold against trim code\n"
     append deck [includes]
-    append deck "\n.param vs=0 tb5=0 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0\n"
     append deck "vvdd vdd 0 $vdd\n"
     foreach bit {5 4 3 2 1 0} {
-        append deck "vtb$bit tb$bit 0 {tb$bit * $vdd}\n"
+        append deck "vtb$bit tb$bit 0 0\n"
     }
-    append deck "vcm cm 0 $common_mode\nvsp sa_p cm {vs / 2}\nvsn sa_n cm {-vs / 2}\n"
+    append deck "vcm cm 0 $common_mode\nvsp sa_p cm 0\nvsn sa_n cm 0\n"
     append deck "vclk_in clk_in 0 pulse(0 $vdd 0.4e-9 30e-12 30e-12 0.8e-9 1.6667e-9)\n"
     append deck "xclk clk_in clk vdd 0 source_clock\n"
     append deck "xsa sa_p sa_n clk dp dn tb5 tb4 tb3 tb2 tb1 tb0 vdd 0 strongarm\n"
     append deck "xsr dp dn q qb vdd 0 sr_latch\n"
     append deck ".ic v(q)=0\n"
 
+    # Sources are altered between runs rather than parameters, which
+    # would reload the deck and the kit models for every run.
     append deck "\n.control\nsetplot const\n"
     foreach code $trim_codes {
         foreach bit {5 4 3 2 1 0} value [code_bits $code 6] {
-            append deck "alterparam tb$bit = $value\n"
+            append deck "alter vtb$bit dc = [expr {$value * $vdd}]\n"
         }
         append deck "let low = [expr {-$search_span}]\nlet high = $search_span\n"
         append deck "let round = 0\nwhile round < $search_steps\n"
-        append deck "  let middle = (low + high) / 2\n  alterparam vs = \$&middle\n"
-        append deck "  reset\n  tran 5e-12 1.05e-9\n"
+        append deck "  let middle = (low + high) / 2\n  let side = middle / 2\n  let other = -side\n"
+        append deck "  alter vsp dc = \$&side\n  alter vsn dc = \$&other\n"
+        append deck "  tran 5e-12 1.05e-9\n"
         append deck "  let split = -10\n  let outputs = v(dn) - v(dp)\n"
         append deck "  meas tran split find outputs at=1.03e-9\n"
         append deck "  set decision = \"\$&split\"\n"
@@ -605,11 +653,10 @@ proc model::read_codes {path} {
 # ------------------------------------------------------------------
 # One corner
 # ------------------------------------------------------------------
-# -training runs what the tables and the logic need and leaves out the
-# drift runs and their figures.
+# -training runs what the nominal table and the logic need, and leaves
+# out the split supplies, the drift runs and their figures.
 proc model::run {args} {
     variable strobe_codes
-    variable period600
     variable supply_move
     variable temp_move
     variable split_mv
@@ -641,31 +688,31 @@ proc model::run {args} {
     set meta "corner $corner\nvdd $vdd\ntemp $temp\nvref_mid $vref_mid\ncal_edge 2.05e-9\n"
     append meta "data_settle $data_settle\n"
 
-    # step responses, at the corner and with the dies split
+    # step responses at the corner, and with the dies split for the full bench
     set split [expr {$split_mv / 2000.0}]
-    foreach name {steps steps_up steps_down} tx [list $vdd [expr {$vdd + $split}] [expr {$vdd - $split}]] \
-            rx [list $vdd [expr {$vdd - $split}] [expr {$vdd + $split}]] drivers {{v a b} v v} {
+    set variants [list steps $vdd $vdd {v a b}]
+    if {!$training} {
+        lappend variants steps_up [expr {$vdd + $split}] [expr {$vdd - $split}] v \
+            steps_down [expr {$vdd - $split}] [expr {$vdd + $split}] v
+        append meta "split_up steps_up\nsplit_down steps_down\n"
+    }
+    foreach {name tx rx drivers} $variants {
         lassign [steps_deck $blocks $name $tx $rx "" $drivers] deck info
         set lines "vdd_tx $tx\nvdd_rx $rx\n"
         dict for {wire edges} [dict get $info edges] {
-            if {$wire in {p n}} { continue }
             append lines "edge $wire [join $edges { }] [window_length $wire]\n"
         }
         write_file [file join $blocks $name.meta] $lines
         run_timed $deck
     }
-    append meta "split_up steps_up\nsplit_down steps_down\n"
 
-    # strobe path at three codes, code 0 first to bound the others
-    set delay_0 ""
+    # strobe path at every simulated code in one run
+    set segments {}
     foreach code [lsort -integer $strobe_codes] {
-        set stop [strobe_stop [strobe_delay_bound $code $delay_0]]
-        run_timed [strobe_deck $blocks strobe_$code $code $vdd $vdd "" $stop]
-        append meta "strobe strobe_$code\n"
-        if {$delay_0 eq ""} {
-            set delay_0 [expr {[python strobe-delay --blocks $blocks --name strobe_$code] - $period600}]
-        }
+        lappend segments [list $code $vdd [strobe_delay_bound $code]]
     }
+    run_timed [strobe_deck $blocks strobe $segments $vdd ""]
+    append meta "strobe strobe\n"
 
     # front end, trim and divider
     run_timed [frontend_deck $blocks frontend $vdd]
@@ -687,7 +734,8 @@ proc model::run {args} {
 
     stage "logic"
     set codes [dict create]
-    foreach variant {nominal split_up split_down} suffix {"" _split_up _split_down} {
+    set suffixes [expr {$training ? {nominal ""} : {nominal "" split_up _split_up split_down _split_down}}]
+    foreach {variant suffix} $suffixes {
         set table [file join $folder $corner$suffix.table]
         set file [file join $folder $corner$suffix.codes]
         harness $table $file
@@ -699,36 +747,37 @@ proc model::run {args} {
     }
 
     # The trained strobe code of byte 0 is run with the compute die's
-    # supply 5 % up and down and at a temperature moved inside the
-    # junction range, for the drift and the retraining step. The data
-    # path runs at the same supplies and temperatures.
+    # supply 5 % up and then down in one run, and at a temperature moved
+    # inside the junction range in another, for the drift and the
+    # retraining step. The data path runs at the same supplies and
+    # temperatures.
     set scope {}
     if {!$training} {
         stage "drift at the trained code"
         set code [lindex [lsearch -inline -index 0 [dict get $trained strobe] 0] 1]
         set moved [expr {$temp + $temp_move <= 125 ? $temp + $temp_move : $temp - $temp_move}]
-        set stop [strobe_stop [drift_bound [python delay --characterisation $characterisation --code $code]]]
-        foreach tag {up down temp} supply [list [expr {$vdd * (1 + $supply_move)}] \
-                [expr {$vdd * (1 - $supply_move)}] $vdd] at [list "" "" $moved] {
-            run_timed [strobe_deck $blocks drift_$tag $code $supply $vdd $at $stop]
-            append meta "drift drift_$tag [expr {$at eq "" ? $temp : $at}]\n"
-        }
-        foreach tag {nominal up down temp} supply [list $vdd [expr {$vdd * (1 + $supply_move)}] \
-                [expr {$vdd * (1 - $supply_move)}] $vdd] at [list "" "" "" $moved] {
+        set bound [drift_bound [python delay --characterisation $characterisation --code $code]]
+        set up [expr {$vdd * (1 + $supply_move)}]
+        set down [expr {$vdd * (1 - $supply_move)}]
+        run_timed [strobe_deck $blocks drift_supply [list [list $code $up $bound] [list $code $down $bound]] $vdd ""]
+        append meta "drift drift_supply $temp\n"
+        run_timed [strobe_deck $blocks drift_temp [list [list $code $vdd $bound]] $vdd $moved]
+        append meta "drift drift_temp $moved\n"
+        foreach tag {nominal up down temp} supply [list $vdd $up $down $vdd] at [list "" "" "" $moved] {
             run_timed [data_deck $blocks data_$tag $supply $vdd $at]
             append meta "data data_$tag [expr {$at eq "" ? $temp : $at}]\n"
         }
         write_file [file join $blocks runs.meta] $meta
         python characterise --blocks $blocks --out $characterisation
+        lappend scope --codes-up [dict get $codes split_up] --codes-down [dict get $codes split_down]
     } else {
-        set scope --training
+        lappend scope --training
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     stage "figures"
     set output [python figures --characterisation $characterisation \
-                    --codes [dict get $codes nominal] --codes-up [dict get $codes split_up] \
-                    --codes-down [dict get $codes split_down] {*}$scope]
+                    --codes [dict get $codes nominal] {*}$scope]
     set figures [figures_of $output]
     dict set figures block_seconds [format %.1f $seconds]
 

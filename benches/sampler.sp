@@ -99,20 +99,21 @@ set supply_text = "$&supply_level"
 * Run 1: trim search in calibration mode
 * ==================================================================
 * Both halves are searched at once, sign first and then the magnitude
-* bits from the top, one step every two cycles. A vote of 1 means the
+* bits from the top, one step a cycle. A vote of 1 means the
 * threshold lies below the reference, and a sign bit of 1 moves it up;
 * a bit stays while the vote keeps its first value. One vote a step is
 * enough here, where the logic takes 16, because a transient carries no
 * noise.
 alter vcal dc = 0
 let first_threshold = supply_level / 2
+save time v(xdut.ck_r) v(xdut.ckb_f) v(xdut.hold_r) v(xdut.hold_f) v(vref) v(pad) v(pad_src)
 stop when v(xdut.ck_r) > $&first_threshold
 tran 10p 40n 0 50p
 delete all
 let supply = $supply_text
 let period = 1.6667e-9
 let threshold = supply / 2
-let aperture = 0.2e-9
+let aperture = 0.9e-9
 let t_r0 = -1
 meas tran t_r0 when v(xdut.ck_r)=$&threshold rise=1
 if t_r0 lt 0
@@ -126,21 +127,22 @@ let t_f0 = t_r0 + period / 2
 let vote0 = 0 * vector(2)
 let code  = 0 * vector(2)
 
-* Stop A follows R's edge of a cycle and serves F, stop B follows F's
-* edge and serves R. A half's decision is read one stop after its edge
-* and its next trim code is set there, 0.75 UI ahead of its next edge.
+* Stop A follows R's edge and serves R, stop B follows F's edge and
+* serves F. Each half's decision is read just after its clock falls,
+* from the SR latch that holds it, and its next trim code is set there,
+* 0.77 ns ahead of its next edge.
 let cycle = 0
 let stop_b = 0
 let running = 1
 while running eq 1
   let t_next = t_r0 + cycle * period + aperture
-  let half = 1
-  let decided = cycle - 1
+  let half = 0
   if stop_b eq 1
     let t_next = t_f0 + cycle * period + aperture
-    let half = 0
-    let decided = cycle
+    let half = 1
   end
+  let decided = cycle
+  delete all
   stop when time = $&t_next
   resume
 
@@ -150,11 +152,9 @@ while running eq 1
     let q = v(xdut.hold_f)[last] gt threshold
   end
 
-  * Every other decision counts: a trim change reaches the sampler's
-  * threshold only after one more clock edge at slow_cold, so the
-  * decision that follows a change still shows the previous code.
-  let counted = decided ge 0 and decided % 2 eq 1
-  let sar_step = floor(decided / 2)
+  * The first decision follows the operating point and is not used.
+  let counted = decided ge 1
+  let sar_step = decided - 1
   if counted
     let voted = code[half]
     echo "calibration vote, half $&half, code $&voted: $&q"
@@ -197,11 +197,11 @@ while running eq 1
     alter vtf0 dc = $&b0
   end
 
-  if half eq 0
+  if half eq 1
     let cycle = cycle + 1
   end
   let stop_b = 1 - stop_b
-  if half eq 1 and decided eq 11
+  if half eq 1 and decided eq 6
     let running = 0
   end
 end
@@ -245,14 +245,16 @@ end
 let t_f0 = t_r0 + period / 2
 
 * search settings
+* The first step is four resolutions, so a bracket found at once closes
+* in two halvings.
 let resolution = 0.4e-3
-let first_step = 2e-3
+let first_step = 1.6e-3
 let give_up    = 150e-3
 let max_steps  = 14
 let max_cycles = 40
 * The offset search at code 0 starts from the residual less the
 * found code at a nominal pad-referred step; it only sets the start.
-let nominal_step = 3.5e-3
+let nominal_step = 2.9e-3
 
 * phase 1 residual with the found codes, 2 offset at code 0, 3 done
 let found     = 0 * vector(2)
@@ -288,6 +290,7 @@ while running eq 1
     let t_next = t_f0 + cycle * period + aperture
     let half = 0
   end
+  delete all
   stop when time = $&t_next
   resume
 

@@ -12,13 +12,16 @@ half-to-half skew of the capture cell at the first and last code
 .include spice/byte_load.spice
 
 .param period = 1.6667n
-.param code_level = 0
 .csparam supply_level = {vdd}
 .csparam strobe_period = {period}
 
 * A floating unit-cap node (switch off) has only junction leakage to
 * ground, and the operating point fails without a shunt.
 .option rshunt = 1e12
+
+* The plain Newton operating point fails on this deck, so the solver
+* starts with gmin stepping, which saves about 2 s.
+.option noopiter
 
 * ==================================================================
 * Supplies and static controls
@@ -37,134 +40,135 @@ vrst    rst       0 0
 xrefu vdd_stb vref 0 rppd w=0.5u l=19.2u m=1 b=0
 xrefd vref    0    0 rppd w=0.5u l=19.2u m=1 b=0
 
-* thermometer code, all units off (code 0) or on (code 127)
-vt1   t1 0 {code_level}
-vt2   t2 0 {code_level}
-vt3   t3 0 {code_level}
-vt4   t4 0 {code_level}
-vt5   t5 0 {code_level}
-vt6   t6 0 {code_level}
-vt7   t7 0 {code_level}
-vt8   t8 0 {code_level}
-vt9   t9 0 {code_level}
-vt10  t10 0 {code_level}
-vt11  t11 0 {code_level}
-vt12  t12 0 {code_level}
-vt13  t13 0 {code_level}
-vt14  t14 0 {code_level}
-vt15  t15 0 {code_level}
-vt16  t16 0 {code_level}
-vt17  t17 0 {code_level}
-vt18  t18 0 {code_level}
-vt19  t19 0 {code_level}
-vt20  t20 0 {code_level}
-vt21  t21 0 {code_level}
-vt22  t22 0 {code_level}
-vt23  t23 0 {code_level}
-vt24  t24 0 {code_level}
-vt25  t25 0 {code_level}
-vt26  t26 0 {code_level}
-vt27  t27 0 {code_level}
-vt28  t28 0 {code_level}
-vt29  t29 0 {code_level}
-vt30  t30 0 {code_level}
-vt31  t31 0 {code_level}
-vt32  t32 0 {code_level}
-vt33  t33 0 {code_level}
-vt34  t34 0 {code_level}
-vt35  t35 0 {code_level}
-vt36  t36 0 {code_level}
-vt37  t37 0 {code_level}
-vt38  t38 0 {code_level}
-vt39  t39 0 {code_level}
-vt40  t40 0 {code_level}
-vt41  t41 0 {code_level}
-vt42  t42 0 {code_level}
-vt43  t43 0 {code_level}
-vt44  t44 0 {code_level}
-vt45  t45 0 {code_level}
-vt46  t46 0 {code_level}
-vt47  t47 0 {code_level}
-vt48  t48 0 {code_level}
-vt49  t49 0 {code_level}
-vt50  t50 0 {code_level}
-vt51  t51 0 {code_level}
-vt52  t52 0 {code_level}
-vt53  t53 0 {code_level}
-vt54  t54 0 {code_level}
-vt55  t55 0 {code_level}
-vt56  t56 0 {code_level}
-vt57  t57 0 {code_level}
-vt58  t58 0 {code_level}
-vt59  t59 0 {code_level}
-vt60  t60 0 {code_level}
-vt61  t61 0 {code_level}
-vt62  t62 0 {code_level}
-vt63  t63 0 {code_level}
-vt64  t64 0 {code_level}
-vt65  t65 0 {code_level}
-vt66  t66 0 {code_level}
-vt67  t67 0 {code_level}
-vt68  t68 0 {code_level}
-vt69  t69 0 {code_level}
-vt70  t70 0 {code_level}
-vt71  t71 0 {code_level}
-vt72  t72 0 {code_level}
-vt73  t73 0 {code_level}
-vt74  t74 0 {code_level}
-vt75  t75 0 {code_level}
-vt76  t76 0 {code_level}
-vt77  t77 0 {code_level}
-vt78  t78 0 {code_level}
-vt79  t79 0 {code_level}
-vt80  t80 0 {code_level}
-vt81  t81 0 {code_level}
-vt82  t82 0 {code_level}
-vt83  t83 0 {code_level}
-vt84  t84 0 {code_level}
-vt85  t85 0 {code_level}
-vt86  t86 0 {code_level}
-vt87  t87 0 {code_level}
-vt88  t88 0 {code_level}
-vt89  t89 0 {code_level}
-vt90  t90 0 {code_level}
-vt91  t91 0 {code_level}
-vt92  t92 0 {code_level}
-vt93  t93 0 {code_level}
-vt94  t94 0 {code_level}
-vt95  t95 0 {code_level}
-vt96  t96 0 {code_level}
-vt97  t97 0 {code_level}
-vt98  t98 0 {code_level}
-vt99  t99 0 {code_level}
-vt100 t100 0 {code_level}
-vt101 t101 0 {code_level}
-vt102 t102 0 {code_level}
-vt103 t103 0 {code_level}
-vt104 t104 0 {code_level}
-vt105 t105 0 {code_level}
-vt106 t106 0 {code_level}
-vt107 t107 0 {code_level}
-vt108 t108 0 {code_level}
-vt109 t109 0 {code_level}
-vt110 t110 0 {code_level}
-vt111 t111 0 {code_level}
-vt112 t112 0 {code_level}
-vt113 t113 0 {code_level}
-vt114 t114 0 {code_level}
-vt115 t115 0 {code_level}
-vt116 t116 0 {code_level}
-vt117 t117 0 {code_level}
-vt118 t118 0 {code_level}
-vt119 t119 0 {code_level}
-vt120 t120 0 {code_level}
-vt121 t121 0 {code_level}
-vt122 t122 0 {code_level}
-vt123 t123 0 {code_level}
-vt124 t124 0 {code_level}
-vt125 t125 0 {code_level}
-vt126 t126 0 {code_level}
-vt127 t127 0 {code_level}
+* thermometer code, all units on (code 127) until the control section
+* switches them off
+vt1   t1 0 {vdd}
+vt2   t2 0 {vdd}
+vt3   t3 0 {vdd}
+vt4   t4 0 {vdd}
+vt5   t5 0 {vdd}
+vt6   t6 0 {vdd}
+vt7   t7 0 {vdd}
+vt8   t8 0 {vdd}
+vt9   t9 0 {vdd}
+vt10  t10 0 {vdd}
+vt11  t11 0 {vdd}
+vt12  t12 0 {vdd}
+vt13  t13 0 {vdd}
+vt14  t14 0 {vdd}
+vt15  t15 0 {vdd}
+vt16  t16 0 {vdd}
+vt17  t17 0 {vdd}
+vt18  t18 0 {vdd}
+vt19  t19 0 {vdd}
+vt20  t20 0 {vdd}
+vt21  t21 0 {vdd}
+vt22  t22 0 {vdd}
+vt23  t23 0 {vdd}
+vt24  t24 0 {vdd}
+vt25  t25 0 {vdd}
+vt26  t26 0 {vdd}
+vt27  t27 0 {vdd}
+vt28  t28 0 {vdd}
+vt29  t29 0 {vdd}
+vt30  t30 0 {vdd}
+vt31  t31 0 {vdd}
+vt32  t32 0 {vdd}
+vt33  t33 0 {vdd}
+vt34  t34 0 {vdd}
+vt35  t35 0 {vdd}
+vt36  t36 0 {vdd}
+vt37  t37 0 {vdd}
+vt38  t38 0 {vdd}
+vt39  t39 0 {vdd}
+vt40  t40 0 {vdd}
+vt41  t41 0 {vdd}
+vt42  t42 0 {vdd}
+vt43  t43 0 {vdd}
+vt44  t44 0 {vdd}
+vt45  t45 0 {vdd}
+vt46  t46 0 {vdd}
+vt47  t47 0 {vdd}
+vt48  t48 0 {vdd}
+vt49  t49 0 {vdd}
+vt50  t50 0 {vdd}
+vt51  t51 0 {vdd}
+vt52  t52 0 {vdd}
+vt53  t53 0 {vdd}
+vt54  t54 0 {vdd}
+vt55  t55 0 {vdd}
+vt56  t56 0 {vdd}
+vt57  t57 0 {vdd}
+vt58  t58 0 {vdd}
+vt59  t59 0 {vdd}
+vt60  t60 0 {vdd}
+vt61  t61 0 {vdd}
+vt62  t62 0 {vdd}
+vt63  t63 0 {vdd}
+vt64  t64 0 {vdd}
+vt65  t65 0 {vdd}
+vt66  t66 0 {vdd}
+vt67  t67 0 {vdd}
+vt68  t68 0 {vdd}
+vt69  t69 0 {vdd}
+vt70  t70 0 {vdd}
+vt71  t71 0 {vdd}
+vt72  t72 0 {vdd}
+vt73  t73 0 {vdd}
+vt74  t74 0 {vdd}
+vt75  t75 0 {vdd}
+vt76  t76 0 {vdd}
+vt77  t77 0 {vdd}
+vt78  t78 0 {vdd}
+vt79  t79 0 {vdd}
+vt80  t80 0 {vdd}
+vt81  t81 0 {vdd}
+vt82  t82 0 {vdd}
+vt83  t83 0 {vdd}
+vt84  t84 0 {vdd}
+vt85  t85 0 {vdd}
+vt86  t86 0 {vdd}
+vt87  t87 0 {vdd}
+vt88  t88 0 {vdd}
+vt89  t89 0 {vdd}
+vt90  t90 0 {vdd}
+vt91  t91 0 {vdd}
+vt92  t92 0 {vdd}
+vt93  t93 0 {vdd}
+vt94  t94 0 {vdd}
+vt95  t95 0 {vdd}
+vt96  t96 0 {vdd}
+vt97  t97 0 {vdd}
+vt98  t98 0 {vdd}
+vt99  t99 0 {vdd}
+vt100 t100 0 {vdd}
+vt101 t101 0 {vdd}
+vt102 t102 0 {vdd}
+vt103 t103 0 {vdd}
+vt104 t104 0 {vdd}
+vt105 t105 0 {vdd}
+vt106 t106 0 {vdd}
+vt107 t107 0 {vdd}
+vt108 t108 0 {vdd}
+vt109 t109 0 {vdd}
+vt110 t110 0 {vdd}
+vt111 t111 0 {vdd}
+vt112 t112 0 {vdd}
+vt113 t113 0 {vdd}
+vt114 t114 0 {vdd}
+vt115 t115 0 {vdd}
+vt116 t116 0 {vdd}
+vt117 t117 0 {vdd}
+vt118 t118 0 {vdd}
+vt119 t119 0 {vdd}
+vt120 t120 0 {vdd}
+vt121 t121 0 {vdd}
+vt122 t122 0 {vdd}
+vt123 t123 0 {vdd}
+vt124 t124 0 {vdd}
+vt125 t125 0 {vdd}
+vt126 t126 0 {vdd}
+vt127 t127 0 {vdd}
 
 * ==================================================================
 * Strobe drivers, 3 mm wires and pads
@@ -233,8 +237,9 @@ xbyte vref clk clkb clk300 clk300b vdd_other 0 byte_load
 
 * The cross-coupled pairs in the receiver, line and trunk each have a
 * metastable operating point. The values below are the state that the
-* pads set at time zero, and they keep the solver off the balanced one.
-* The SR latches start reset, as their samplers have not evaluated.
+* pads set just after time zero, and they keep the solver off the
+* balanced one. The SR latches start reset, as their samplers have not
+* evaluated.
 .ic v(xs.xrx.dp)={vdd} v(xs.xrx.dn)=0 v(xs.rxp)=0 v(xs.rxn)={vdd}
 .ic v(xs.swp)=0 v(xs.swn)={vdd}
 .ic v(xs.xline.p1)=0 v(xs.xline.n1)={vdd}
@@ -255,156 +260,230 @@ xbyte vref clk clkb clk300 clk300b vdd_other 0 byte_load
 .ic v(xs.linep)=0 v(xs.linen)={vdd} v(clk)=0 v(clkb)={vdd}
 .ic v(xdut.hold_r)=0 v(xdut.hold_f)=0
 
+* Both strobe pads start at mid-supply, their mean once the strobe runs,
+* and are released at time zero. Started from the drivers' own levels,
+* the dividers of the strobe input_amp took about 25 ns to settle, and
+* the third clk edge read 4.4 ps less strobe skew than the settled one
+* at typ, against about 1.2 ps from mid-supply.
+.ic v(stbp)={vdd/2} v(stbn)={vdd/2}
+
 .control
 set num_threads=1
 set supply_text = "$&supply_level"
 set period_text = "$&strobe_period"
 
+* nodes that the measures read
+save v(xdut.ck_r) v(xdut.ckb_f) v(xdut.sp_r) v(xdut.sn_r) v(xdut.sp_f)
+save v(xdut.sn_f) v(xs.swp) v(xs.swn) v(xs.linep) v(xs.linen)
+let stage = 1
+while stage lt 16
+  save v(xs.xline.p$&stage) v(xs.xline.n$&stage)
+  let stage = stage + 1
+end
+
 * ==================================================================
-* Code 0 then code 127, a short transient each
+* Code 127 from the start, then code 0 in the same transient
 * ==================================================================
-* Each run waits until the line has filled and the sampler clocks run
-* steadily. At code 0 four data edges follow, each at the centre of a
-* half of the clock period: falling in R's half (R evaluating, F in
-* precharge), rising in F's, falling in F's and rising in R's. A first
-* data edge, long before the clocks arrive, gives the pad-to-follower
-* delay that places them. Code 127 takes the strobe skew only.
-let strobe_skew = 0 * vector(2)
-set path_text = "0"
-let run = 0
-while run lt 2
-  if run eq 1
-    delete all
-    alterparam code_level = $supply_text
-    alter vdata dc = 0
-    reset
+* The run starts at code 127 and drops to code 0 after its measures,
+* because a unit switched off leaves no stale charge on a line node.
+* The data edges fall in the code-127 part, as the data path needs only
+* running sampler clocks. A first data edge, long before the clocks
+* arrive, gives the pad-to-follower delay that places them.
+stop when time = 0.5n
+tran 10p 40n 0 20p
+let supply = $supply_text
+let period = $period_text
+let half = supply / 2
+alter vdata dc = $&supply
+let t_probe = time[length(time) - 1]
+
+* first clk edge at sampler R, polled a quarter period at a time
+let t_first = -1
+let t_poll = 3e-9
+while t_first lt 0
+  stop when time = $&t_poll
+  resume
+  let t_r = -1
+  meas tran t_r when v(xdut.ck_r)=$&half rise=1
+  if t_r gt 0
+    let t_first = t_r
   end
-  stop when time = 0.5n
-  tran 10p 30n 0 20p
-  let supply = $supply_text
-  let period = $period_text
-  let half = supply / 2
-  if run eq 0
+  let t_poll = t_poll + period / 4
+  if t_poll gt 25e-9
+    echo "no clk edge at sampler R at code 127"
+    quit 1
+  end
+end
+
+* pad-to-follower delay of the data path, from the first edge
+let t_cross = -1
+meas tran t_cross when v(xdut.sp_r)=v(xdut.sn_r) rise=1
+if t_cross lt 0 or t_cross gt t_first
+  echo "first data edge not at the followers before the clocks"
+  quit 1
+end
+let path = t_cross - t_probe
+
+* ------------------------------------------------------------------
+* Four data edges
+* ------------------------------------------------------------------
+* Each edge reaches the followers at the centre of a half of the clock
+* period, from the first F half that the data path can still reach:
+* falling in F's half (F evaluating, R in precharge), rising in R's,
+* falling in R's and rising in F's. The code changes once the last
+* edge has crossed at both followers.
+let now = time[length(time) - 1]
+let centre = t_first + 0.75 * period
+while centre - path lt now + 50e-12
+  let centre = centre + period
+end
+let edges = 0 * vector(4)
+compose offsets values 0 0.5 1.5 2
+let edge = 0
+while edge lt 4
+  let edges[edge] = centre + offsets[edge] * period
+  let step_at = edges[edge] - path
+  stop when time = $&step_at
+  resume
+  if edge % 2 eq 0
+    alter vdata dc = 0
+  else
     alter vdata dc = $&supply
   end
-  let t_probe = time[length(time) - 1]
+  let edge = edge + 1
+end
+let t_end = edges[3] + period / 8
+stop when time = $&t_end
+resume
 
-  * Wait for a third clk edge at sampler R with sampler F's edge half a
-  * period after it: the first edges out of the operating point come
-  * through narrowed, and the second still reads 2.5 ps of strobe skew
-  * more than the third at typ.
-  let t_poll = 3e-9
-  let steady = 0
-  while steady eq 0
+* data skew, R's follower crossing less F's, on each edge
+let data_skew = 0 * vector(4)
+let edge = 0
+while edge lt 4
+  let t_from = edges[edge] - period / 4
+  let t_rr = -1
+  let t_ff = -1
+  meas tran t_rr when v(xdut.sp_r)=v(xdut.sn_r) cross=1 td=$&t_from
+  meas tran t_ff when v(xdut.sp_f)=v(xdut.sn_f) cross=1 td=$&t_from
+  if t_rr lt 0 or t_ff lt 0 or abs(t_rr - t_ff) gt period / 8
+    echo "data edge $&edge not found at both followers"
+    quit 1
+  end
+  let data_skew[edge] = t_rr - t_ff
+  let edge = edge + 1
+end
+let d0 = data_skew[0]
+let d1 = data_skew[1]
+let d2 = data_skew[2]
+let d3 = data_skew[3]
+set data0_text = "$&d0"
+set data1_text = "$&d1"
+set data2_text = "$&d2"
+set data3_text = "$&d3"
+
+* ------------------------------------------------------------------
+* Strobe skew at code 127
+* ------------------------------------------------------------------
+* clkb at sampler F's pin against clk at sampler R's, less half a
+* period, on the third clk edge, as the first comes through narrowed
+let t_r = -1
+let t_f = -1
+while t_f lt 0
+  meas tran t_r when v(xdut.ck_r)=$&half rise=3
+  if t_r gt 0
+    meas tran t_f when v(xdut.ckb_f)=$&half rise=1 td=$&t_r
+  end
+  if t_f lt 0
+    let t_poll = time[length(time) - 1] + period / 4
+    if t_poll gt 25e-9
+      echo "no steady sampler clocks at code 127"
+      quit 1
+    end
     stop when time = $&t_poll
     resume
-    let t_r = -1
-    let t_f = -1
-    meas tran t_r when v(xdut.ck_r)=$&half rise=3
-    if t_r gt 0
-      meas tran t_f when v(xdut.ckb_f)=$&half rise=1 td=$&t_r
-      if t_f gt 0 and abs(t_f - t_r - period / 2) lt period / 8
-        let steady = 1
-      end
-    end
-    let t_poll = t_poll + period / 2
-    if t_poll gt 25e-9
-      echo "no steady sampler clocks at run $&run"
-      quit 1
-    end
   end
-  let t_r = -1
-  meas tran t_r when v(xdut.ck_r)=$&half rise=LAST
-  let strobe_skew[run] = -1
-  if run eq 0
-    * pad-to-follower delay of the data path, from the first edge
-    let t_cross = -1
-    meas tran t_cross when v(xdut.sp_r)=v(xdut.sn_r) rise=1
-    if t_cross lt 0 or t_cross gt t_r
-      echo "first data edge not at the followers before the clocks"
-      quit 1
-    end
-    let path = t_cross - t_probe
-
-    * four data edges from the next R half
-    let now = time[length(time) - 1]
-    let centre = t_r + period / 4
-    while centre - path lt now + 50e-12
-      let centre = centre + period
-    end
-    let edges = 0 * vector(4)
-    compose offsets values 0 0.5 1.5 2
-    let edge = 0
-    while edge lt 4
-      let edges[edge] = centre + offsets[edge] * period
-      let step_at = edges[edge] - path
-      stop when time = $&step_at
-      resume
-      if edge % 2 eq 0
-        alter vdata dc = 0
-      else
-        alter vdata dc = $&supply
-      end
-      let edge = edge + 1
-    end
-    let t_end = edges[3] + period / 2
-    stop when time = $&t_end
-    resume
-
-    * data skew, R's follower crossing less F's, on each edge
-    let data_skew = 0 * vector(4)
-    let edge = 0
-    while edge lt 4
-      let t_from = edges[edge] - period / 4
-      let t_rr = -1
-      let t_ff = -1
-      meas tran t_rr when v(xdut.sp_r)=v(xdut.sn_r) cross=1 td=$&t_from
-      meas tran t_ff when v(xdut.sp_f)=v(xdut.sn_f) cross=1 td=$&t_from
-      if t_rr lt 0 or t_ff lt 0 or abs(t_rr - t_ff) gt period / 8
-        echo "data edge $&edge not found at both followers"
-        quit 1
-      end
-      let data_skew[edge] = t_rr - t_ff
-      let edge = edge + 1
-    end
-    let d0 = data_skew[0]
-    let d1 = data_skew[1]
-    let d2 = data_skew[2]
-    let d3 = data_skew[3]
-    set data0_text = "$&d0"
-    set data1_text = "$&d1"
-    set data2_text = "$&d2"
-    set data3_text = "$&d3"
-  end
-
-  * strobe skew: clkb at sampler F's pin against clk at sampler R's,
-  * less half a period, on the last steady clk edge
-  let t_ff = -1
-  meas tran t_ff when v(xdut.ckb_f)=$&half rise=1 td=$&t_r
-  if t_ff lt 0
-    echo "sampler F clock edge not found at run $&run"
-    quit 1
-  end
-  let skew_now = (t_ff - t_r) - period / 2
-  if abs(skew_now) gt period / 8
-    echo "F clock edge not half a period after R's at run $&run"
-    quit 1
-  end
-  if run eq 0
-    set strobe0_text = "$&skew_now"
-  else
-    set strobe127_text = "$&skew_now"
-  end
-  let run = run + 1
 end
+if abs(t_f - t_r - period / 2) gt period / 8
+  echo "F clock edge not half a period after R's at code 127"
+  quit 1
+end
+let skew_now = (t_f - t_r) - period / 2
+set strobe127_text = "$&skew_now"
+
+* ------------------------------------------------------------------
+* Strobe skew at code 0
+* ------------------------------------------------------------------
+* Every unit is switched off at once, and the edges already in the line
+* come out early. The edge measured is the first clk edge to enter the
+* line an eighth of a period after the switch, followed stage by stage
+* to sampler R (each stage passes it well inside a period), with the
+* clkb edge half a period behind it.
+let t_switch = time[length(time) - 1]
+let unit = 1
+while unit le 127
+  alter vt$&unit dc = 0
+  let unit = unit + 1
+end
+let t_from = t_switch + period / 8
+let t_poll = t_from + period + 50e-12
+stop when time = $&t_poll
+resume
+let t_in = -1
+meas tran t_in when v(xs.swp)=v(xs.swn) rise=1 td=$&t_from
+if t_in lt 0
+  echo "no clk edge into the line after the code switch"
+  quit 1
+end
+let t_hop = t_in
+let t_r0 = -1
+let hop = 1
+while hop le 18
+  let t_r = -1
+  let t_f = -1
+  if hop lt 16
+    meas tran t_r when v(xs.xline.p$&hop)=v(xs.xline.n$&hop) rise=1 td=$&t_hop
+  end
+  if hop eq 16
+    meas tran t_r when v(xs.linep)=v(xs.linen) rise=1 td=$&t_hop
+  end
+  if hop eq 17
+    meas tran t_r when v(xdut.ck_r)=$&half rise=1 td=$&t_hop
+  end
+  if hop eq 18
+    meas tran t_f when v(xdut.ckb_f)=$&half rise=1 td=$&t_hop
+    let t_r = t_f
+  end
+  if t_r gt 0
+    if hop eq 17
+      let t_r0 = t_r
+    end
+    let t_hop = t_r
+    let hop = hop + 1
+  else
+    let t_poll = time[length(time) - 1] + period / 4
+    if t_poll gt 40e-9
+      echo "code 0 edge lost at hop $&hop"
+      quit 1
+    end
+    stop when time = $&t_poll
+    resume
+  end
+end
+let t_f0 = t_hop
+let skew_now = (t_f0 - t_r0) - period / 2
+if abs(skew_now) gt period / 8
+  echo "F clock edge not half a period after R's at code 0"
+  quit 1
+end
+set strobe0_text = "$&skew_now"
 
 * ==================================================================
 * Figures
 * ==================================================================
-let fall_r_ps = 1e12 * $data0_text
-let rise_f_ps = 1e12 * $data1_text
-let fall_f_ps = 1e12 * $data2_text
-let rise_r_ps = 1e12 * $data3_text
+let fall_f_ps = 1e12 * $data0_text
+let rise_r_ps = 1e12 * $data1_text
+let fall_r_ps = 1e12 * $data2_text
+let rise_f_ps = 1e12 * $data3_text
 let strobe0_ps = 1e12 * $strobe0_text
 let strobe127_ps = 1e12 * $strobe127_text
 echo "data skew R-F, falling: $&fall_r_ps ps in R's half, $&fall_f_ps ps in F's"

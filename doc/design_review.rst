@@ -104,7 +104,11 @@ otherwise, and its figures are those of the run named in Section 3.
      - Skew bench and its 30-seed run at codes 0 and 127.
      - Run: skew bench at every corner and its 30-sample run at typ
        (Sections 5 and 8). The followers were made three times stronger
-       to meet it (Hardix design failures, Section 11.5).
+       (Hardix design failures, Section 11.5), and the delay line, swap
+       and strobe receiver were resized for matching (Section 11.6). The
+       30-sample run still misses the limit (median 24.1 ps, worst
+       52.5 ps), so the row is open and the per-byte skew trim is
+       needed.
    * - DR-8
      - With copper's temperature coefficient the loss reaches −3.35 dB at
        125 °C and the slow_hot eye closes to 0.28 UI.
@@ -135,8 +139,8 @@ otherwise, and its figures are those of the run named in Section 3.
      - Sampler rows at every corner and in the 30-seed run, and a trim
        transfer sweep.
      - Run: sampler bench at every corner and its 30-sample run, and the
-       trim-transfer bench ``sampler_trim`` (Section 5). The 4 mV step is
-       not met in that bench (``trim_step`` in the open items).
+       trim-transfer bench ``sampler_trim`` (Section 5), whose largest
+       step is 2.53 mV to 3.65 mV over the four corners.
    * - DR-11
      - Tying both amplifier inputs to the halved reference hides the
        dividers' ratio mismatch, about 6 mV sigma.
@@ -476,27 +480,32 @@ sample is named. The table gives what each bench does.
        the pad behind a 50 ohm kit resistor with its plate and ESD, and
        the samplers clocked through the trunk root and their own stubs.
        Calibration mode first: a successive approximation of both
-       halves' codes, sign then magnitude, one decision a step taken on
-       every second clock edge. Data mode then starts from its own
+       halves' codes, sign then magnitude, one decision a step, read just
+       after clk falls. Data mode then starts from its own
        operating point, and the pad is searched for each half's
        threshold with the found code and with code 0. Figures are the
        worse half's pad-referred magnitudes.
    * - ``sampler_trim``
      - DR-10
-     - Four samplers, each behind its own follower fed through the
-       amplifier's load resistance, take all 64 codes, 16 or 17 each,
-       with a bisection of 0.25 mV at the pad per code. The amplifier's
-       DC transfer from a pad sweep refers each threshold to the pad.
-       Figures are the largest step between adjacent codes, the shift at
-       the top code of each sign and the count of steps of the wrong
-       sign.
+     - Four samplers, each behind its own follower, all on clk from
+       their own stubs. Both follower inputs take, through resistors of
+       the amplifier's load value, the amplifier's output pair for the
+       pad level under test, from a DC sweep. They take all 64 codes, 16
+       or 17 each. At each code the thresholds after a 0 and after a 1
+       are bracketed to 0.25 mV at the pad and the code's threshold is
+       their middle. Figures are the largest step between adjacent
+       codes, the shift at the top code of each sign and the count of
+       steps of the wrong sign.
    * - ``skew``
      - DR-7
      - Strobe drivers, 3 mm wires, pads and the strobe block with
        byte_load, and the data driver, wire and pad into the capture
-       cell, at codes 0 and 127. Four data edges reach the followers at
-       the centre of each half of the clock period, both directions in
-       both halves. The figure is the worse data skew between the two
+       cell. One transient starts at code 127 with both strobe pads
+       released from mid-supply, and drops to code 0 after its measures.
+       The code-0 edge is the first to enter the line after the switch,
+       followed stage by stage to the sampler pins. Four data edges reach
+       the followers in the code-127 part at the centre of each half of
+       the clock period, both directions in both halves. The figure is the worse data skew between the two
        follower outputs plus the worse strobe skew (sampler F's clock
        against sampler R's, less half a period), as magnitudes.
    * - ``delay``
@@ -595,31 +604,25 @@ and 47 to 48) and a 47.9 mV step, so both rows fail there.
 
 The following was found with these benches.
 
-- A trim change reaches the sampler's threshold one clock edge late at
-  slow_cold, and in some mismatch samples at typ. With one decision a
-  step the search ended 34 mV off at slow_cold and up to 14 mV off in
-  the 30-sample run. The logic waits eight words after every trim
-  change, so it is not affected; the bench now takes every second
-  decision.
+- A sampler's threshold after a 1 lies 1.25 mV to 2.75 mV lower at the
+  pad than after a 0, through kickback that the followers have not
+  recovered by the next edge (Hardix design failures, Section 9.7). The
+  trim bench takes the middle of that band, and the sampler bench's
+  offsets carry up to half of it.
 - Leaving calibration lifts vref by 11 mV for about 20 ns at typ with
   one lane on the ladder (Section 9.3 of the failure notes). The logic
   does not sample data in that time in training, but nine lanes leave
   calibration together in a byte and that case was not simulated.
 - The data skew between the two halves comes from the samplers'
   inputs: a follower whose sampler is evaluating is loaded more than
-  one whose sampler is in precharge, and its output crosses 12 ps to
-  29 ps later. It takes the combined skew over the specification's
-  20 ps at typ and slow_hot. Stronger followers would reduce it; no
-  leaf was changed.
-- The trim fixture reads single steps of 4.5 mV to 6.7 mV at typ and
-  fast_cold, and steps that alternate between about 2.4 mV and 3.5 mV.
-  Two steps taken through the whole front end at typ (codes 41 to 42
-  and 55 to 56) read 3.3 mV to 3.9 mV where the fixture reads 5.5 mV
-  and 2.5 mV (Section 9.7 of the failure notes). The trim rows stand as
-  measured by the fixture, and the difference is open.
-- The delay bench costs 13 to 15 CPU minutes a corner, against a target
-  of 4. One period a code is the least that gives both clocks an edge
-  at every code, and the default tolerances are needed for the steps.
+  one whose sampler is in precharge. The followers were tripled for it
+  (Section 11.5 of the failure notes). Under mismatch the strobe part
+  dominates (Section 11.6), and half_skew_mismatch is open.
+- The delay bench costs 14 to 17 CPU minutes a corner. The sweep takes
+  1.09 to 1.19 periods a code, close to the one period that gives both
+  clocks an edge at every code, a 40 ps step limit moved single steps
+  by up to 3 ps at slow_hot, and most of the time is in the device
+  models (Section 9.10 of the failure notes).
 
 6 Model bench
 =============

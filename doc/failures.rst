@@ -322,6 +322,24 @@ bracket of 64 and 72 gave code 4, and eye training walked between the two
 ends of the line until its time-out. Midpoints are summed in eight bits,
 and the bench has a whole window at codes 70 to 118.
 
+8.9 Vref search blind where the window opens past code 0
+--------------------------------------------------------
+After the tables were regenerated with the corrected strobe timing, the
+window found by eye training at slow_cold lay low in the line (1:23 at
+the middle ladder code) and opened down to code 0 at the ladder codes
+nearest the data centre. The fine edge search passed at code 0 and ended
+without an edge, so those codes were taken as closed. The trainer chose
+ladder code 15 against a data centre of 13 with the supplies split down,
+and 12 against 2 with the ladder axis moved by 60 mV. On the first such
+cut the search now moves to the next window at the middle code and
+surveys again, so every width belongs to one window. After a move, the
+window of eye training is searched once more at the chosen code and is
+kept when it is whole there, because it has the least delay. Each search
+starts from the edges at a nearby ladder code, because windows also move
+along the line with the ladder code, and the chosen code is rounded to
+the nearest. The logic-bench case vref_cut_window covers a cut on either
+side.
+
 9 Sampler, skew and delay benches
 =================================
 
@@ -375,14 +393,92 @@ settings, and all strobe benches use the defaults.
 
 9.7 Trim thresholds that depend on the path to them
 ---------------------------------------------------
-A sampler measured again at code 0 after a sweep of 16 codes read 0.4 mV
-and 1.1 mV lower than at the start, and steps measured in the trim
-fixture alternate between about 2.4 mV and 3.5 mV, with single steps of
-5.5 mV to 5.7 mV at sign 1. The same steps taken through the whole
-front end (codes 41 to 42 and 55 to 56) read 3.3 mV to 3.9 mV. An
-approach from below at every code, which gives each decision the same
-history, did not finish within 220 cycles and was dropped. The cause is
-not settled.
+Steps in the trim fixture alternated between about 2.4 mV and 3.5 mV,
+with single steps of 5.5 mV to 5.7 mV at sign 1, while the whole front
+end read 3.3 mV to 3.9 mV at the same codes. There were two causes. The
+sampler's threshold depends on its last decision: ramped slowly through
+code 62 at typ, the whole front end turned to 1 at 91.4 mV at the pad and
+back to 0 at 88.9 mV, because the follower outputs still carried 1.3 mV
+to 1.6 mV of the last kickback 1 ns after the edge. A bisection therefore
+ends anywhere inside that band. The fixture also held one follower input
+at the common mode, which lifted the StrongARM's input common mode by up
+to 70 mV, grew the steps toward the top of sign 1 and gave ranges of
++105.4 mV and -83.2 mV.
+
+The fixture now drives both follower inputs with the amplifier's output
+pair from a DC sweep, through resistors of the amplifier's load value.
+At every code the bench brackets the thresholds after a 0 and after a 1
+and takes the middle of the band. The largest step is 3.40 mV at typ,
+3.65 mV at slow_hot, 2.53 mV at slow_cold and 3.40 mV at fast_cold, and
+the band is 1.25 mV to 2.75 mV wide. The attempts, in order, were these.
+
+* Both-sided feed with the two-threshold search on the old clocking
+  gave 3.45 mV at typ.
+* One clock phase with decisions read 0.6 ns after the edge gave 3.40 mV
+  at typ, but 124 decisions at slow_cold had not reached the latch.
+* Reading after clk falls gave 4.28 mV at slow_hot, from one code whose
+  band came out at 4 mV.
+* A band check that searches such a code again gave 3.65 mV at slow_hot.
+
+9.8 Decisions read while clk was high
+-------------------------------------
+Read 0.6 ns after the edge, 124 of the slow_cold decisions had not yet
+reached the SR latch. The trim and sampler benches now read just after
+clk falls. The trim bench skips a latch still between logic levels,
+together with the next decision, and prints the count.
+
+9.9 Second decision after a trim change
+---------------------------------------
+The sampler bench counted every second calibration decision, because a
+trim change seemed to arrive one edge late at slow_cold. With the code
+set just after clk falls, 0.77 ns ahead of the next edge, leaving out
+the first decision after each change moved the slow_cold thresholds by
+0.125 mV typically and 0.5 mV at most, so both benches now use every
+decision. The earlier late arrival matches decisions read before the
+latch had taken them (9.2 and 9.8).
+
+9.10 Time-step limit of the delay sweep
+---------------------------------------
+With a 40 ps step limit instead of 20 ps, a slow_hot sweep of codes 105
+to 116 placed every delay 8 ps to 12 ps later and moved single steps by
+up to 3 ps, for 21 % fewer time points. Truncation-error control already
+holds the mean step near 17 ps at slow_hot, so the limit stays at 20 ps.
+Strobe sources given as behavioural sources, which set no breakpoints,
+cut the typ sweep from 833 s to 736 s of CPU, but moved single steps by
+up to 2.3 ps, which the slow_hot step figure (49.7 ps against 50 ps)
+cannot carry, so the pulse sources stay.
+
+9.11 Stored vectors in the strobe benches
+-----------------------------------------
+ngspice keeps every node voltage and device current unless a save list
+is given. The delay bench passed 500 MB in its first 25 ns and now keeps
+the 43 nets that its measures read. The CPU time did not change
+measurably.
+
+9.12 Decision transients of the front-end trim bisection
+--------------------------------------------------------
+The front-end bench parsed the whole deck again for each of its 120
+decisions (``alterparam`` and ``reset``, about 3 s each) and ran each
+decision at a 5 ps step. Pad level and trim code are now set with
+``alter``. A 20 ps step gives the same decisions at codes 0, 1, 15 and 16
+of both signs and puts the thresholds of codes 30 and 31 of both signs
+one bisection step (0.29 mV) further from zero. A 100 ps step moved the
+code-0 threshold from 1.32 mV to 7.76 mV. Every operating point after the
+first fell back to gmin stepping, so plain Newton is skipped and gmin
+falls two decades a step (246 to 99 iterations). The bench went from
+18.7 to 6.1 CPU minutes.
+
+9.13 Largest delay step at slow_hot depends on the sweep's history
+------------------------------------------------------------------
+At slow_hot the clkb delay falls about 15 ps against the clk delay when
+unit 97 switches on during the sweep, and recovers when unit 113 does.
+Both units sit on stage 1, unit 97 on its inner nodes and unit 113 on its
+outputs. This gives the smallest step (22.2 ps at code 97) and the
+largest (49.7 ps at code 113), against 33 ps to 37 ps everywhere else. A
+sweep that started with units 1 to 104 on read a largest step of 40.8 ps,
+with delays from code 113 on within 2 ps of the full sweep. Typ shows no
+such shift. The cause is not settled, and the slow_hot delay_step row
+rests on it.
 
 10 Model bench
 ==============
@@ -477,6 +573,53 @@ edges of a run took the falling delay alone and read 141.6 ps against
 147.5 ps for both. The medians of rising and falling edges are now taken
 apart and averaged.
 
+10.12 Strobe clock placed from a lone step
+-----------------------------------------
+The model placed each sampler clock at the strobe pad crossing of a lone
+step, plus the delay from the pad to the clock. Under the running strobe
+the pad pair crosses earlier than after a long rest (458 ps against
+474 ps from the drivers' inputs at typ), so the trained code sat early.
+The strobe run now saves the drivers' inputs, and each clock is placed
+from their mean crossing, where the data's step responses start.
+
+10.13 Strobe runs at a 30 ps step limit
+---------------------------------------
+At a 30 ps limit the sampler clock at code 54 (typ) came 15 ps later than
+at 20 ps, which is the lane's limit. The strobe runs now use 20 ps.
+
+10.14 Parabola through three strobe codes
+-----------------------------------------
+The delay on the parabola through codes 0, 64 and 127 was up to 31 ps off
+the delay bench at slow_hot (25 ps at code 27), because the line's delay
+bends most over the lower codes. The model now runs codes 0, 32, 64 and
+127 and takes a monotone piecewise cubic through them, which is within
+3 ps of the delay bench at the trained codes.
+
+10.15 Bench inverters at the drivers
+------------------------------------
+The bench inverters gave the drivers faster edges than the serializer's
+output selector, and the lane's falling data edges reached the pad 13 ps
+later after the driver input (typ). The steps now come from a selector
+switched at its select input.
+
+10.16 Codes stepped in one run
+------------------------------
+All strobe codes now run in one transient, with each thermometer wire
+switched by its own source and no reset (10.1 and 10.2 no longer apply).
+An edge entering 1.0 ns after a switch from code 0 to 64 was still 110 ps
+short at typ, so the timed clock edge comes from a pad edge at least a
+period plus 0.5 ns after the switch. At codes 32, 64 and 127 the delays
+agree with the delay bench within 2 ps. The extra code and the 20 ps step
+cost what the single run saved, so the model bench still takes about
+6 CPU minutes a corner.
+
+10.17 Bisection runs reloaded the deck
+--------------------------------------
+``alterparam`` with ``reset`` reloaded the deck and the kit libraries for
+every bisection step. Altering the sources gives the same thresholds and
+took the trim deck from 24 s to 11 s and the front-end deck from 13 s to
+7 s.
+
 11 Lane on the trained codes
 ============================
 
@@ -512,14 +655,27 @@ compared bit, counted from the end of the receiver's reset.
 
 11.4 Lane cost
 --------------
-One lane run of 150 UI costs about 13.4 CPU minutes at typ and 17 to 20
-at the other corners, about 6 CPU seconds a UI: 1760 time points for
-25 ns, 3.9 Newton iterations each and 27 ms an iteration, most of it in
-the device models. One ``clock_buffer`` instance for the sixteen stub
-buffers saved 15 %. KLU made the transient 13 % faster but its operating
-point 60 s slower, a larger time-step limit (40 ps) moved clock crossings
-by up to 42 ps, and looser truncation or relative tolerances saved
-nothing, so none of them is used.
+One lane run of 150 UI cost 13.4 CPU minutes at typ and 17 to 20 at the
+other corners: 9675 time points, 3.9 Newton iterations each and 27 ms an
+iteration, most of it in the device models. Every corner of a voltage
+source's pwl or pulse is a breakpoint, after which ngspice restarts at a
+tenth of the 20 ps step limit, so half of the time points were shorter
+than the limit. The stimulus is now given by behavioural sources, which
+set no breakpoints, reltol is 2e-3, and only the measured vectors are
+saved and written at the simulator's own points. On the same circuit and
+codes the run takes 6961 time points instead of 9675 and 24 % less CPU
+time at typ (20 % at slow_hot), and no figure moves by more than 2.6 mV,
+6.5 ps or 2 ps.
+
+The step limit stays at 20 ps. Against a 10 ps limit the sampler clocks
+arrive 10 ps late at 20 ps, 27 ps late at 30 ps and 46 ps late at 40 ps,
+while the pad crossings move by 1 ps to 5 ps. Time steps set by
+truncation error alone (trtol 1 or 2) rejected a third of their steps and
+cost more, Gear integration at 30 ps moved the clocks by 52 ps, and KLU
+saved 19 s of factor and solve time per 30 ns but took 65 s longer for
+the operating point. An earlier end to the receiver's reset (7.3 ns) put
+bits from before the first data into the first compared word, so the
+span is unchanged. The transient stays at about 10 CPU minutes at typ.
 
 11.5 Half-to-half skew from the samplers' load on the followers
 ---------------------------------------------------------------
@@ -533,3 +689,97 @@ current sources were made three times wider at the same current density
 the output common mode and cuts the output resistance by three. The
 bench then read 14.3 ps at slow_hot and 13.0 ps at slow_cold; twice the
 width gave 19.3 ps at slow_hot, too close to the limit.
+
+11.6 Strobe skew under mismatch
+-------------------------------
+The 30-seed run with the tripled followers read a median of 29.2 ps and
+a worst of 72.2 ps. Each strobe edge was followed
+from the pads to the sampler pins in four seeds, with clkb's crossing
+measured against clk's less half a period at every block. The table gives
+each block's share at code 127 in those seeds.
+
+.. list-table:: Strobe skew added by each block at code 127 (ps)
+   :header-rows: 1
+
+   * - Block
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - Nominal
+   * - Strobe drivers and pads
+     - -3.95
+     - -5.89
+     - 1.72
+     - -0.11
+     - -0.68
+   * - input_amp
+     - -4.75
+     - 13.21
+     - -1.84
+     - 2.98
+     - -0.77
+   * - strobe_receiver
+     - -11.00
+     - -12.42
+     - 1.77
+     - 2.84
+     - -0.13
+   * - swap
+     - 0.71
+     - 0.22
+     - -0.32
+     - -1.19
+     - 0.23
+   * - Delay line
+     - 17.80
+     - -15.31
+     - 14.13
+     - 63.05
+     - -0.44
+   * - Root buffer
+     - -0.45
+     - -2.47
+     - 0.60
+     - -4.77
+     - 0.15
+   * - Stubs
+     - 2.19
+     - -1.42
+     - 4.62
+     - -0.01
+     - 0.54
+
+The delay line dominates. In the kit's model every device draws one
+2 nm length error whatever its width, which moves a 0.13 um PMOS by
+2.1 %, so widening alone does not remove that term. Three designs were
+tried.
+
+* Inverters at 0.26 um took the line alone from 26 ps to 9 ps rms over
+  four seeds, but at slow_hot and code 127 their gate load left edges
+  unfinished. The line then amplified a 10 ps duty-cycle error at its
+  input to 47 ps, the nominal skew at slow_hot reached 25.1 ps and the
+  largest step 61 ps, so it was dropped.
+* Receiver mirrors of 4 um by 1 um alone raised the receiver's skew
+  from 9.8 ps to 11.4 ps rms over 12 seeds, so they were dropped.
+* The line four times wider at 0.13 um (15 ps rms alone, with unit
+  capacitors of 4.2 um to keep 1783 ps of range at fast_cold), the swap
+  four times wider, and the receiver's pair, mirrors, tail and restoring
+  inverters enlarged (7.3 ps rms). The 30-seed run read a median of
+  24.1 ps and a worst of 52.5 ps, with 18 of 30 seeds over 20 ps (data
+  part median 6.3 ps, strobe part median 17.9 ps).
+
+The third design is kept, because it lowers the skew and meets every
+other row, at about twice the strobe path's energy. The row stays open.
+What remains is the line's PMOS length spread, the strobe input_amp and
+the strobe drivers (up to 13 ps and 6 ps in single seeds), so the
+per-byte skew trim that DR-7 names is needed.
+
+11.7 Strobe front end still settling at the third clock edge
+------------------------------------------------------------
+The divider of the strobe input_amp settles for about 25 ns after
+start-up, and the third clk edge read 4.4 ps less strobe skew than the
+settled value at typ. The skew bench now releases both strobe pads from
+mid-supply at time zero, which leaves about 1.2 ps, and runs one
+transient that starts at code 127 and drops to code 0 after its measures
+(2.1 to 1.1 CPU minutes a run).

@@ -7,14 +7,16 @@ Hardix slice model
 
 The model predicts the eye of the 16-bit slice at a bit error ratio of
 1e-12 from block simulations made at the same corner. It is written in
-Python with numpy and lives in ``model/``. The model bench
+Python with numpy and SciPy and lives in ``model/``. The model bench
 (``benches/model.tcl``) simulates the blocks on transistors at one corner,
-builds the model from them, writes the corner's lane tables, trains the
-logic on those tables with the logic's harness and prints the figures of
-Section 5. The lane bench sources the same script and calls
-``model::run -training``, which makes the tables and trains the logic but
-leaves out the drift and data runs and the drift figures. The model also
-predicts the eye at the RX pad for the lane's own bit pattern.
+builds the model from them, writes the corner's lane tables (nominal and
+with the dies' supplies split), trains the logic on each table with the
+logic's harness and prints the figures of Section 5. The lane bench
+sources the same script and calls ``model::run -training``, which writes
+only the nominal table and trains the logic on it. It leaves out the
+split step responses and tables, the drift and data runs, the split eye
+widths and the drift figures. The model also predicts the eye at the RX
+pad for the lane's own bit pattern.
 
 Every number the model uses comes from a simulation of the project's
 blocks at the corner, from the budget of Section 4, which restates the
@@ -26,9 +28,14 @@ the samplers and wires that the transistor lane does not hold
 ===================
 
 All decks include the corner's header and netlist from signoff, so every
-block is a transistor schematic with its estimated wire loads. Sources
-reach the blocks through the bench inverters of ``benches/sources.spice``.
-The table lists the simulations made at each corner.
+block is a transistor schematic with its estimated wire loads. The step
+responses are launched as the serializer launches data. Each driver is
+fed by a selector that passes the supply or ground and is switched at its
+select inputs through the clock buffers of ``benches/sources.spice``.
+The strobe transmitter's own selectors launch the strobe in the same way.
+The other decks take their clocks and data through the bench inverters
+and clock buffers of that file, and their codes and DC inputs straight
+from sources. The table lists the simulations made at each corner.
 
 .. list-table:: Block simulations of one corner
    :header-rows: 1
@@ -38,71 +45,90 @@ The table lists the simulations made at each corner.
      - Circuit
      - Measured
    * - ``steps``
-     - Victim, both aggressors and the strobe pair, each a driver with its
+     - Victim and both aggressors, each a selector and a driver with its
        pads and ESD, through the interposer into the far pads, the
-       aggressors' input stages, the strobe input stage and the victim's
-       splitter loaded by both StrongARMs in precharge.
+       aggressors' input stages and the victim's splitter loaded by both
+       StrongARMs in precharge.
      - Rising and falling step responses at the RX pad and at both sampler
-       inputs, the victim for 10 ns, each aggressor for 5 ns; the pad
-       delay of data and strobe from the driver input.
+       inputs, the victim for 10 ns and each aggressor for 3.5 ns, and the
+       victim's delay from the driver input to its pad crossing of the
+       reference.
    * - ``steps_up``, ``steps_down``
      - The victim of ``steps`` with the memory die 60 mV above the corner's
        supply and the compute die 60 mV below, and the reverse.
      - The victim's step responses with the dies' supplies 120 mV apart.
-   * - ``strobe_0``, ``strobe_64``, ``strobe_127``
+   * - ``strobe``
      - Strobe transmitter, strobe channel and pads, strobe path with the
-       delay line at one code, byte toggle, ``byte_load`` (its reference
-       from a kit-resistor divider) and the victim's two stub buffers,
-       each output loaded with 22 fF.
-     - Delay from the strobe pad to sampler R's clock (rising pad crossing
-       to the rising edge of ``ck_r``) and to sampler F's clock (falling
-       pad crossing to the rising edge of ``ckb_f``).
-   * - ``drift_up``, ``drift_down``, ``drift_temp``
-     - As ``strobe_0`` at byte 0's trained code, with the compute die 5 %
-       above and below the corner's supply, and 40 C away from the
-       corner's temperature inside the junction range.
+       delay line at codes 0, 32, 64 and 127 in turn, byte toggle,
+       ``byte_load`` (its reference from a kit-resistor divider) and the
+       victim's two stub buffers, each output loaded with 22 fF.
+     - At each code, the delay from the strobe pad to sampler R's clock
+       (rising pad crossing to the rising edge of ``ck_r``) and to
+       sampler F's clock (falling pad crossing to the rising edge of
+       ``ckb_f``), and the time from the strobe drivers' inputs to the pad.
+   * - ``drift_supply``, ``drift_temp``
+     - As ``strobe`` at byte 0's trained code only, with the compute die
+       5 % above and then 5 % below the corner's supply in one run, and
+       at the corner's supply 40 C away from the corner's temperature
+       inside the junction range.
      - Strobe delay at each supply and temperature.
    * - ``data_nominal``, ``data_up``, ``data_down``, ``data_temp``
-     - Victim driver toggling every UI with its neighbours' drivers held
-       low, the interposer, the far pads, the ladder and the victim's
-       splitter loaded by both StrongARMs in precharge, at the corner and
-       at the supplies and temperature of the drift runs.
+     - Victim driver toggling every UI through a bench inverter with its
+       neighbours' drivers held low, the interposer, the far pads, the
+       ladder and the victim's splitter loaded by both StrongARMs in
+       precharge, at the corner and at the supplies and temperature of
+       the drift runs.
      - Data delay from the pad crossing of the reference to the zero
-       crossing at sampler R's input, rising and falling edges after
-       3 ns taken apart and averaged.
+       crossing at sampler R's input. The rising and falling edges after
+       3 ns are taken apart and the mean of their medians is used.
    * - ``frontend``
      - Ladder and splitter with a DC source holding the pad against the
        reference.
      - Ladder output at codes 0, 16 and 31, DC transfer from pad to sampler
        input, the common mode at balance and the output noise.
    * - ``trim``
-     - One StrongARM at that common mode, clocked by a bench clock.
-     - Input at which it decides 1, by bisection, at trim codes 0, 31
-       and 63.
+     - One StrongARM at that common mode, clocked through a bench clock
+       buffer.
+     - Input at which it decides 1, by eight bisection steps within
+       ±0.2 V, at trim codes 0, 31 and 63.
    * - ``divider``
      - Input stage with its pad held low, entering calibration.
      - Settling of the pad-side divider's middle node to 1 mV.
 
-The strobe path is started from its operating point at each code, because
-a jump of many units settles over several periods. The clock edges are
-paired with the pad edges by count, and the last one of each run is
+Each strobe run is one transient made of segments. The ``strobe`` run has
+one segment for each code, in rising order, and ``drift_supply`` one for
+each supply. The first segment starts from the operating point at its own
+code and supply. At the start of each later segment the thermometer wires
+that change are switched with 50 ps edges, and in ``drift_supply`` the
+compute die's supply is ramped over 0.2 ns to its new value. Pad edges
+are timed only from 0.5 ns after that start. The clock edges are paired
+with the pad edges by count from the start of the run, and in each
+segment the last pad edge whose clock edge falls inside the segment is
 timed. The receiver lets the first pad edge pass unseen, so every delay
-carries one whole period, the same at every code, which moves no
-sampling phase.
+carries one whole period, the same at every code, which moves no sampling
+phase.
 
-A strobe run stops 0.2 ns after the second clock edge of each half can
-have arrived, which is the third pad edge of its polarity (by 1.5 ns plus
-2.5 periods) plus the longest delay allowed for the run. Code 0 allows
-2.6 ns, above the 2.22 ns of the slowest corner. Codes 64 and 127 allow
-the delay measured at code 0 plus 36 ps a unit, 10 % above the slowest
-corner's unit delay. The drift runs allow 1.3 times the delay at the
-trained code, because 5 % less supply lengthens it by 20 % at slow_hot.
-The strobe runs take at most 30 ps a step, which moves the delay at code
-127 by 6 ps against 20 ps and saves a quarter of the run.
+The launch of a timed pad edge is the mean of the two strobe drivers'
+input crossings before it, one rising and one falling. Its time to the
+pad is averaged over the codes, because the path up to the line does not
+depend on the code.
+
+The first segment ends 0.2 ns after the second clock edge of each half
+can have arrived, which is the third pad edge of its polarity (by 1.5 ns
+plus 2.5 periods) plus the longest delay allowed in the segment. A later
+segment holds the 0.5 ns settle time, two periods, the longest delay
+allowed and 0.2 ns. Code c allows 2.6 ns plus 36 ps a unit, which leaves
+room above the slowest corner's delay at code 0 and is 10 % above its
+unit delay. The drift runs allow 1.3 times the delay at the trained code,
+for 5 % less supply or a warmer die. The step, strobe and data runs
+take at most 20 ps a step, the same limit as the lane.
 
 The data path has its own runs, each from its own operating point, so no
-supply step has to settle through the front end's slow divider. The strobe runs carry none of the data lane, and the
-splitter, StrongARMs and ladder load only the data runs.
+supply step has to settle through the front end's slow divider. The
+strobe runs carry none of the data lane, and the splitter, StrongARMs and
+ladder load only the data runs. The front-end and trim decks set their
+codes and inputs by altering sources between analyses, so the deck and
+the kit models are loaded once.
 
 3 Equations
 ===========
@@ -174,12 +200,16 @@ worse byte. The strobe margin is the distance from the trained sampling
 time of each half to the nearer edge of that interval, each edge moved in
 by half of the timing items, at the worse half and byte.
 
-The sampling time of sampler R at strobe code c is the strobe pad delay
-of a rising edge plus the delay from the pad to ``ck_r`` at c, taken
-modulo one UI about the eye; sampler F uses the falling edge and
-``ckb_f``. Swap exchanges the two clocks between the samplers. The delay
-at every code is the parabola through codes 0, 64 and 127, which follows
-the line's bow between its ends.
+The sampling time of sampler R at strobe code c is the time of a rising
+strobe edge from the strobe drivers' inputs to the pad plus the delay
+from the pad to ``ck_r`` at c, taken modulo one UI about the eye. Sampler
+F uses the falling edge and ``ckb_f``. Both come from the strobe run, so
+the strobe and the data are timed from their drivers' inputs, with the
+strobe's pad edges following its own running clock. Swap exchanges the
+two clocks between the samplers. The delay at every code is the monotone
+piecewise cubic (PCHIP) through codes 0, 32, 64 and 127, because the
+line's delay bends most over the lower codes. The model stops if the
+simulated or interpolated delay does not rise with the code.
 
 3.5 Training windows
 --------------------
@@ -197,9 +227,10 @@ carry a seeded skew uniform within ±15 ps.
 The position of the strobe against the data is the mean strobe delay of
 both halves less the data delay from pad to sampler input, each from the
 runs at the same supply and temperature. Its drift against supply comes
-from the runs 5 % above and below the corner's supply, and against
-temperature from the runs 40 C away and the nominal strobe delay at the
-same code with the data delay at the corner. The memory die's supply
+from the two halves of the supply drift run, 5 % above and below the
+corner's supply. Its drift against temperature comes from the run 40 C
+away, against the strobe delay at the same code interpolated as in
+Section 3.4 and the data delay at the corner. The memory die's supply
 stays at the corner in these runs, because it moves strobe and data
 launch alike.
 
@@ -264,7 +295,8 @@ larger. The table lists the items.
 
 The bench prints the figures below, all from the model on schematic
 block simulations. The training time counts the logic's word cycles at
-150 MHz, far-end waits included.
+150 MHz, far-end waits included. With ``-training`` the bench prints
+neither the split eye widths nor the drift and retraining figures.
 
 .. list-table:: Figures of the model bench
    :header-rows: 1
@@ -297,8 +329,10 @@ block simulations. The training time counts the logic's word cycles at
 =========
 
 The table gives the figures of the model bench at each corner, from
-``signoff sim signoff/hardix.toml model --corner CORNER``. All are model
-figures on schematic block simulations. The strobe and ladder codes are
+``signoff sim signoff/hardix.toml model --corner CORNER --samples 0 -j 1``
+as run by ``make tables``, the runs that wrote the lane tables in
+``tests/cases/tables``. All are model figures on schematic block
+simulations. The strobe and ladder codes are
 those the logic's harness trained on the corner's tables, and the training
 time counts its word cycles with each far-end request acknowledged after
 150 cycles.
@@ -313,49 +347,49 @@ time counts its word cycles with each far-end request acknowledged after
      - slow_cold
      - fast_cold
    * - ``eye_width_ui`` (UI)
-     - 0.5825
-     - 0.567
-     - 0.475
-     - 0.6073
+     - 0.5713
+     - 0.5534
+     - 0.4556
+     - 0.6035
    * - ``strobe_margin_ui`` (UI)
-     - 0.2868
-     - 0.2666
-     - 0.2169
-     - 0.2806
+     - 0.2743
+     - 0.2534
+     - 0.2157
+     - 0.2898
    * - ``training_us`` (us)
-     - 32.51
-     - 24.41
-     - 27.53
-     - 39.77
+     - 32.73
+     - 27.71
+     - 24.23
+     - 38.66
    * - ``eye_width_split_up_ui`` (UI)
-     - 0.5374
-     - 0.5173
-     - 0.412
-     - 0.5815
+     - 0.5291
+     - 0.5185
+     - 0.4175
+     - 0.5826
    * - ``eye_width_split_down_ui`` (UI)
-     - 0.5553
-     - 0.5582
-     - 0.4661
-     - 0.5365
+     - 0.5491
+     - 0.5351
+     - 0.4751
+     - 0.5316
    * - ``strobe_code_byte0``
-     - 53
-     - 26
-     - 36
-     - 70
+     - 60
+     - 34
+     - 17
+     - 77
    * - ``strobe_code_byte1``
-     - 53
-     - 26
-     - 36
-     - 70
+     - 60
+     - 34
+     - 17
+     - 78
    * - ``vref_code_byte0``
-     - 15
      - 16
-     - 13
-     - 16
-   * - ``vref_code_byte1``
-     - 15
      - 16
      - 14
+     - 17
+   * - ``vref_code_byte1``
+     - 16
+     - 16
+     - 13
      - 17
    * - ``data_centre_code``
      - 16
@@ -363,49 +397,50 @@ time counts its word cycles with each far-end request acknowledged after
      - 13
      - 17
    * - ``strobe_range_ps`` (ps)
-     - 2706.3
-     - 4159.5
-     - 3901.6
-     - 1790.5
+     - 2693.5
+     - 4164.3
+     - 3818.3
+     - 1786.5
    * - ``trim_step_mv`` (mV)
      - 3.06
      - 3.46
      - 2.25
      - 2.98
    * - ``drift_ps_per_10mv`` (ps)
-     - -63.4
-     - -80.68
-     - -107.48
-     - -43.94
+     - -61.53
+     - -78.52
+     - -80.12
+     - -42.94
    * - ``drift_ps_per_c`` (ps/C)
-     - 1.846
-     - 2.282
-     - 1.587
-     - 1.731
+     - 2.402
+     - 1.984
+     - 1.967
+     - 1.960
    * - ``retrain_supply_mv`` (mV)
      - 5
      - 5
      - 0
      - 10
    * - ``retrain_temp_c`` (C)
-     - 30
      - 20
-     - 15
-     - 30
+     - 20
+     - 10
+     - 25
    * - ``margin_after_step_ui`` (UI)
-     - 0.1823
-     - 0.1634
-     - 0.1883
-     - 0.1656
+     - 0.1797
+     - 0.1587
+     - 0.1921
+     - 0.1795
 
 The strobe path is very sensitive to the compute die's supply. From 5 %
 above to 5 % below the corner's supply, its delay from the pad to the
-samplers at the trained code grows from 1.82 ns to 2.59 ns at typ, while
+samplers at the trained code grows from 1.87 ns to 2.62 ns at typ, while
 the data path from pad to sampler moves by 8 ps. Half of the room above
 0.15 UI is therefore spent by a supply step of 5 mV to 10 mV, and at
 slow_cold no whole 5 mV step is left. Retraining must rest on the periodic
 margin check rather than on a stated supply step. The trim step printed
-is the mean step from code 0 to code 31.
+is the largest step between neighbouring codes from 0 to 31, which on the
+linear transfer of Section 3.3 equals the mean step.
 
 7 Approximations
 ================
@@ -430,7 +465,10 @@ safe or the cost of the bench low.
 * The vote noise is the front end's output noise referred to the pad; the
   StrongARM's own noise is not included.
 * The temperature drift compares the run at the moved temperature with the
-  corner's delay at the same code, interpolated from codes 0, 64 and 127.
+  corner's delay at the same code, interpolated from codes 0, 32, 64
+  and 127.
+* Within the strobe run, the line is taken as settled 0.5 ns after a code
+  switch or supply ramp, when the first timed pad edge may arrive.
 * In the strobe runs the victim's stub outputs carry 22 fF a side in place
   of their samplers, latches and wire, and a kit-resistor divider sets the
   reference of ``byte_load``. The data path is timed in runs of its own
@@ -439,14 +477,15 @@ safe or the cost of the bench low.
 8 Run time
 ==========
 
-The block simulations of one corner cost about 5 CPU minutes. The six
-strobe runs take 27 s to 40 s each, of which about 3 s is the netlist
-setup and 3.5 s the operating point, and the rest is about 2.5 s of CPU
-a simulated ns of the strobe path. The bench with ``-training`` leaves
-out the three drift and four data runs, about 120 s. The table gives the
-CPU time of each run, reported by the bench, and of the whole bench
-(user time of ``signoff sim``), measured on a machine shared with other
-runs, where the same deck varied by up to 40 % from one run to the next.
+The bench reports the CPU time of each ngspice run. The block
+simulations of one corner take 301 s to 316 s of CPU, of which the strobe
+run with its four codes takes 129 s to 154 s. The bench with
+``-training`` leaves out ``steps_up``, ``steps_down``, both drift runs and
+the four data runs, which together take 119 s to 139 s. The table gives
+the CPU time of each run and the wall time from the first block
+simulation to the figures (``block_seconds``). All come from the runs of
+Section 6, which ran the four corners at once on a machine shared with
+other runs.
 
 .. list-table:: CPU time of the model bench
    :header-rows: 1
@@ -458,41 +497,37 @@ runs, where the same deck varied by up to 40 % from one run to the next.
      - slow_cold
      - fast_cold
    * - ``steps``
-     - 24.2 s
-     - 24.4 s
-     - 27.0 s
-     - 25.8 s
+     - 19.4 s
+     - 18.2 s
+     - 20.7 s
+     - 18.6 s
    * - ``steps_up``, ``steps_down``
-     - 16.6 s, 19.1 s
-     - 10.7 s, 11.5 s
-     - 12.8 s, 11.0 s
-     - 12.9 s, 10.9 s
-   * - ``strobe_0``, ``strobe_64``, ``strobe_127``
-     - 31.7 s, 32.4 s, 37.7 s
-     - 27.4 s, 31.1 s, 39.9 s
-     - 26.9 s, 26.2 s, 31.4 s
-     - 30.6 s, 29.9 s, 33.9 s
+     - 11.5 s, 13.1 s
+     - 14.3 s, 12.6 s
+     - 12.9 s, 9.4 s
+     - 9.5 s, 11.6 s
+   * - ``strobe``
+     - 141.7 s
+     - 129.0 s
+     - 129.8 s
+     - 153.7 s
    * - ``frontend``, ``trim``, ``divider``
-     - 11.9 s, 18.4 s, 1.7 s
-     - 11.6 s, 20.7 s, 1.3 s
-     - 11.2 s, 17.1 s, 1.5 s
-     - 9.2 s, 17.1 s, 1.9 s
-   * - ``drift_up``, ``drift_down``, ``drift_temp``
-     - 31.1 s, 30.8 s, 31.0 s
-     - 31.1 s, 34.0 s, 35.6 s
-     - 32.1 s, 28.4 s, 32.4 s
-     - 32.2 s, 26.4 s, 27.3 s
+     - 9.8 s, 12.4 s, 1.7 s
+     - 7.3 s, 12.9 s, 1.8 s
+     - 9.2 s, 17.4 s, 1.9 s
+     - 10.0 s, 12.0 s, 2.0 s
+   * - ``drift_supply``, ``drift_temp``
+     - 53.5 s, 30.4 s
+     - 58.8 s, 34.1 s
+     - 53.8 s, 26.9 s
+     - 49.2 s, 28.0 s
    * - ``data_nominal``, ``data_up``, ``data_down``, ``data_temp``
-     - 6.8 s, 8.8 s, 4.4 s, 5.6 s
-     - 7.1 s, 6.3 s, 5.2 s, 7.0 s
-     - 5.2 s, 4.8 s, 5.5 s, 6.1 s
-     - 6.8 s, 8.1 s, 7.1 s, 6.1 s
-   * - Whole bench
-     - 318 s
-     - 310 s
-     - 284 s
-     - 292 s
-
-The earlier decks, which carried the victim's whole receiver and a
-victim lane with two aggressor front ends in every strobe run, cost 737 s
-to 780 s a corner on the same machine.
+     - 5.6 s, 7.5 s, 4.4 s, 4.6 s
+     - 4.7 s, 3.8 s, 6.2 s, 4.7 s
+     - 4.7 s, 4.9 s, 5.0 s, 4.5 s
+     - 5.3 s, 5.4 s, 4.8 s, 5.3 s
+   * - ``block_seconds`` (wall)
+     - 325.4 s
+     - 318.5 s
+     - 311.6 s
+     - 325.7 s

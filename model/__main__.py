@@ -25,9 +25,13 @@ def characterise(arguments):
               "vref_mid": int(value("vref_mid")[0])}
     result["steps"] = blocks.measure_steps(folder, "steps")
     for variant in ("split_up", "split_down"):
-        result[variant] = blocks.measure_steps(folder, value(variant)[0])
-    result["strobe"] = [blocks.measure_strobe(folder, values[0])
-                        for key, values in meta if key == "strobe"]
+        names = [values[0] for key, values in meta if key == variant]
+        if len(names) > 1:
+            raise InputError(f"{meta_path}: expected at most one {variant} line, found {len(names)}")
+        if names:
+            result[variant] = blocks.measure_steps(folder, names[0])
+    result["strobe"] = [record for key, values in meta if key == "strobe"
+                        for record in blocks.measure_strobe(folder, values[0])]
 
     # data path runs, each paired with the strobe runs at its supply and temperature
     result["data"] = []
@@ -42,10 +46,10 @@ def characterise(arguments):
     result["drift"] = []
     for key, values in meta:
         if key == "drift":
-            record = blocks.measure_strobe(folder, values[0])
-            record["temp"] = values[1]
-            record["data"] = data_delay(result["data"], record["vdd"], record["temp"])
-            result["drift"].append(record)
+            for record in blocks.measure_strobe(folder, values[0]):
+                record["temp"] = values[1]
+                record["data"] = data_delay(result["data"], record["vdd"], record["temp"])
+                result["drift"].append(record)
     result["sampler"] = blocks.measure_sampler(folder)
     result["settle"] = blocks.measure_divider(folder, "divider", value("cal_edge")[0])
     blocks.save(arguments.out, result)
@@ -67,7 +71,7 @@ def write_tables(arguments):
     data = blocks.load(arguments.characterisation)
     os.makedirs(arguments.out, exist_ok=True)
     names = table_names(data["corner"])
-    for variant in VARIANTS:
+    for variant in (v for v in VARIANTS if v == "nominal" or v in data):
         model = Slice(data, variant)
         name = names[variant][:-len(".table")]
         tables.write(os.path.join(arguments.out, names[variant]), model, name, arguments.generator)
@@ -128,9 +132,11 @@ def slice_eye(model, codes):
 # Figures
 # ------------------------------------------------------------------
 def figures(arguments):
+    paths = (arguments.codes, arguments.codes_up, arguments.codes_down)
+    if not arguments.training and None in paths:
+        raise InputError("the split codes are needed unless --training")
     data = blocks.load(arguments.characterisation)
-    trained = {variant: read_codes(path) for variant, path in
-               zip(VARIANTS, (arguments.codes, arguments.codes_up, arguments.codes_down))}
+    trained = {variant: read_codes(path) for variant, path in zip(VARIANTS, paths) if path}
     failed = [variant for variant, codes in trained.items() if codes["result"] != "trained"]
 
     model = Slice(data)
@@ -155,6 +161,8 @@ def figures(arguments):
     say("data_centre_code", model.data_centre(), "d")
     say("strobe_range_ps", model.timing.range() * 1e12, ".1f")
     say("trim_step_mv", model.front.trim_step() * 1e3, ".2f")
+    if arguments.training:
+        return 0
 
     # dies' supplies apart, ladder code from the logic
     for variant, label in (("split_up", "up"), ("split_down", "down")):
@@ -164,9 +172,6 @@ def figures(arguments):
             return 1
         split_width, _, _ = slice_eye(Slice(data, variant), trained[variant])
         say(f"eye_width_split_{label}_ui", split_width / ui, ".4f")
-
-    if arguments.training:
-        return 0
 
     # retraining step at byte 0's trained code
     moved = [r["temp"] for r in data["drift"] if r["temp"] != data["temp"]]
@@ -210,14 +215,6 @@ def delay(arguments):
     return 0
 
 
-def strobe_delay(arguments):
-    """Longer of the two halves' delays in one strobe run, as paired by
-    the bench, for sizing the runs at the other codes."""
-    record = blocks.measure_strobe(arguments.blocks, arguments.name)
-    print(f"{max(record['r'], record['f']):.6e}")
-    return 0
-
-
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -236,8 +233,8 @@ def main():
     command = commands.add_parser("figures", help="figures from the trained codes")
     command.add_argument("--characterisation", required=True)
     command.add_argument("--codes", required=True)
-    command.add_argument("--codes-up", required=True)
-    command.add_argument("--codes-down", required=True)
+    command.add_argument("--codes-up")
+    command.add_argument("--codes-down")
     command.add_argument("--training", action="store_true", help="training and eye figures only")
     command.set_defaults(run=figures)
 
@@ -254,11 +251,6 @@ def main():
     command.add_argument("--characterisation", required=True)
     command.add_argument("--code", type=int, required=True)
     command.set_defaults(run=delay)
-
-    command = commands.add_parser("strobe-delay", help="strobe delay of one run, for sizing runs")
-    command.add_argument("--blocks", required=True)
-    command.add_argument("--name", required=True)
-    command.set_defaults(run=strobe_delay)
 
     arguments = parser.parse_args()
     try:

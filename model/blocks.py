@@ -88,7 +88,6 @@ def measure_steps(folder, name):
     vref = column(table, "v(vref)")
     sampler = {"r": column(table, "v(sp_r)") - column(table, "v(sn_r)"),
                "f": column(table, "v(sp_f)") - column(table, "v(sn_f)")}
-    strobe = column(table, "v(pad_rx_p)") - column(table, "v(pad_rx_n)")
 
     result = {"vdd_tx": vdd_tx, "vdd_rx": vdd_rx, "step": STEP, "lead": LEAD, "wires": {}}
     for _, values in (record for record in meta if record[0] == "edge"):
@@ -112,9 +111,6 @@ def measure_steps(folder, name):
                     cross = first_after(crossings(time, sampler[half_name], 0.0, direction),
                                         pad_cross - 0.2e-9, "sampler crossing")
                     entry[f"front_delay_{half_name}_{direction}"] = cross - pad_cross
-                stb_cross = first_after(crossings(time, strobe, 0.0, direction), start,
-                                        "strobe pad crossing")
-                result[f"strobe_pad_delay_{direction}"] = stb_cross - start
             result["vref"] = float(np.interp(rise_at, time, vref))
     for wire in ("v", "a", "b"):
         if wire not in result["wires"] and name == "steps":
@@ -126,34 +122,58 @@ def measure_steps(folder, name):
 # Strobe path
 # ------------------------------------------------------------------
 def measure_strobe(folder, name):
-    """Delay from the strobe pad to sampler R's clock (rising pad
-    crossing to ck_r rising) and to sampler F's clock (falling pad
-    crossing to ckb_f rising).
+    """Strobe timing of each segment of a strobe run: the delay from the
+    strobe pad to sampler R's clock (rising pad crossing to ck_r rising)
+    and to sampler F's clock (falling pad crossing to ckb_f rising), and
+    the time from the launch of that pad edge at the strobe drivers'
+    inputs to the pad, which is where the data's step responses start.
 
     Edges pass through the line one for one, so clock edges are paired
-    with pad edges by count and the last one is timed; the first edge
-    after start-up is never used. A pairing one period off (a pad edge
-    lost at start-up) is the same at every code, because the path up
-    to the line does not depend on the code, and it moves no phase."""
+    with pad edges by count from the start of the run, and the last pad
+    edge of a segment that arrives after its settle time and has its
+    clock edge inside the segment is timed; the first edge after
+    start-up is never used. A pairing one period off (a pad edge lost at
+    start-up) is the same at every code, because the path up to the
+    line does not depend on the code, and it moves no phase. A launch is
+    the mean of the two drivers' input crossings, one rising and one
+    falling, before the pad edge."""
     table = read_table(os.path.join(folder, f"{name}.wave.txt"))
     meta_path = os.path.join(folder, f"{name}.meta")
     meta = read_meta(meta_path)
-    code = int(meta_value(meta, "code", meta_path)[0])
-    vdd = meta_value(meta, "vdd", meta_path)[0]
+    vdd_tx = meta_value(meta, "vdd_tx", meta_path)[0]
+    settle = meta_value(meta, "settle", meta_path)[0]
+    segments = [values for key, values in meta if key == "segment"]
+    if not segments:
+        raise InputError(f"{meta_path}: no segment lines")
     time = column(table, "time")
     pad = column(table, "v(pad_p)") - column(table, "v(pad_n)")
-    record = {"code": code, "vdd": vdd}
-    for half, direction, clock in (("r", "rise", "v(ck_r)"), ("f", "fall", "v(ckb_f)")):
-        pads = crossings(time, pad, 0.0, direction)
-        edges = crossings(time, column(table, clock), vdd / 2, "rise")
-        last = min(edges.size, pads.size) - 1
-        if last < 1:
-            raise InputError(f"{name}: half {half} has {edges.size} clock edges and "
-                             f"{pads.size} pad edges, two of each are needed")
-        record[half] = float(edges[last] - pads[last])
-        if record[half] <= 0:
-            raise InputError(f"{name}: half {half} clock edge precedes its pad edge")
-    return record
+    drive = {"p": column(table, "v(xtx.sp)"), "n": column(table, "v(xtx.sn)")}
+    opposite = {"rise": "fall", "fall": "rise"}
+    records = []
+    for values in segments:
+        if len(values) != 4:
+            raise InputError(f"{meta_path}: a segment line needs code, supply, start and end")
+        code, vdd, start, end = values
+        record = {"code": int(code), "vdd": vdd}
+        for half, direction, clock in (("r", "rise", "v(ck_r)"), ("f", "fall", "v(ckb_f)")):
+            pads = crossings(time, pad, 0.0, direction)
+            edges = crossings(time, column(table, clock), vdd / 2, "rise")
+            count = min(edges.size, pads.size)
+            timed = [k for k in range(1, count) if pads[k] >= start + settle and edges[k] <= end]
+            if not timed:
+                raise InputError(f"{name}: no timed edge of half {half} at code {int(code)} "
+                                 f"between {start:.4e} and {end:.4e} s")
+            k = timed[-1]
+            record[half] = float(edges[k] - pads[k])
+            if record[half] <= 0:
+                raise InputError(f"{name}: half {half} clock edge precedes its pad edge")
+            launch = 0.5 * (last_before(crossings(time, drive["p"], vdd_tx / 2, direction), pads[k],
+                                        "strobe driver edge")
+                            + last_before(crossings(time, drive["n"], vdd_tx / 2, opposite[direction]),
+                                          pads[k], "strobe driver edge"))
+            record[f"launch_{half}"] = float(pads[k] - launch)
+        records.append(record)
+    return records
 
 
 def measure_data(folder, name, settle):

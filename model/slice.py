@@ -33,7 +33,6 @@ class Slice:
         self.lead = steps["lead"]
         self.ladder_scale = victim_steps["vdd_rx"] / self.vdd
         aggressor_scale = victim_steps["vdd_tx"] / steps["vdd_tx"]
-        self.strobe_pad = {"r": steps["strobe_pad_delay_rise"], "f": steps["strobe_pad_delay_fall"]}
 
         self.victim = {}
         self.aggressors = {}
@@ -107,8 +106,11 @@ class Slice:
     # Sampling times
     # ------------------------------------------------------------------
     def sampling_time(self, half, code, swap):
+        """Sampler clock from the data's launch, which leaves the drivers'
+        inputs with the strobe's, in the strobe's own run: its pad edges
+        under a running clock cross earlier than a lone step does."""
         clock = half if not swap else {"r": "f", "f": "r"}[half]
-        return self.strobe_pad[clock] + self.timing.at(clock, code)
+        return self.timing.from_launch(clock, code)
 
     def placed(self, moment, interval):
         """moment moved by whole UIs to lie within half a UI of the

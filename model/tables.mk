@@ -12,7 +12,7 @@ tables: netlist
 	$(MAKE) -C rtl harness
 	@mkdir -p $(TABLE_DIR)
 	@for corner in $(TABLE_CORNERS); do \
-	  signoff sim signoff/hardix.toml model --corner $$corner --out build/tables_$$corner || exit 1; \
+	  signoff sim signoff/hardix.toml model --corner $$corner --samples 0 -j 1 --out build/tables_$$corner || exit 1; \
 	  run=build/tables_$$corner/spec/model/$$corner/tables; \
 	  for table in $$corner $${corner}_split_up $${corner}_split_down; do \
 	    test -s $$run/$$table.table || { echo "tables: no $$run/$$table.table" >&2; exit 1; }; \

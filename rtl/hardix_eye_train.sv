@@ -26,6 +26,7 @@ module hardix_eye_train #(
   output logic                  busy,
   output logic                  done,
   output logic                  found,
+  output logic                  cut,          // fine search ran into code 0
   output logic [6:0]            edge_low,
   output logic [6:0]            edge_high,
   output logic [15:0]           probes,
@@ -143,6 +144,7 @@ module hardix_eye_train #(
       wait_count <= '0;
       done       <= 1'b0;
       found      <= 1'b0;
+      cut        <= 1'b0;
       edge_low   <= '0;
       edge_high  <= '0;
       probes     <= '0;
@@ -157,6 +159,7 @@ module hardix_eye_train #(
             if (start) begin
               mode   <= command;
               found  <= 1'b0;
+              cut    <= 1'b0;
               state  <= WALK;
               first  <= 1'b1;
               probes <= '0;
@@ -294,6 +297,7 @@ module hardix_eye_train #(
                       end
                     end else if (code == '0) begin
                       state <= IDLE;
+                      cut   <= 1'b1;
                       done  <= 1'b1;
                     end else
                       target <= code - 1'b1;

@@ -70,7 +70,7 @@ module hardix_slice (
   logic [1:0]             eye_command;
   logic [1:0][1:0]        eye_command_byte;
   logic [1:0][6:0]        eye_target;
-  logic [1:0]             eye_done, eye_found;
+  logic [1:0]             eye_done, eye_found, eye_cut;
   logic [1:0][6:0]        eye_low, eye_high;
   logic                   vref_load, vref_start;
   logic [1:0]             vref_done, vref_no_range;
@@ -232,6 +232,7 @@ module hardix_slice (
       .busy        (),
       .done        (eye_done[b]),
       .found       (eye_found[b]),
+      .cut         (eye_cut[b]),
       .edge_low    (eye_low[b]),
       .edge_high   (eye_high[b]),
       .probes      (),
@@ -262,6 +263,7 @@ module hardix_slice (
       .search_high_first(search_high_first),
       .search_done      (eye_done[b]),
       .search_found     (eye_found[b]),
+      .search_cut       (eye_cut[b]),
       .search_edge_low  (eye_low[b]),
       .search_edge_high (eye_high[b])
     );

@@ -30,6 +30,7 @@ module hardix_vref_train #(
   output logic       search_high_first,
   input  logic       search_done,
   input  logic       search_found,
+  input  logic       search_cut,
   input  logic [6:0] search_edge_low,
   input  logic [6:0] search_edge_high
 );
@@ -41,8 +42,16 @@ module hardix_vref_train #(
   // codes and stay flat over several ladder codes near the top, so the
   // survey walks out from the middle on both sides until the window is
   // clearly narrower, and the fine search is centred on the flat top.
+  //
+  // The window of eye training can open past code 0 at other ladder codes.
+  // Its width is then unknown, and the codes nearest the data centre would
+  // read as closed. The search therefore moves once to the next window at
+  // the middle code and starts the survey again, so that every width
+  // belongs to one window. Windows also move along the line with the
+  // ladder code, so each search starts from the edges at a nearby code.
   typedef enum logic [3:0] {
-    IDLE, MEASURE, DOWN, UP, PLATEAU, FINE_NEXT, FINE_ADVANCE, PICK, FINAL
+    IDLE, MEASURE, RESTART, DOWN, UP, PLATEAU, FINE_NEXT, FINE_ADVANCE, PICK,
+    EARLIER, FINAL
   } stage_t;
 
   stage_t      stage, after;
@@ -58,13 +67,22 @@ module hardix_vref_train #(
   logic [4:0]  plateau_first, plateau_last;
   logic [7:0]  measured;
 
+  // window of eye training, and whether the survey has left it
+  logic [6:0]  first_low, first_high;
+  logic        moved;
+  logic [7:0]  first_width, next_start, next_reach;
+
+  assign first_width = 8'(first_high) - 8'(first_low) + 8'd1;
+  assign next_start  = 8'(first_high) + 8'd1 + (first_width >> 1);
+  assign next_reach  = 8'(first_high) + 8'd1 + first_width;
+
   // flat top of the survey, with the code being scanned
   logic       on_top;
-  logic [4:0] top_middle;
+  logic [4:0] top_lowest, top_middle;
 
   assign on_top     = known[scan] && width[scan] == widest;
-  assign top_middle = 5'((6'(on_top && scan < top_first ? scan : top_first) +
-                          6'(on_top ? scan : top_last)) >> 1);
+  assign top_lowest = on_top && scan < top_first ? scan : top_first;
+  assign top_middle = 5'((6'(top_lowest) + 6'(on_top ? scan : top_last)) >> 1);
 
   // widest codes of the fine range, with the code being picked
   logic [7:0] widest_next;
@@ -124,6 +142,9 @@ module hardix_vref_train #(
       no_range      <= 1'b0;
       best_low      <= '0;
       best_high     <= '0;
+      first_low     <= '0;
+      first_high    <= '0;
+      moved         <= 1'b0;
     end else begin
       search_start <= 1'b0;
       done         <= 1'b0;
@@ -145,6 +166,9 @@ module hardix_vref_train #(
               widest        <= 8'(middle_high) - 8'(middle_low) + 8'd1;
               last_low      <= middle_low;
               last_high     <= middle_high;
+              first_low     <= middle_low;
+              first_high    <= middle_high;
+              moved         <= 1'b0;
               no_range      <= 1'b0;
               if (middle == '0)
                 stage <= UP;
@@ -164,28 +188,63 @@ module hardix_vref_train #(
               // the code now rests at the edge searched last, which the
               // next search takes first
               search_high_first <= !search_high_first;
-              known[vref]     <= 1'b1;
-              width[vref]     <= measured;
-              low_edge[vref]  <= search_edge_low;
-              high_edge[vref] <= search_edge_high;
-              if (measured > widest)
-                widest <= measured;
-              if (search_found) begin
-                last_low  <= search_edge_low;
-                last_high <= search_edge_high;
+              if (search_cut && !moved) begin
+                // Next window at the middle code. Its low edge is searched
+                // from half a width above the first window, so that a gap
+                // of up to one width costs at most half a width of probes.
+                moved             <= 1'b1;
+                known             <= '0;
+                widest            <= '0;
+                vref              <= middle;
+                search_low        <= next_start > 8'd127 ? 7'd127 : 7'(next_start);
+                search_high       <= next_reach > 8'd127 ? 7'd127 : 7'(next_reach);
+                search_high_first <= 1'b0;
+                search_start      <= 1'b1;
+                after             <= RESTART;
+              end else begin
+                known[vref]     <= 1'b1;
+                width[vref]     <= measured;
+                low_edge[vref]  <= search_edge_low;
+                high_edge[vref] <= search_edge_high;
+                if (measured > widest)
+                  widest <= measured;
+                if (search_found) begin
+                  last_low  <= search_edge_low;
+                  last_high <= search_edge_high;
+                end
+                stage <= after;
               end
-              stage <= after;
+            end
+
+          // Survey again from the middle code in the next window
+          RESTART:
+            if (width[middle] == '0) begin
+              stage    <= IDLE;
+              done     <= 1'b1;
+              no_range <= 1'b1;
+            end else if (middle == '0)
+              stage <= UP;
+            else begin
+              vref         <= step_from(middle, 1'b0, SURVEY);
+              search_low   <= last_low;
+              search_high  <= last_high;
+              search_start <= 1'b1;
+              stage        <= MEASURE;
+              after        <= DOWN;
             end
 
           // Survey below the middle, then above it
           DOWN:
             if (vref == '0 || width[vref] + 8'd2 <= widest) begin
-              if (middle == 5'd31)
-                stage <= PLATEAU;
-              else begin
+              if (middle == 5'd31) begin
+                stage     <= PLATEAU;
+                scan      <= '0;
+                top_first <= 5'd31;
+                top_last  <= '0;
+              end else begin
                 vref         <= step_from(middle, 1'b1, SURVEY);
-                search_low   <= last_low;
-                search_high  <= last_high;
+                search_low   <= low_edge[middle];
+                search_high  <= high_edge[middle];
                 search_start <= 1'b1;
                 stage        <= MEASURE;
                 after        <= UP;
@@ -220,6 +279,8 @@ module hardix_vref_train #(
             end
             scan <= scan + 1'b1;
             if (scan == 5'd31) begin
+              last_low   <= low_edge[top_lowest];
+              last_high  <= high_edge[top_lowest];
               fine_first <= step_from(top_middle, 1'b0, FINE);
               fine_last  <= step_from(top_middle, 1'b1, FINE);
               fine_code  <= step_from(top_middle, 1'b0, FINE);
@@ -254,11 +315,29 @@ module hardix_vref_train #(
             plateau_first <= first_next;
             plateau_last  <= last_next;
             if (fine_code == fine_last) begin
-              vref  <= 5'((6'(first_next) + 6'(last_next)) >> 1);
+              vref  <= 5'((6'(first_next) + 6'(last_next) + 6'd1) >> 1);
               stage <= FINAL;
+              if (moved) begin
+                search_low   <= first_low;
+                search_high  <= first_high;
+                search_start <= 1'b1;
+                stage        <= EARLIER;
+              end
             end else
               fine_code <= fine_code + 1'b1;
           end
+
+          // After a move the window of eye training may still be whole
+          // at the chosen code, and it has the least delay.
+          EARLIER:
+            if (search_done) begin
+              search_high_first <= !search_high_first;
+              if (search_found) begin
+                low_edge[vref]  <= search_edge_low;
+                high_edge[vref] <= search_edge_high;
+              end
+              stage <= FINAL;
+            end
 
           // Every code of the fine range has been searched, so the edges
           // at the chosen code are already known.

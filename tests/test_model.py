@@ -266,25 +266,92 @@ def square(time, period, start, delay=0.0, high=1.2):
 
 
 def test_strobe_delay_known_answer():
+    # Two segments: 2.5 ps and 2.8 ns of clock delay in the first, 3.1 and
+    # 3.3 ns after the code switch at 9 ns. The drivers' inputs switch
+    # 300 ps (p) and 340 ps (n) before the pad, so the launch is 320 ps.
     period = 1.6667e-9
-    time = np.arange(0, 9e-9, 5e-12)
+    time = np.arange(0, 20e-9, 5e-12)
     pad = square(time, period, 0.5e-9)
-    columns = {"time": time, "v(pad_p)": pad, "v(pad_n)": 1.2 - pad,
-               "v(ck_r)": square(time, period, 0.5e-9, 2.5e-9),
-               "v(ckb_f)": square(time, period, 0.5e-9 + period / 2, 2.8e-9)}
+    drive_p = square(time, period, 0.2e-9)
+    drive_n = 1.2 - square(time, period, 0.16e-9)
+    switch = 9e-9
+
+    def clock(start, before, after):
+        """A clock edge for each pad edge at start + k periods, delayed by
+        before or, for pad edges after the switch, by after."""
+        pads = start + np.arange(12) * period
+        rises = pads + np.where(pads < switch, before, after)
+        wave = np.zeros(time.size)
+        for rise in rises:
+            wave += np.interp(time, [rise, rise + 20e-12, rise + period / 2, rise + period / 2 + 20e-12],
+                              [0, 1, 1, 0], left=0, right=0)
+        return 1.2 * wave
+
+    columns = {"time": time, "v(xtx.sp)": drive_p, "v(xtx.sn)": drive_n,
+               "v(pad_p)": pad, "v(pad_n)": 1.2 - pad,
+               "v(ck_r)": clock(0.5e-9, 2.5e-9, 3.1e-9),
+               "v(ckb_f)": clock(0.5e-9 + period / 2, 2.8e-9, 3.3e-9)}
+    meta = ("vdd_tx 1.2\nsettle 0.5e-9\n"
+            f"segment 7 1.2 0 {switch:.5e}\nsegment 90 1.26 {switch:.5e} 20e-9\n")
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "s.meta", "code 7\nvdd 1.2\n")
+        write(folder, "s.meta", meta)
         write_wave(folder, "s.wave.txt", columns)
-        record = blocks.measure_strobe(folder, "s")
-        assert record["code"] == 7, record
-        assert abs(record["r"] - 2.5e-9) < 2e-12 and abs(record["f"] - 2.8e-9) < 2e-12, record
+        first, second = blocks.measure_strobe(folder, "s")
+        assert first["code"] == 7 and second["code"] == 90 and second["vdd"] == 1.26, (first, second)
+        assert abs(first["r"] - 2.5e-9) < 2e-12 and abs(first["f"] - 2.8e-9) < 2e-12, first
+        assert abs(second["r"] - 3.1e-9) < 2e-12 and abs(second["f"] - 3.3e-9) < 2e-12, second
+        for record in (first, second):
+            for half in ("r", "f"):
+                assert abs(record[f"launch_{half}"] - 320e-12) < 2e-12, record
+        # a segment too short for a clock edge of its own
+        write(folder, "s.meta", meta.replace("20e-9", "12e-9"))
+        assert raises(InputError, blocks.measure_strobe, folder, "s")
         # a clock with a single edge in the run
+        write(folder, "s.meta", meta)
         short = dict(columns, **{"v(ck_r)": np.where(time < 4e-9, columns["v(ck_r)"], 0.0)})
         write_wave(folder, "s.wave.txt", short)
         assert raises(InputError, blocks.measure_strobe, folder, "s")
+        # no segments, and a missing column
+        write_wave(folder, "s.wave.txt", columns)
+        write(folder, "s.meta", "vdd_tx 1.2\nsettle 0.5e-9\n")
+        assert raises(InputError, blocks.measure_strobe, folder, "s")
+        write(folder, "s.meta", meta)
         del columns["v(ckb_f)"]
         write_wave(folder, "s.wave.txt", columns)
         assert raises(InputError, blocks.measure_strobe, folder, "s")
+
+
+def test_strobe_from_launch():
+    from model.timing import StrobeTiming
+    # delay 2 ns plus 20 ps a code; the pad 300 ps (r) and 320 ps (f) after the launch
+    records = [{"code": code, "vdd": 1.2, "r": 2e-9 + code * 20e-12, "f": 2.1e-9 + code * 20e-12,
+                "launch_r": 300e-12, "launch_f": 320e-12} for code in (127, 0, 64)]
+    records.append(dict(records[0], vdd=1.26, launch_r=900e-12))
+    timing = StrobeTiming(records, 1.2)
+    assert abs(timing.from_launch("r", 10) - 2.5e-9) < 1e-15, timing.from_launch("r", 10)
+    assert abs(timing.from_launch("f", 10) - 2.62e-9) < 1e-15, timing.from_launch("f", 10)
+    del records[1]["launch_f"]
+    assert raises(InputError, StrobeTiming, records, 1.2)
+
+
+def test_strobe_interpolation():
+    from model.timing import StrobeTiming
+    # a delay that bends over the lower codes: exact at the codes run,
+    # between its neighbours elsewhere, and a straight line stays straight
+    codes = (0, 32, 64, 127)
+    bent = {0: 2.0e-9, 32: 2.9e-9, 64: 3.5e-9, 127: 4.6e-9}
+    records = [{"code": code, "vdd": 1.2, "r": bent[code], "f": 2e-9 + code * 20e-12,
+                "launch_r": 0.0, "launch_f": 0.0} for code in codes]
+    timing = StrobeTiming(records, 1.2)
+    for code in codes:
+        assert abs(timing.at("r", code) - bent[code]) < 1e-15, code
+    assert 2.9e-9 < timing.at("r", 48) < 3.5e-9 and np.all(np.diff(timing.delay["r"]) > 0)
+    assert abs(timing.at("f", 100) - 4e-9) < 1e-15, timing.at("f", 100)
+    # a delay that falls between two codes run
+    records[1]["r"] = 3.6e-9
+    assert raises(InputError, StrobeTiming, records, 1.2)
+    # code 127 not run
+    assert raises(InputError, StrobeTiming, records[:3], 1.2)
 
 
 def test_data_delay_known_answer():
@@ -323,6 +390,11 @@ def test_codes_missing_and_garbled():
                                  os.path.join(folder, "none.json"), "--codes", "x", "--codes-up", "x",
                                  "--codes-down", "x"], cwd=ROOT, capture_output=True, text=True)
         assert status.returncode != 0 and "model:" in status.stderr
+        # the full figures need the split codes
+        status = subprocess.run([sys.executable, "-m", "model", "figures", "--characterisation",
+                                 os.path.join(folder, "none.json"), "--codes", "x"],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert status.returncode != 0 and "split codes" in status.stderr, status.stderr
 
 
 # ------------------------------------------------------------------

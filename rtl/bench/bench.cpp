@@ -498,6 +498,53 @@ void vref_far_centre(const std::string &corner) {
   }
 }
 
+// Windows every 32 codes whose width peaks at ladder code 12, and whose
+// position moves by lean codes for each ladder step. The window of
+// eye training then runs past code 0 on one side of the middle code.
+Table drifting_windows(const Table &base, int lean, int offset) {
+  Table table = base;
+  for (int vref = 0; vref < LADDER; vref++) {
+    int start = offset + lean * (vref - 16);
+    int extra = std::max(0, 6 - std::abs(vref - 12)) / 2;
+    Ranges ranges;
+    for (int low = start - extra; low < CODES; low += 32) {
+      int high = std::min(CODES - 1, low + 19 + 2 * extra);
+      if (high >= 0)
+        ranges.push_back({std::max(0, low), high});
+    }
+    for (int byte = 0; byte < BYTES; byte++)
+      for (int wire = 0; wire < WIRES; wire++)
+        for (int swap = 0; swap < 2; swap++)
+          table.window[byte][wire][swap][vref] = ranges;
+  }
+  table.data_centre = 12;
+  return table;
+}
+
+void vref_cut_window(const Table &base) {
+  // cut above the middle code and whole at the data centre, then cut at
+  // the data centre
+  struct Drift { int lean, offset; const char *what; } drifts[] = {
+    {-1, 2, "cut above the middle"}, {1, 5, "cut at the data centre"}};
+  for (const Drift &drift : drifts) {
+    Table table = drifting_windows(base, drift.lean, drift.offset);
+    SliceRun run(table, Setup());
+    Codes codes = run.train();
+    expect_trained(codes, drift.what);
+    for (int byte = 0; byte < BYTES; byte++) {
+      Range window{};
+      bool whole = least_whole_window(table, byte, codes.vref[byte], &window);
+      int centre = (window.low + window.high) / 2;
+      check(std::abs(codes.vref[byte] - table.data_centre) <= 1,
+            text("%s: byte %d ladder code %d, data centre %d", drift.what, byte,
+                 codes.vref[byte], table.data_centre));
+      check(whole && std::abs(codes.strobe[byte] - centre) <= 1,
+            text("%s: byte %d strobe %d, least-delay whole window %d:%d", drift.what, byte,
+                 codes.strobe[byte], window.low, window.high));
+    }
+  }
+}
+
 void eye_every_phase(const Table &base) {
   const int period = 42, width = 24;
   for (int phase = 0; phase < period; phase += 3) {
@@ -885,6 +932,7 @@ int main(int argc, char **argv) {
                [&] { vref_split(std::string(corner) + split); });
   for (const char *corner : CORNERS)
     run_case(std::string("vref_60mv_") + corner, [&] { vref_far_centre(corner); });
+  run_case("vref_cut_window", [&] { vref_cut_window(typ); });
   run_case("eye_every_start_phase", [&] { eye_every_phase(typ); });
   run_case("eye_cut_windows", [&] { cut_windows(typ); });
   run_case("stuck_lane_stopped_strobe_no_eye", [&] { dead_lanes(typ); });
