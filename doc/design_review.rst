@@ -403,62 +403,62 @@ is about 39 codes lower.
    * - typ
      - 60, 60
      - 16, 16 (16)
-     - 4910
+     - 4911
      - 32.7
    * - typ_split_up
      - 59, 59
      - 14, 15 (15)
-     - 5033
-     - 33.5
+     - 5034
+     - 33.6
    * - typ_split_down
      - 21, 21
      - 15, 15 (15)
-     - 3804
+     - 3805
      - 25.4
    * - slow_hot
      - 34, 34
      - 16, 16 (16)
-     - 4156
+     - 4157
      - 27.7
    * - slow_hot_split_up
      - 33, 33
      - 16, 17 (16)
-     - 4371
+     - 4372
      - 29.1
    * - slow_hot_split_down
      - 35, 36
      - 14, 15 (14)
-     - 4979
+     - 4980
      - 33.2
    * - slow_cold
      - 17, 17
      - 14, 13 (13)
-     - 3634
+     - 3635
      - 24.2
    * - slow_cold_split_up
      - 16, 16
      - 13, 13 (13)
-     - 3507
+     - 3508
      - 23.4
    * - slow_cold_split_down
      - 19, 19
      - 13, 13 (13)
-     - 3572
+     - 3573
      - 23.8
    * - fast_cold
      - 77, 78
      - 17, 17 (17)
-     - 5799
+     - 5800
      - 38.7
    * - fast_cold_split_up
      - 75, 76
      - 16, 16 (16)
-     - 5693
+     - 5694
      - 38.0
    * - fast_cold_split_down
      - 78, 79
      - 17, 17 (17)
-     - 5868
+     - 5869
      - 39.1
 
 The reset test was also run once on a copy of the logic with the reset of

@@ -444,7 +444,8 @@ to 116 placed every delay 8 ps to 12 ps later and moved single steps by
 up to 3 ps, for 21 % fewer time points. Truncation-error control already
 holds the mean step near 17 ps at slow_hot, so the limit stays at 20 ps.
 Strobe sources given as behavioural sources, which set no breakpoints,
-cut the typ sweep from 833 s to 736 s of CPU, but moved single steps by
+cut the typ sweep from 833 s to 736 s of CPU in a side-by-side run of the
+bench's own typ deck with and without them, but moved single steps by
 up to 2.3 ps, which the slow_hot step figure (49.7 ps against 50 ps)
 cannot carry, so the pulse sources stay.
 
@@ -699,8 +700,10 @@ width gave 19.3 ps at slow_hot, too close to the limit.
 The 30-seed run with the tripled followers read a median of 29.2 ps and
 a worst of 72.2 ps. Each strobe edge was followed
 from the pads to the sampler pins in four seeds, with clkb's crossing
-measured against clk's less half a period at every block. The table gives
-each block's share at code 127 in those seeds.
+measured against clk's less half a period at every block, in schematic
+runs of the skew bench's circuit on the design before the resize (the
+probe decks are not kept in the project). The table gives each block's
+share at code 127 in those seeds.
 
 .. list-table:: Strobe skew added by each block at code 127 (ps)
    :header-rows: 1

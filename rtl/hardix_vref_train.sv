@@ -170,16 +170,7 @@ module hardix_vref_train #(
               first_high    <= middle_high;
               moved         <= 1'b0;
               no_range      <= 1'b0;
-              if (middle == '0)
-                stage <= UP;
-              else begin
-                vref         <= step_from(middle, 1'b0, SURVEY);
-                search_low   <= middle_low;
-                search_high  <= middle_high;
-                search_start <= 1'b1;
-                stage        <= MEASURE;
-                after        <= DOWN;
-              end
+              stage         <= RESTART;
             end
 
           // One fine edge search at the current ladder code
@@ -216,7 +207,8 @@ module hardix_vref_train #(
               end
             end
 
-          // Survey again from the middle code in the next window
+          // Survey from the middle code, first in the window of eye
+          // training and again in the next window after a cut
           RESTART:
             if (width[middle] == '0) begin
               stage    <= IDLE;
