@@ -531,7 +531,7 @@ sample is named. The table gives what each bench does.
        and clk and clkb edges counted over whole periods.
 
 The table gives the figures of these benches from the sign-off run of
-commit 3a53e1b, with the wall time of each run while eight runs shared
+commit c3b088e, with the wall time of each run while eight runs shared
 the 8-core machine, which is close to its CPU time.
 
 .. list-table:: Figures of the release 2 benches (schematic)
@@ -655,7 +655,7 @@ The model bench simulates the blocks on transistors at each corner, builds
 the peak-distortion model from them, trains the logic's harness on the
 model's tables and prints the figures below (Hardix slice model,
 Sections 2 to 5). Every figure is a model figure on schematic block
-simulations, from the sign-off run of commit 3a53e1b at each corner.
+simulations, from the sign-off run of commit c3b088e at each corner.
 The table gives the review items that the bench covers.
 
 .. list-table:: Review items covered by the model bench
@@ -716,7 +716,7 @@ The table gives the review items that the bench covers.
      - With the driver's pull-up at a tenth of its width, planted in a
        copy, the eye width falls to 0.274 UI (typ), 0.042 UI (slow_hot),
        0.135 UI (slow_cold) and 0.399 UI (fast_cold) in the sign-off run
-       of commit 3a53e1b, so ``pda_eye_width`` fails at every corner.
+       of commit c3b088e, so ``pda_eye_width`` fails at every corner.
 
 7 Crossed corners
 =================
@@ -827,7 +827,7 @@ The lane bench runs the model bench's training steps at the corner
 transistor lane with the swap, strobe, reference and trim codes that the
 logic gave for byte 0, and compares the model's eye at the RX pad with the
 transistors' for the same bit pattern. The table gives its figures from
-the sign-off run of commit 3a53e1b, schematic with estimated wire loads,
+the sign-off run of commit c3b088e, schematic with estimated wire loads,
 128 bits compared at each corner.
 
 .. list-table:: Lane on the logic's codes

@@ -479,7 +479,7 @@ largest (49.7 ps at code 113), against 33 ps to 37 ps everywhere else. A
 sweep that started with units 1 to 104 on read a largest step of 40.8 ps,
 with delays from code 113 on within 2 ps of the full sweep. Typ shows no
 such shift. With the line resized for matching (Section 11.6) the same
-shift remains: in the sign-off run of commit 3a53e1b clkb's delay at
+shift remains: in the sign-off run of commit c3b088e clkb's delay at
 slow_hot falls from 8.2 ps above clk's at code 90 to 5.4 ps below at code
 100 and returns to 8.8 ps above at code 120, giving the smallest step
 (20.1 ps at code 97) and the largest (48.2 ps at code 113). The cause is

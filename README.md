@@ -22,7 +22,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`signoff run signoff/hardix.toml` on a clean clone, commit 3a53e1b) against the specification's limits. Every transistor figure comes from a schematic simulation with junction areas and estimated wire loads; none comes from an extracted layout, because no block is drawn yet. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`signoff run signoff/hardix.toml` on a clean clone, commit c3b088e) against the specification's limits. Every transistor figure comes from a schematic simulation with junction areas and estimated wire loads; none comes from an extracted layout, because no block is drawn yet. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Each bench's runs in that sign-off run are listed below with the wall time of on
 | `tx`, `frontend` | 1 each | 3.9 and 6.3 min | release-1 block benches at typ |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
 
-The whole of `.ci/run` took 329 CPU minutes of user time (52.7 minutes on 8 cores) on this run, down from 361 for the previous release, against a target of about 150 CPU minutes, so it cannot finish inside CI's two hours on a 2-core machine. The lane, the delay bench and the model bench hold most of it: their cost is in the device models of the strobe path, at a 20 ps step limit that the strobe timing needs. Both are open items (`ci_cpu_budget`, `lane_cpu`), and the cuts that were tried are recorded in `doc/failures.rst`.
+The whole of `.ci/run` took 334 CPU minutes of user time (53.0 minutes on 8 cores) on this run, down from 361 for the previous release, against a target of about 150 CPU minutes, so it cannot finish inside CI's two hours on a 2-core machine. The lane, the delay bench and the model bench hold most of it: their cost is in the device models of the strobe path, at a 20 ps step limit that the strobe timing needs. Both are open items (`ci_cpu_budget`, `lane_cpu`), and the cuts that were tried are recorded in `doc/failures.rst`.
 
 Longer runs are make targets outside CI: `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
