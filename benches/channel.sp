@@ -35,6 +35,11 @@ xesd_pad diode vdd 0 pad_esd
 set num_threads=1
 ac lin 1 600meg 600meg
 
+* an open or shorted victim leaves no transfer to take the loss of
+if mag(v(fv)) lt 1e-6
+  echo "no transfer to the far victim pad"
+  quit 1
+end
 let ratio_db = db(v(fv))
 let omega    = 2*pi*frequency
 let total_ff = -imag(i(vpad))/omega*1e15

@@ -43,12 +43,13 @@ run
 * ==================================================================
 * Rising and falling steps
 * ==================================================================
-let worst = 0
+let worst = -1
 let fast_ratio = 0
 let dc_ratio = 0
 let failed = 0
 let edge = 0
 while edge lt 2
+  let tcross = -1
   if edge eq 0
     let tbefore = 1.9n
     let tend = 26.9n
@@ -58,10 +59,20 @@ while edge lt 2
     let tend = 51.9n
     meas tran tcross when v(pad)=0.6 fall=1
   end
+  if tcross lt 0
+    echo "pad step $&edge not found"
+    quit 1
+  end
   let tsettle = tcross + 833.3p
   let tfast = tcross + 100p
   let mid0 = -10
   let midend = -10
+  let pad0 = -10
+  let padend = -10
+  let midfast = -10
+  let padfast = -10
+  let midhigh = -10
+  let midlow = -10
   meas tran mid0 find v(x1.mid_p) at=$&tbefore
   meas tran midend find v(x1.mid_p) at=$&tend
   meas tran pad0 find v(pad) at=$&tbefore
@@ -70,13 +81,24 @@ while edge lt 2
   meas tran padfast find v(pad) at=$&tfast
   meas tran midhigh max v(x1.mid_p) from=$&tsettle to=$&tend
   meas tran midlow min v(x1.mid_p) from=$&tsettle to=$&tend
-  if mid0 lt -5
+  if mid0 lt -5 or midend lt -5 or pad0 lt -5 or padend lt -5
     let failed = 1
   end
-  if midend lt -5
+  if midfast lt -5 or padfast lt -5 or midhigh lt -5 or midlow lt -5
     let failed = 1
+  end
+  if failed gt 0
+    echo "a measurement of pad step $&edge failed"
+    quit 1
   end
   let height = abs(midend - mid0)
+
+  * a divider whose middle node moves less than a tenth of the pad step
+  * is broken, not settled
+  if height lt 0.1 * abs(padend - pad0)
+    echo "divider middle node moved $&height V for pad step $&edge"
+    quit 1
+  end
   let above = abs(midhigh - midend)
   let below = abs(midlow - midend)
   let deviation = 100 * max(above, below) / height
@@ -96,7 +118,7 @@ if tail_node lt -5
 end
 let tail_vds = 1000 * (v(vdd)[0] - tail_node)
 
-if failed gt 0
+if failed gt 0 or worst lt 0
   echo "a measurement failed"
   quit 1
 end

@@ -223,6 +223,7 @@ let dc_p = {$sweep_plot}.sweep_p
 let dc_n = {$sweep_plot}.sweep_n
 let points = length(dc_pad)
 let dc_span = dc_pad[points - 1] - dc_pad[0]
+let dc_centre = floor(points / 2)
 
 * pad-referred search settings
 let resolution     = 0.25e-3
@@ -544,7 +545,7 @@ while running eq 1
       * amplifier output pair for this pad level, from the DC sweep
       if p le dc_pad[0] or p ge dc_pad[points - 1]
         let out_of_sweep = out_of_sweep + 1
-        let p = dc_pad[centre]
+        let p = dc_pad[dc_centre]
       end
       let index = floor((p - dc_pad[0]) / dc_span * (points - 1))
       if index gt points - 2

@@ -529,6 +529,24 @@ sample is named. The table gives what each bench does.
      - Unit 65 switched on and off just ahead of a rising and of a
        falling transition of its node, with byte_load on the shared nets,
        and clk and clkb edges counted over whole periods.
+   * - ``vref_exit``
+     - DR-11
+     - The ladder at code 16 with nine front ends (input amplifier and
+       both followers) on it, their pads held by the far end's drivers,
+       and all nine calibration lines falling on one edge through
+       register-sized inverters. Run with all pads low and with all pads
+       high. The figures are the time from the exit until vref stays
+       within 1 mV of its final value, its largest excursion, and the
+       shift between calibration and data mode, the worse of the two
+       runs.
+
+The measures inside every bench deck are tested by running the deck
+unchanged on behavioural stand-ins with known thresholds, trim steps,
+skews, delay steps, edge counts and settling (tests/deck_*.test, through
+tests/deck_harness.tcl), with the worse half, edge, code or level on
+each side in turn and with missing or stuck inputs that must stop the
+deck. The findings of those runs, and the mends to the decks, are in
+Section 12 of the failure notes.
 
 The table gives the figures of these benches from the sign-off run of
 commit c3b088e, with the wall time of each run while eight runs shared
@@ -634,9 +652,16 @@ The following was found with these benches.
   trim bench takes the middle of that band, and the sampler bench's
   offsets carry up to half of it.
 - Leaving calibration lifts vref by 11 mV for about 20 ns at typ with
-  one lane on the ladder (Section 9.3 of the failure notes). The logic
-  does not sample data in that time in training, but nine lanes leave
-  calibration together in a byte and that case was not simulated.
+  one lane on the ladder (Section 9.3 of the failure notes). With the
+  byte's nine lanes leaving together (``vref_exit``), vref moves by
+  29.8 mV to 49.4 mV and is back within 1 mV of its final value 35.2 ns
+  (fast_cold) to 62.1 ns (slow_hot) after the exit. The first eye vote
+  that the logic counts comes at least 29 words (193 ns) after the exit
+  (request, 16 words of arrival, launch, resync and blanking), which is
+  the row vref_exit_settle. Data mode sits 1.7 mV to 3.5 mV above
+  calibration, because nine pad-side dividers leave the ladder. That is
+  a shift of the threshold common to both halves, which the Vref
+  training takes up, not a residual offset.
 - The data skew between the two halves comes from the samplers'
   inputs: a follower whose sampler is evaluating is loaded more than
   one whose sampler is in precharge. The followers were tripled for it
@@ -872,14 +897,20 @@ the sign-off run of commit c3b088e, schematic with estimated wire loads,
 
 With the model's strobe timed from the strobe drivers' inputs (Hardix
 design failures, Sections 10.12 to 10.16) the sampler clock moved from
-35 ps to 111 ps early to 2 ps to 58 ps early. What remains at the slow
-corners is the logic's floor of the window centre (10 ps to 19 ps), the
-serializer's later data launch against the strobe's (about 13 ps at
-slow_hot), and at slow_cold the peak-distortion eye centre, which sits
-about 34 ps before the centre of the mean crossings that the lane
-measures. The lane's 20 ps step limit also puts its sampler clocks about
-10 ps late against a 10 ps limit, so the printed figure is about 9 ps
-less early than the converged one. DR-1 stays open
+35 ps to 111 ps early to 2 ps to 58 ps early. The miss was then split
+into its parts from copies of the lane deck with internal nodes saved
+(Hardix design failures, Section 10.18). At slow_cold 44.5 ps of the
+58.2 ps come from the model's eye, built from step responses that the
+front end gives differently from data, and 21.7 ps from the logic, which
+takes the window centre in code on a line whose step grows with code.
+The transistor eye's opening centre lies within 4 ps of its
+mean-crossing centre at every corner, so the miss is not a matter of
+how the centre is defined. Less the miss, the model's strobe margin at
+slow_cold would be 0.146 UI, under the 0.15 UI of strobe_edge_margin. A
+model fitted to a PRBS7 block run removed the model's part at slow_cold
+but doubled its CPU and is not adopted, and the logic's centring is not
+mended. The lane's 20 ps step limit also puts its sampler clocks about
+10 ps late against a 10 ps limit. DR-1 stays open
 (``dr1_model_code_offset``).
 
 The skew bench's 30-seed run at typ in the same sign-off run gave a

@@ -366,7 +366,9 @@ ladder, and vref rose by 11 mV and took about 20 ns to return at typ.
 Thresholds read during that time were 2 mV off, because the two
 dividers do not track a moving reference alike. The bench starts data
 mode from its own operating point. In the byte, nine lanes leave
-calibration together on one ladder, which was not simulated.
+calibration together on one ladder. The vref_exit bench now runs that
+case, and vref is back within 1 mV after at most 62 ns (slow_hot),
+well before the first counted eye vote.
 
 9.4 Pad moved between the two halves' edges
 -------------------------------------------
@@ -625,6 +627,66 @@ every bisection step. Altering the sources gives the same thresholds and
 took the trim deck from 24 s to 11 s and the front-end deck from 13 s to
 7 s.
 
+10.18 Parts of the strobe miss
+------------------------------
+The lane of the sign-off run of commit c3b088e put sampler R's clock
+58.2 ps before the transistor eye centre at slow_cold and 18.8 ps at
+typ. Copies of that run's lane deck with the internal nodes saved
+(about 210 CPU seconds each), its delay bench and the model's block runs
+split the miss into the parts below, in ps, for sampler R.
+
+.. list-table:: Parts of the strobe miss, sign-off run of commit c3b088e
+   :header-rows: 1
+
+   * - Part
+     - slow_cold
+     - typ
+   * - Logic: the window centre taken in code on a line whose step grows with code
+     - -21.7
+     - -4.0
+   * - Common window of nine wires against the model's eye centre
+     - +0.9
+     - -4.6
+   * - Model's delay curve at the window edges and the strobe path
+     - -4.0
+     - -1.2
+   * - Data launch, serializer against the strobe drivers
+     - -7.9
+     - -6.0
+   * - Data path, lane faster than the model's steps
+     - +19.0
+     - +17.7
+   * - Model's eye centre against its own mean-crossing centre
+     - -44.5
+     - -20.6
+   * - Sum, the lane's miss
+     - -58.2
+     - -18.8
+
+The largest part is the model's eye shape. The front end does not
+answer a step from rest the way it answers data: at slow_cold its rising
+step creeps over its last quarter for about 1.5 ns while its falling
+step overshoots by 9 %, so pulses taken as differences of steps end a
+lone 1 with an inverted slow rise, and the model's eye closed 81 ps
+before the transistor eye's right edge. The monotone cubic through codes
+0, 32, 64 and 127 also put code 17 15.1 ps late at slow_cold.
+
+A model that fits the victim's pulse (a level and 13 cursors at each
+phase) to a PRBS7 block run through the serializer's last stage, moves
+the sampling time by the measured data launch and adds code 16 to the
+strobe run took the model's part of the miss from 35.2 ps to 0.3 ps at
+slow_cold, 16.1 to 9.5 ps at slow_hot, 9.7 to 7.9 ps at typ and +8.8 to
+-1.4 ps at fast_cold, in one schematic lane run at each corner with
+0 errors. The lane's misses then read -30.9 ps (slow_cold), -33.9 ps
+(slow_hot), -27.8 ps (typ) and -16.1 ps (fast_cold), because what
+remains is the logic's centring: the integer division of the window
+sum (up to 15.7 ps) and the centre taken in code rather than in delay
+(up to 21.5 ps). Its pattern runs doubled the model bench's CPU (about
+370 s to 710 s of ngspice at slow_cold) and moved the trained reference
+code by up to 7 codes, so it is not adopted yet. Rounding the centre up
+in the sequencer is expected to bring the slow and fast corners within
+6 ps, and a centre taken in delay the rest.
+
 11 Lane on the trained codes
 ============================
 
@@ -782,6 +844,26 @@ What remains is the line's PMOS length spread, the strobe input_amp and
 the strobe drivers (up to 13 ps and 6 ps in single seeds), so the
 per-byte skew trim that DR-7 names is needed.
 
+The cross-coupled inverters of every line stage were then resized in
+paired schematic runs of the sign-off run's own skew decks, on its eight
+worst seeds (4, 7, 12, 13, 19, 23, 27 and 30) and at typ. At twice
+their width (6.4 um and 3.2 um) the combined skew of those seeds rose
+by 0.6 ps to 5.0 ps, and at half their width it fell by 1.5 ps to
+4.0 ps, to between 37.9 ps and 50.7 ps, with typ at 8.5 ps. The chains'
+mismatch is not averaged out by the coupling but comes with the loaded
+nodes' own delay, so neither width was kept.
+
+How far such a trim would go was worked out from the 30-seed figures of
+the sign-off run of commit c3b088e, taking the strobe skew at codes 0
+and 127 and the worse data edge of each seed, with the trim set exactly
+to the nearest step at each code. Three bits of 12 ps (up to 36 ps
+either way) would leave a worst of 19.1 ps and a median of 10.8 ps, and
+four bits of 7 ps a worst of 16.6 ps. The data part (up to 13.2 ps) is
+per lane and cannot be trimmed per byte, and a trim set from the R and
+F window centres carries their rounding, about half a code step each
+(10 ps to 17 ps), so even the trim leaves the row marginal. The data
+skew under mismatch has to come down as well.
+
 11.7 Strobe front end still settling at the third clock edge
 ------------------------------------------------------------
 The divider of the strobe input_amp settles for about 25 ns after
@@ -790,3 +872,86 @@ settled value at typ. The skew bench now releases both strobe pads from
 mid-supply at time zero, which leaves about 1.2 ps, and runs one
 transient that starts at code 127 and drops to code 0 after its measures
 (2.1 to 1.1 CPU minutes a run).
+
+11.8 CI cost against its target
+-------------------------------
+The sign-off run of commit c3b088e took 334 CPU minutes against a target
+of about 150. A profile of the delay bench's typ deck over its first
+20 ns (1267 time points, 5180 Newton iterations) put 90 % of the CPU in
+loading the device models, about 12 ms an iteration for its 1350
+transistors, and 7 % in factoring and solving. KLU cut the factor and
+solve time by half and the run by 7 %. A 40 ps step limit saved 7 % of
+the time points and moved the clock edges 14 ps later, and a 10 ps limit
+cost 69 % more points and moved them 18 ps earlier, so truncation error
+control, not the limit, sets most steps. The MIM capacitors' 55 mOhm
+series resistors do not matter: plain capacitors gave the same points
+and edges within 0.2 ps.
+
+The cost therefore follows the transistor count. The delay line holds
+1024 of the lane's 2600 transistors, 1024 of the skew bench's 1670 and
+of the delay bench's 1350, and most of the model's strobe runs. Even a
+line that cost nothing would leave about 160 CPU minutes in the rest of
+the sign-off run. A line of 48 transistors a stage instead of 64 (a
+differential unit capacitor behind one transmission gate, or MOS
+capacitors returned through the unit's inverter) would save about 35.
+NMOS-only switches, which would halve the line, were dropped before for
+their memory at slow_hot (Section 2.7). The target is out of reach with
+this delay line and the kit's PSP models, and ci_cpu_budget stays open.
+
+12 Bench deck measures
+======================
+
+The measures inside the bench decks were given known-answer tests that
+run each deck unchanged on behavioural stand-ins (tests/deck_*.test).
+The runs found the following, and the decks were mended where named.
+
+12.1 Decks that went on after a failed measure
+----------------------------------------------
+When the pad never stepped or the divider's middle node never moved,
+the divider_step bench divided by a zero step height, kept its preset
+of 0 and printed settle_error_pct = 0. The channel bench printed an
+empty loss_db for an open victim, and the tx bench an empty rout_ohm
+for a driver without a pull-up and a strobe skew of 1e12 ps for a
+missing edge. Each now presets its measures and stops with an error on
+a missing crossing, a step of under a tenth of the pad's, no transfer
+to the far pad, a probe that passes no current or a missing edge.
+
+12.2 Start-state comparison blind to a dead tree
+------------------------------------------------
+The deser_start bench compared the words of its two runs only with each
+other, so a 1:4 tree whose outputs were stuck low gave equal words and
+printed start_mismatch_bits = 0. Every output must now take both values
+over the 16 PRBS7 words of each run.
+
+12.3 Trim fallback read from the wrong plot
+-------------------------------------------
+For a probe beyond the pad sweep the sampler_trim bench read
+dc_pad[centre], but centre belonged to the plot of the DC sweep, so
+ngspice stopped each such line with an error instead of counting the
+probe. The middle index is now taken in the plot where it is used.
+
+12.4 Front-end trim figures from clipped bisections
+---------------------------------------------------
+The front-end bench named offsets that reached the ends of their
+bisection, and reversed steps, but still printed trim_step_mv and
+trim_range_mv as numbers (0 and 0 with every decision stuck). It now
+prints the data run's figures first and stops on a clipped or reversed
+trim. Its compared bits also got a row (frontend_bits).
+
+12.5 Crossing measures just after a delay
+-----------------------------------------
+ngspice-45 returns a crossing that lies between the first two time
+points after ``td`` by extrapolating the following interval, and misses
+one in the same interval as ``td``. The delay and skew benches time each
+hop from the previous hop's crossing, so a hop shorter than about two
+time steps, or an edge curved over those steps, would read wrong. On
+transistors the hops are one stage long and the steps near edges are
+short. The stand-ins keep straight 100 ps edges and hops longer than the
+20 ps step limit.
+
+12.6 Braced parameters inside behavioural sources
+-------------------------------------------------
+ngspice-45 pastes a braced expression into a B-source expression
+without parentheses, so ``{1-share}*v(fast)`` in a stand-in was read
+as ``1 - share*v(fast)`` instead of ``(1 - share)*v(fast)``. The stand-ins write parameters bare, or bracket
+the braces, inside B-source expressions.

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------
+# deck_sampler.test  Known-answer tests of the sampler bench deck
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here deck_harness.tcl]
+
+# ------------------------------------------------------------------
+# Stand-ins
+# ------------------------------------------------------------------
+
+set stand_ins [file join $here cases decks sampler]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Stand-in parameters, each case overriding some
+set defaults {
+    sa_offset 0  sa_step 1m  sa_sign_zero 0  sa_hysteresis 0
+    sa_raise_jump 0  sa_raise_jump_at 32  sa_lower_jump 0  sa_lower_jump_at 32
+    sa_flip_from -2  sa_flip_to -1  sa_stuck_high 0
+    amp_gain 1  amp_offset 0  amp_swing 1  amp_level 0.6  amp_load 1meg
+    fol_gain 1  fol_level 0.6
+    cap_stuck_r 0  cap_stopped_f 0
+}
+
+# Each case runs once, on first use
+set results [dict create]
+proc case_run {name settings} {
+    global results defaults stand_ins
+    if {![dict exists $results $name]} {
+        set stubs ""
+        dict for {key value} [dict merge $defaults $settings] {
+            append stubs ".param $key=$value\n"
+        }
+        append stubs [read_text [file join $stand_ins leaves.spice]]
+        append stubs [read_text [file join $stand_ins capture.spice]]
+        dict set results $name [deck::run sampler_$name benches/sampler.sp $stubs \
+            -keep {benches/sources.spice}]
+    }
+    dict get $results $name
+}
+
+# ------------------------------------------------------------------
+# Expected answers
+# ------------------------------------------------------------------
+
+# Code and residual of a trim search on a sampler whose threshold is
+# offset + (2s - 1) * m * step. The first vote gives the sign that moves
+# the threshold towards zero, and the search ends on the largest
+# magnitude that leaves the threshold on its first side.
+proc trim_search {offset step} {
+    set sign [expr {$offset < 0}]
+    for {set magnitude 31} {$magnitude >= 0} {incr magnitude -1} {
+        set threshold [expr {$offset + (2 * $sign - 1) * $magnitude * $step}]
+        if {($sign && $threshold < 0) || (!$sign && $threshold >= 0)} {
+            break
+        }
+    }
+    list [expr {32 * $sign + $magnitude}] $threshold
+}
+
+# Mismatches between a run and its expected figures, empty when all hold.
+# The pad searches close on a bracket of 0.4 mV and report its middle.
+set tolerance 0.25
+proc mismatches {result settings} {
+    global tolerance
+    set problems {}
+    set untrimmed {}
+    set trimmed {}
+    foreach half {R F} suffix {r f} {
+        set offset [dict get $settings cap_offset_$suffix]
+        lassign [trim_search $offset [dict get $settings cap_step_$suffix]] code residual
+        set line_pattern "half $half: code (\\S+), threshold (\\S+) mV at code 0, (\\S+) mV trimmed"
+        if {![regexp -line $line_pattern [dict get $result log] -> found_code found_untrimmed found_trimmed]} {
+            lappend problems "no result line for half $half"
+            continue
+        }
+        if {$found_code != $code} {
+            lappend problems "half $half code $found_code, expected $code"
+        }
+        foreach found [list $found_untrimmed $found_trimmed] expected [list $offset $residual] {
+            set expected_mv [expr {1000.0 * $expected}]
+            if {abs($found - $expected_mv) > $tolerance} {
+                lappend problems "half $half threshold $found mV, expected $expected_mv"
+            }
+        }
+        lappend untrimmed [expr {1000.0 * abs($offset)}]
+        lappend trimmed [expr {1000.0 * abs($residual)}]
+    }
+    foreach name {offset_untrimmed_mv offset_trimmed_mv} values [list $untrimmed $trimmed] {
+        set expected [tcl::mathfunc::max {*}$values]
+        set found [deck::figure $result $name]
+        if {abs($found - $expected) > $tolerance} {
+            lappend problems "$name $found, expected $expected"
+        }
+    }
+    return $problems
+}
+
+# ------------------------------------------------------------------
+# Known answers, the worse half on each side
+# ------------------------------------------------------------------
+
+# R trims to code 2 and +2.25 mV, F to code 35 and -0.90 mV
+set worse_untrimmed_f {
+    cap_offset_r  7.31e-3  cap_step_r 2.53e-3
+    cap_offset_f -11.13e-3 cap_step_f 3.41e-3
+}
+test sampler-1 {untrimmed worse on F, trimmed worse on R} -body {
+    mismatches [case_run worse_untrimmed_f $worse_untrimmed_f] $worse_untrimmed_f
+} -result {}
+
+# R trims to code 36 and -0.85 mV, F to code 3 and +2.06 mV
+set worse_untrimmed_r {
+    cap_offset_r -12.57e-3 cap_step_r 2.93e-3
+    cap_offset_f  8.69e-3  cap_step_f 2.21e-3
+}
+test sampler-2 {untrimmed worse on R, trimmed worse on F, signs swapped} -body {
+    mismatches [case_run worse_untrimmed_r $worse_untrimmed_r] $worse_untrimmed_r
+} -result {}
+
+# ------------------------------------------------------------------
+# Missing or stuck inputs
+# ------------------------------------------------------------------
+
+test sampler-3 {a decision stuck at 1 prints no offset} -body {
+    set result [case_run stuck_r [dict merge $worse_untrimmed_f {cap_stuck_r 1}]]
+    list [deck::failed $result] \
+        [dict exists [dict get $result figures] offset_trimmed_mv] \
+        [dict exists [dict get $result figures] offset_untrimmed_mv]
+} -result {1 0 0}
+
+test sampler-4 {a stopped F clock stops the deck} -body {
+    set result [case_run stopped_f [dict merge $worse_untrimmed_f {cap_stopped_f 1}]]
+    list [expr {[dict get $result status] != 0}] \
+        [dict exists [dict get $result figures] offset_trimmed_mv] \
+        [dict exists [dict get $result figures] offset_untrimmed_mv]
+} -result {1 0 0}
+
+cleanupTests
