@@ -152,7 +152,9 @@ otherwise, and its figures are those of the run named in Section 3.
      - The sampler bench's netlist holds the dividers and switches, under
        mismatch.
      - Run: the sampler bench calibrates through the switches and the
-       dividers, in its 30-sample run too (Section 5).
+       dividers, in its 30-sample run too (Section 5). The switch moves
+       the reference's load, so ``vref_exit`` takes the byte's nine
+       lanes out of calibration together (row vref_exit_settle).
    * - DR-12
      - The load at the divider's middle node made the fast ratio 0.42
        against 0.5 at DC, with a 4 ns tail worth about 15 % of swing.
@@ -550,7 +552,9 @@ Section 12 of the failure notes.
 
 The table gives the figures of these benches from the sign-off run of
 commit c3b088e, with the wall time of each run while eight runs shared
-the 8-core machine, which is close to its CPU time.
+the 8-core machine, which is close to its CPU time. The sign-off run of
+commit 736eca1 gave the same figures, and the ``vref_exit`` rows come
+from it.
 
 .. list-table:: Figures of the release 2 benches (schematic)
    :header-rows: 1
@@ -636,6 +640,22 @@ the 8-core machine, which is close to its CPU time.
      - every corner
      - 0 extra edges
      - 109 s to 128 s
+   * - ``vref_exit``
+     - typ
+     - settled 50.8 ns after the exit, excursion 41.2 mV, shift 2.53 mV
+     - 38 s
+   * - ``vref_exit``
+     - slow_hot
+     - settled 62.1 ns, excursion 49.4 mV, shift 3.46 mV
+     - 32 s
+   * - ``vref_exit``
+     - slow_cold
+     - settled 56.3 ns, excursion 29.8 mV, shift 1.68 mV
+     - 33 s
+   * - ``vref_exit``
+     - fast_cold
+     - settled 35.2 ns, excursion 39.1 mV, shift 2.21 mV
+     - 34 s
 
 With the planted fault of two swapped trim bits in the StrongARM, the
 trim bench in a patched copy read 2 reversals (codes 15 to 16 and 47 to

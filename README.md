@@ -22,7 +22,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`signoff run signoff/hardix.toml` on a clean clone, commit c3b088e) against the specification's limits. Every transistor figure comes from a schematic simulation with junction areas and estimated wire loads; none comes from an extracted layout, because no block is drawn yet. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`signoff run signoff/hardix.toml` on a clean clone, commit 736eca1, whose figures match those of commit c3b088e wherever both have them) against the specification's limits. Every transistor figure comes from a schematic simulation with junction areas and estimated wire loads; none comes from an extracted layout, because no block is drawn yet. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -49,10 +49,12 @@ The table gives the figures of the sign-off run of this release (`signoff run si
 | Half-to-half skew, 30 seeds | at most 20 ps | median 24.1 ps, worst 52.5 ps (not met) | | | | skew, schematic |
 | Delay line smallest and largest step | at least 0, at most 50 ps | 15.1, 24.5 ps | 20.1, 48.2 ps | 20.7, 40.7 ps | 4.6, 17.3 ps | delay, schematic |
 | Delay line range, code 0 to 127 | at least 833 ps | 2693 ps | 4164 ps | 3816 ps | 1784 ps | delay, schematic |
+| vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | 56.3 ns | 35.2 ns | vref_exit, schematic |
+| vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
 | Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
 
-A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget (`doc/model.rst`). The half-to-half skew under mismatch is not met: the strobe skew dominates it, as the review's DR-7 foresaw, and three designs of the strobe path (Hardix design failures, Section 11.6) brought the worst of 30 seeds from 72.2 ps to 52.5 ps, not under 20 ps. The per-byte skew trim that the review named as the fallback is not built. The delay line, swap and strobe receiver were made larger for matching, which about doubled the strobe path's energy. The logic's strobe code now puts the sampler clocks 2 ps to 58 ps before the transistor eye centre at the sampler inputs, against 35 ps to 111 ps before the model's strobe was timed from its drivers. These stand in `signoff/pending` with the other open items.
+A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget (`doc/model.rst`). The half-to-half skew under mismatch is not met: the strobe skew dominates it, as the review's DR-7 foresaw, and three designs of the strobe path (Hardix design failures, Section 11.6) brought the worst of 30 seeds from 72.2 ps to 52.5 ps, not under 20 ps. The per-byte skew trim that the review named as the fallback is not built, and worked from the 30-seed figures it would leave 19.1 ps at worst even if set exactly, because the data part is per lane. The delay line, swap and strobe receiver were made larger for matching, which about doubled the strobe path's energy. The logic's strobe code now puts the sampler clocks 2 ps to 58 ps before the transistor eye centre at the sampler inputs, against 35 ps to 111 ps before the model's strobe was timed from its drivers. At slow_cold most of that miss comes from the model's eye, built from step responses that the front end gives differently from data, and the rest from the logic's centring of the window in code (Hardix design failures, Section 10.18). These stand in `signoff/pending` with the other open items.
 
 Figure 2 shows the eye at the RX pad from the release-1 run at typ.
 
@@ -62,22 +64,23 @@ The review items and the runs that cover them are listed in `doc/design_review.r
 
 ## 3 Runs and their cost
 
-Each bench's runs in that sign-off run are listed below with the wall time of one run on the 8-core machine while eight runs shared it. The lane and model benches also print the CPU time of each simulation they make. A fault reruns its row's bench at every corner.
+Each bench's runs in the sign-off run of commit 736eca1 are listed below with the wall time of one run on the 8-core machine while eight runs shared it. The lane and model benches also print the CPU time of each simulation they make. A fault reruns its row's bench at every corner.
 
 | Bench | Runs in CI | Time a run | What it runs |
 |---|---|---|---|
-| `lane` | 4 | 20 to 23 min (19 to 22 CPU min) | model training steps (3 to 4 CPU min), then 150 UI of the transistor lane (16 to 18 CPU min) |
-| `model` | 4, and 4 for the driver fault | 6.9 to 7.2 min | block simulations, model, logic on the tables, drift |
-| `skew` | 4, and 30 seeds | 1.2 to 1.4 min | strobe pad to both samplers, one transient from code 127 to code 0 |
-| `delay` | 4 | 16 to 18 min | all 128 codes in one transient |
-| `sampler` | 4, and 30 seeds | 0.5 to 0.8 min | calibration, then the residual from the pad |
-| `sampler_trim` | 4, and 4 for the trim fault | 2.7 to 3.5 min | all 64 trim codes on four samplers, two thresholds a code |
-| `delay_glitch` | 4 | 1.8 to 2.1 min | single-unit code steps with the strobe running |
-| `deser_start`, `divider_step`, `channel` | 4 each | under 1 min | review runs DR-2, DR-12, DR-8 |
-| `tx`, `frontend` | 1 each | 3.9 and 6.3 min | release-1 block benches at typ |
+| `lane` | 4 | 18 to 20 min | model training steps (3.1 to 3.6 CPU min), then 150 UI of the transistor lane (15.0 to 16.7 CPU min) |
+| `model` | 4, and 4 for the driver fault | 5.9 to 6.2 min | block simulations, model, logic on the tables, drift |
+| `skew` | 4, and 30 seeds | 1.3 min a seed, 1.4 to 1.6 min a corner | strobe pad to both samplers, one transient from code 127 to code 0 |
+| `delay` | 4 | 15.5 to 17.4 min | all 128 codes in one transient |
+| `sampler` | 4, and 30 seeds | 0.4 to 0.7 min | calibration, then the residual from the pad |
+| `sampler_trim` | 4, and 4 for the trim fault | 2.0 to 2.7 min | all 64 trim codes on four samplers, two thresholds a code |
+| `delay_glitch` | 4 | 1.6 to 1.9 min | single-unit code steps with the strobe running |
+| `deser_start`, `divider_step`, `channel`, `vref_exit` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 |
+| `tx`, `frontend` | 1 each | 4.6 and 6.6 min | release-1 block benches at typ |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
+| unit tests | 1 | 2.6 CPU min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-The whole of `.ci/run` took 334 CPU minutes of user time (53.0 minutes on 8 cores) on this run, down from 361 for the previous release, against a target of about 150 CPU minutes, so it cannot finish inside CI's two hours on a 2-core machine. The lane, the delay bench and the model bench hold most of it: their cost is in the device models of the strobe path, at a 20 ps step limit that the strobe timing needs. Both are open items (`ci_cpu_budget`, `lane_cpu`), and the cuts that were tried are recorded in `doc/failures.rst`.
+The whole of `.ci/run` took 309 CPU minutes of user time (50.1 minutes on 8 cores) on this run, against 334 for commit c3b088e and a target of about 150 CPU minutes, so it cannot finish inside CI's two hours on a 2-core machine. The lane, the delay bench and the model bench hold most of it. Nine tenths of their time is spent in the kit's transistor models, and the delay line holds 1024 of the lane's 2600 transistors, so even a line that cost nothing would leave about 160 CPU minutes (Hardix design failures, Section 11.8). Both are open items (`ci_cpu_budget`, `lane_cpu`), and the cuts that were tried are recorded in `doc/failures.rst`.
 
 Longer runs are make targets outside CI: `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
@@ -102,7 +105,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `benches/` | ngspice testbenches, the model bench (`model.tcl`), the lane bench (`lane.tcl`) and the crossed-corner configuration (`crossed.toml`) |
 | `model/` | peak-distortion model, lane tables and drift, in Python |
 | `rtl/` | slice logic, its Verilator bench and table harness, the Icarus reset and gearbox tests |
-| `lib/`, `tests/` | measurement code of the lane bench and its tcltest tests, the channel and model tests, test cases and planted faults |
+| `lib/`, `tests/` | measurement code of the lane bench and its tcltest tests, the known-answer tests of every bench deck on behavioural stand-ins (`tests/deck_*.test`), the channel and model tests, test cases and planted faults |
 | `scripts/` | netlist check, PRBS table generator, eye plot |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review, model, register map, failure notes and plots |
