@@ -955,3 +955,10 @@ ngspice-45 pastes a braced expression into a B-source expression
 without parentheses, so ``{1-share}*v(fast)`` in a stand-in was read
 as ``1 - share*v(fast)`` instead of ``(1 - share)*v(fast)``. The stand-ins write parameters bare, or bracket
 the braces, inside B-source expressions.
+
+12.7 What the delay stand-in cannot see
+---------------------------------------
+The delay bench's stand-in lumps the code delay at the line's output
+rather than on the stage that holds each unit, so a deck that timed each
+code from the wrong stage would give the same figures and pass
+tests/deck_delay.test. No test covers the deck's choice of stage.
