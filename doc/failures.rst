@@ -683,9 +683,16 @@ remains is the logic's centring: the integer division of the window
 sum (up to 15.7 ps) and the centre taken in code rather than in delay
 (up to 21.5 ps). Its pattern runs doubled the model bench's CPU (about
 370 s to 710 s of ngspice at slow_cold) and moved the trained reference
-code by up to 7 codes, so it is not adopted yet. Rounding the centre up
-in the sequencer is expected to bring the slow and fast corners within
-6 ps, and a centre taken in delay the rest.
+code by up to 7 codes, so it is not adopted yet. A second version makes
+one pattern run of 80 bits (62 s to 88 s of CPU), takes the dies-apart
+victims from step deltas, centres the reference on the widest codes and
+rounds the window centre up in the sequencer. In one lane run a corner
+(0 errors) it put sampler R's clock 2.6 ps (slow_hot) and 1.8 ps
+(fast_cold) early, and still 31.2 ps (slow_cold) and 27.8 ps (typ),
+where the centre taken in code remains, but on its remade tables the
+logic bench fails 3 of its reference cases (a trained code 2 codes from
+a flat-topped eye's centre, and a 60 mV shift that leaves the ladder at
+slow_cold), so it is not adopted either.
 
 11 Lane on the trained codes
 ============================
