@@ -3,6 +3,7 @@ reference after nine lanes leave calibration together
 * vref_exit.sp  Byte reference when nine lanes leave calibration
 * ------------------------------------------------------------------
 .include spice/splitter.spice
+.include channel/interposer.spice
 .include benches/sources.spice
 
 .param exit_at = 5n
@@ -44,6 +45,17 @@ xe7 pad7 vdd 0 pad_esd
 xe8 pad8 vdd 0 pad_esd
 xe9 pad9 vdd 0 pad_esd
 
+* pad and microbump capacitance, kept in the channel model
+xp1 pad1 pad_plate
+xp2 pad2 pad_plate
+xp3 pad3 pad_plate
+xp4 pad4 pad_plate
+xp5 pad5 pad_plate
+xp6 pad6 pad_plate
+xp7 pad7 pad_plate
+xp8 pad8 pad_plate
+xp9 pad9 pad_plate
+
 * ==================================================================
 * Calibration lines
 * ==================================================================
@@ -73,7 +85,9 @@ xs7 pad7 vref cal7 r7p r7n f7p f7n vdd 0 splitter
 xs8 pad8 vref cal8 r8p r8n f8p f8n vdd 0 splitter
 xs9 pad9 vref cal9 r9p r9n f9p f9n vdd 0 splitter
 
-* sampler inputs, about 8 fF a side
+* sampler inputs
+* A StrongARM input device (4 um by 0.13 um) gives about 6 fF of gate
+* and 2 fF of overlap, so 8 fF a side stands for each sampler.
 cw_r1p r1p 0 8f
 cw_r1n r1n 0 8f
 cw_f1p f1p 0 8f
@@ -170,6 +184,11 @@ foreach level $levels
   end
   if settle gt 0
     let settle = settle - t_cal
+  end
+
+  * a last crossing before the exit means vref stayed inside the band
+  if settle lt 0
+    let settle = 0
   end
   let v_high = -1
   let v_low = -1

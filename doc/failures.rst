@@ -969,3 +969,12 @@ The delay bench's stand-in lumps the code delay at the line's output
 rather than on the stage that holds each unit, so a deck that timed each
 code from the wrong stage would give the same figures and pass
 tests/deck_delay.test. No test covers the deck's choice of stage.
+
+12.8 Settling band crossed from one side
+----------------------------------------
+The vref_exit bench takes the last crossing of each edge of its 1 mV
+band. A reference that settles from one side never crosses the far
+edge, and that measure then fails with an ngspice error, which voids
+the run. Both crossings are listed as expected failures of the bench,
+and a last crossing before the exit counts as settled at once. The
+bench's pads also got their plates, which left every figure unchanged.

@@ -23,7 +23,8 @@ namespace eval deck {
 # options -keep {spice/x.spice ...}  composites to keep
 #         -vdd 1.2  -temp 25
 # Returns a dict: status (ngspice exit code), figures (name -> value,
-# from "name = number" lines), log (stdout and stderr).
+# from "name = number" lines), log (stdout and stderr), errors (count
+# of ngspice error lines).
 proc deck::run {name deck stubs args} {
     variable root
     variable number
@@ -94,7 +95,8 @@ proc deck::run {name deck stubs args} {
             dict set figures $key $value
         }
     }
-    dict create status $code figures $figures log $log dropped $dropped
+    set errors [regexp -all -line {^\s*Error} $log]
+    dict create status $code figures $figures log $log dropped $dropped errors $errors
 }
 
 # Figure of a run, or an error naming the run's folder

@@ -30,6 +30,19 @@ proc expected {load} {
     list [expr {$settle * 1e9}] [expr {$step * 1e3}]
 }
 
+# ngspice errors other than the band crossings that a monotonic
+# reference never makes (the bench lists t_up and t_down as may_fail)
+proc other_errors {result} {
+    set count 0
+    foreach line [split [dict get $result log] \n] {
+        if {[regexp {^\s*Error} $line]
+            && ![regexp {^\s*Error: measure\s+t_(up|down)\s} $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
@@ -42,16 +55,18 @@ test vref-exit-1 {low pad level worse: settle, peak and shift} -body {
     lassign [expected 4e-6] settle peak
     list [near [deck::figure $result settle_ns] $settle 0.3] \
          [near [deck::figure $result peak_mv] $peak 0.3] \
-         [near [deck::figure $result shift_mv] $peak 0.1]
-} -result {1 1 1}
+         [near [deck::figure $result shift_mv] $peak 0.1] \
+         [other_errors $result]
+} -result {1 1 1 0}
 
 test vref-exit-2 {high pad level worse: settle, peak and shift} -body {
     set result [run_case high_worse 1e-6 6e-6]
     lassign [expected 6e-6] settle peak
     list [near [deck::figure $result settle_ns] $settle 0.3] \
          [near [deck::figure $result peak_mv] $peak 0.3] \
-         [near [deck::figure $result shift_mv] $peak 0.1]
-} -result {1 1 1}
+         [near [deck::figure $result shift_mv] $peak 0.1] \
+         [other_errors $result]
+} -result {1 1 1 0}
 
 test vref-exit-3 {a step inside the band settles at once} -body {
     set result [run_case small 0.05e-6 0.05e-6]

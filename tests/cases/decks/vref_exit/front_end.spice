@@ -17,6 +17,10 @@ epad pad vss in vss 1
 .subckt pad_esd pad vdd vss
 .ends pad_esd
 
+.subckt pad_plate pad
+cplate pad 0 100f
+.ends pad_plate
+
 * register output: inverts its input, or sticks at vdd when
 * line_stuck is 1
 .subckt source_inverter in out vdd vss
