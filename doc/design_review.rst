@@ -534,8 +534,8 @@ sample is named. The table gives what each bench does.
    * - ``vref_exit``
      - DR-11
      - The ladder at code 16 with nine front ends (input amplifier and
-       both followers) on it, their pads held by the far end's drivers,
-       and all nine calibration lines falling on one edge through
+       both followers) on it, their pads with their plates held by the
+       far end's drivers, and all nine calibration lines falling on one edge through
        register-sized inverters. Run with all pads low and with all pads
        high. The figures are the time from the exit until vref stays
        within 1 mV of its final value, its largest excursion, and the
