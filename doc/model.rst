@@ -164,14 +164,16 @@ Each aggressor adds its crosstalk pulse x\ :sub:`j` (from its rising or
 falling step, whichever is larger at each instant). With no limit on
 switching, V\ :sub:`1` falls by the sum of min(0, x\ :sub:`j,k`) over
 every aggressor and UI, and V\ :sub:`0` rises by the sum of the positive
-parts. Transition-limiting DBI lets at most four of a byte's nine wires
-change state in one UI. Where more aggressors couple than that, the
-worst pattern is found by dynamic programming over the aggressors' joint
-state, one UI at a time, with at most four changes between UIs. The
-victim's own transition is not counted against the four, which keeps the
-bound safe. With the channel's two coupled neighbours the limit does not
-bind. Each aggressor's crosstalk is taken at the worst of -15 ps, 0 and
-+15 ps of skew to the victim.
+parts. Transition-limiting DBI lets at most four of a byte's eight DQ
+wires change state in one UI, and the DBI wire can change in the same
+UI, so up to five of the nine wires switch together. Where more
+aggressors couple than that, the worst pattern is found by dynamic
+programming over the aggressors' joint state, one UI at a time, with at
+most five changes between UIs. The victim's own transition is not
+counted against the five, which keeps the bound safe. With the
+channel's two coupled neighbours the limit does not bind, so no figure
+of Section 6 depends on it. Each aggressor's crosstalk is taken at the
+worst of -15 ps, 0 and +15 ps of skew to the victim.
 
 3.3 Thresholds
 --------------
@@ -453,7 +455,7 @@ safe or the cost of the bench low.
   pulses are summed.
 * The step responses at the sampler inputs are taken with both StrongARMs
   in precharge, so their kickback while clocked is left out.
-* The victim's own transitions are not counted against the four wires
+* The victim's own transitions are not counted against the five wires
   that DBI lets change in one UI.
 * The swap cell is taken as exchanging the two sampler clocks exactly.
 * The ladder is linear between its measured ends. For the dies apart, the

@@ -15,7 +15,11 @@ APERTURE = 30e-12                # s, sampler
 
 # threshold
 TRIM_RESIDUAL = 12e-3            # V, the specification's residual after trim
-DBI_TOGGLE_LIMIT = 4             # wires of a byte that may change in one UI
+
+# crosstalk under DBI
+# DBI holds the eight DQ wires to four changes, and the DBI wire itself
+# can change in the same UI
+DBI_TOGGLE_LIMIT = 5             # wires of a byte's nine that may change in one UI
 
 # training windows, and retraining
 EDGE_MARGIN = 0.15               # UI, trained strobe to the nearer edge

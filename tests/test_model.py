@@ -122,6 +122,30 @@ def test_dbi_bounds_crosstalk():
         assert abs(down[0] + 26e-3) < 1e-12, down
 
 
+def dbi_wire_changes():
+    """Most of a byte's nine wires that change in one UI under the
+    encoder's rule, over every sent state and every next byte: the next
+    byte is inverted when more than four DQ wires would change."""
+    ones = np.array([bin(value).count("1") for value in range(256)])
+    sent = np.arange(256)[:, None, None]
+    flag = np.arange(2)[None, :, None]
+    data = np.arange(256)[None, None, :]
+    invert = ones[sent ^ data] > 4
+    wires = np.where(invert, data ^ 0xFF, data)
+    return (ones[sent ^ wires] + (flag != invert)).max()
+
+
+def test_dbi_limit_counts_the_dbi_wire():
+    # Four DQ changes with the DBI wire returning from an inverted byte
+    # make five.
+    assert dbi_wire_changes() == 5
+    assert budget.DBI_TOGGLE_LIMIT == dbi_wire_changes(), budget.DBI_TOGGLE_LIMIT
+    # eight aggressors of 1 to 8 mV under the limit: the five largest swing
+    for order in (range(1, 9), range(8, 0, -1)):
+        down, up = pda.crosstalk_bounds(made_up_coupling(order), budget.DBI_TOGGLE_LIMIT)
+        assert abs(up[0] - 30e-3) < 1e-12 and abs(down[0] + 30e-3) < 1e-12, (up, down)
+
+
 def test_dbi_limit_above_count_changes_nothing():
     pulses = made_up_coupling(range(1, 3))
     assert np.allclose(pda.crosstalk_bounds(pulses, 4), pda.crosstalk_bounds(pulses, None))
