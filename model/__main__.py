@@ -118,14 +118,12 @@ def read_codes(path):
 
 
 def slice_eye(model, codes):
-    """Worst byte's width and margin, in seconds, and the byte's items."""
-    widths = []
-    margins = []
-    for byte in range(BYTES):
-        width, margin, items = model.eye(codes["vref"][byte], codes["strobe"][byte], codes["swap"][byte])
-        widths.append(width)
-        margins.append(margin)
-    return min(widths), min(margins), items
+    """Worst byte's width and margin, in seconds, and the budget items
+    of the byte with the narrower eye."""
+    eyes = [model.eye(codes["vref"][byte], codes["strobe"][byte], codes["swap"][byte])
+            for byte in range(BYTES)]
+    worst = min(range(BYTES), key=lambda byte: eyes[byte][0])
+    return eyes[worst][0], min(eye[1] for eye in eyes), eyes[worst][2]
 
 
 # ------------------------------------------------------------------

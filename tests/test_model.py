@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import blocks, budget, drift, eye, pda, tables, trainer, waves  # noqa: E402
-from model.__main__ import read_codes  # noqa: E402
+from model.__main__ import read_codes, slice_eye  # noqa: E402
 from model.blocks import read_meta, read_results  # noqa: E402
 from model.waves import InputError  # noqa: E402
 
@@ -160,6 +160,30 @@ def test_budget_items():
     assert items["half-to-half skew"] == 20e-12
     assert budget.timing_items(-26e-12)["half-to-half skew"] == 26e-12
     assert abs(sum(budget.timing_items(0.0).values()) - 239.4e-12) < 0.1e-12
+
+
+class Bytes:
+    """Stand-in for a corner's model: each byte's width, margin and
+    budget items by its strobe code."""
+
+    def __init__(self, eyes):
+        self.eyes = eyes
+
+    def eye(self, vref_code, strobe_code, swap):
+        return self.eyes[strobe_code]
+
+
+def test_slice_eye_takes_worst_byte_items():
+    # Byte with the narrower eye carries 40 ps of half skew, the other
+    # 20 ps; the margin is the smaller of the two whichever byte has it.
+    narrow = (300e-12, 150e-12, budget.timing_items(40e-12))
+    wide = (350e-12, 120e-12, budget.timing_items(0.0))
+    for first, second in ((narrow, wide), (wide, narrow)):
+        model = Bytes({10: first, 20: second})
+        codes = {"vref": {0: 16, 1: 16}, "strobe": {0: 10, 1: 20}, "swap": {0: 0, 1: 0}}
+        width, margin, items = slice_eye(model, codes)
+        assert width == 300e-12 and margin == 120e-12, (width, margin)
+        assert items["half-to-half skew"] == 40e-12, items
 
 
 # ------------------------------------------------------------------
