@@ -48,8 +48,14 @@ build/netlist:
 logic:
 	$(MAKE) -C rtl harness bench-build
 
+# The lane's stage lines go to its run's log, not to the terminal, so the
+# target follows that log while the run goes on (LANE_BENCH=logic is a
+# short try of the same path)
+LANE_BENCH  ?= lane
+LANE_CORNER ?= typ
+
 lane: netlist logic
-	signoff sim signoff/hardix.toml lane --corner typ
+	@scripts/follow_sim.sh signoff/hardix.toml $(LANE_BENCH) $(LANE_CORNER)
 
 include model/tables.mk
 
