@@ -119,6 +119,25 @@ as NaN at every node. It now runs ngspice in its own run folder. The
 operating point still failed until the lane deck took the ``rshunt``
 option and the ``.ic`` lines of 2.2 and 2.3.
 
+4.2 Strobe phase wrapped at slow corners
+----------------------------------------
+The bench read the strobe line's delay at codes 0, 64 and 127 and
+unwrapped the clock phase between them, which holds only while each
+step stays under one clock period (two UI). Once the line was sized for
+two UI at fast_cold it spans about 4 ns at slow_cold and slow_hot, the
+unwrapping lost whole periods, and the chosen code missed the eye centre
+by 144 ps (slow_hot) and 409 ps (slow_cold), although both runs still
+returned every bit. The bench now probes codes 0, 32, 64, 96 and 127.
+
+4.3 Lane too slow to simulate
+-----------------------------
+The first lane deck cost 89 s of CPU for 3 ns at a 2 ps step, over ten
+times the planned one CPU second a bit. Limiting the internal step to
+20 ps, with a 5 ps output grid for the measurements, brought it to 25 s,
+and driving the neighbours at their drivers instead of through their
+own serializers brought it to 17 s. The neighbours' streams are timed
+from the victim's pad edges, so they still switch with the victim.
+
 5 Transmitter and 1:4 tree
 ==========================
 
@@ -229,25 +248,6 @@ to name the line behind an error.
 ----------------------------
 ``lsearch -bisect -start N`` returns wrong indices when the value lies
 before N, so the library bisects the whole list.
-
-4.2 Strobe phase wrapped at slow corners
-----------------------------------------
-The bench read the strobe line's delay at codes 0, 64 and 127 and
-unwrapped the clock phase between them, which holds only while each
-step stays under one clock period (two UI). Once the line was sized for
-two UI at fast_cold it spans about 4 ns at slow_cold and slow_hot, the
-unwrapping lost whole periods, and the chosen code missed the eye centre
-by 144 ps (slow_hot) and 409 ps (slow_cold), although both runs still
-returned every bit. The bench now probes codes 0, 32, 64, 96 and 127.
-
-4.3 Lane too slow to simulate
------------------------------
-The first lane deck cost 89 s of CPU for 3 ns at a 2 ps step, over ten
-times the planned one CPU second a bit. Limiting the internal step to
-20 ps, with a 5 ps output grid for the measurements, brought it to 25 s,
-and driving the neighbours at their drivers instead of through their
-own serializers brought it to 17 s. The neighbours' streams are timed
-from the victim's pad edges, so they still switch with the victim.
 
 8 Slice logic
 =============
