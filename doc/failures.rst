@@ -235,6 +235,18 @@ recharged by 1 um precharge devices, which left a 6 mV imbalance that
 depended on the previous decision at slow_hot. The precharge devices are
 1.5 um (0.5 mV).
 
+6.11 Trim step over 4 mV at the hot crossed corners
+---------------------------------------------------
+In the crossed-corner runs of the sampler_trim bench (Hardix design
+review, Section 7) the largest pad-referred trim step is 4.65 mV at
+fast_hot_low and 4.15 mV at slow_bcs, against the 4 mV of DR-10. At
+fast_hot_low the steps grow from 3.65 mV at code 1 to 4.65 mV at code 28
+(range 122 mV), because the input amplifier compresses, and a linear
+trim of the same range would step 3.95 mV there. Scaling the trim down
+cannot meet both ends, because the range at slow_cold (68.5 mV) allows
+only 12 % less. A finer trim, or one matched to the compression, is
+needed. No design has been tried yet.
+
 7 Measurement code
 ==================
 
@@ -694,6 +706,20 @@ logic bench fails 3 of its reference cases (a trained code 2 codes from
 a flat-topped eye's centre, and a 60 mV shift that leaves the ladder at
 slow_cold), so it is not adopted either.
 
+In that sign-off run the clock sat 18.8 ps (typ), 33.8 ps (slow_hot),
+58.2 ps (slow_cold) and 2.0 ps (fast_cold) early. At slow_cold the miss
+leaves 0.146 UI of the model's 0.216 UI strobe margin, under the 0.15 UI
+of strobe_edge_margin.
+
+10.19 Supply step left for retraining
+-------------------------------------
+In the model bench of the sign-off run of commit c3b088e the trained
+strobe drifts by 43 ps to 80 ps for 10 mV of the compute die's supply
+(-62, -79, -80 and -43 ps at typ, slow_hot, slow_cold and fast_cold),
+while the data path moves little. Half of the room above 0.15 UI then
+allows a supply step of 5 mV, 5 mV, 0 mV and 10 mV, so retraining cannot
+rest on a stated supply step and rests on the periodic margin check.
+
 11 Lane on the trained codes
 ============================
 
@@ -750,6 +776,11 @@ saved 19 s of factor and solve time per 30 ns but took 65 s longer for
 the operating point. An earlier end to the receiver's reset (7.3 ns) put
 bits from before the first data into the first compared word, so the
 span is unchanged. The transient stays at about 10 CPU minutes at typ.
+
+In the sign-off run of commit 736eca1, with eight runs sharing the
+machine, one lane run took 18 to 20 minutes a corner, of which its
+150 UI transient took 15.0 to 16.7 CPU minutes and the model's training
+steps 3.1 to 3.6.
 
 11.5 Half-to-half skew from the samplers' load on the followers
 ---------------------------------------------------------------
@@ -904,6 +935,16 @@ capacitors returned through the unit's inverter) would save about 35.
 NMOS-only switches, which would halve the line, were dropped before for
 their memory at slow_hot (Section 2.7). The target is out of reach with
 this delay line and the kit's PSP models, and ci_cpu_budget stays open.
+
+Later sign-off runs took 309 CPU minutes of user time in CI (commit
+736eca1, 50.1 minutes on 8 cores) and 269 (commit 1293a84, 43.9
+minutes on a quieter machine). With eight runs sharing the machine in
+the run of commit 736eca1, each lane run took 18 to 20 minutes, each
+delay run 15.5 to 17.4, the model's eight runs (four for its fault) 5.9
+to 6.2, the skew bench's 34 runs 1.3 to 1.6, the sampler bench's 34 runs
+0.4 to 0.7 and the trim bench's eight runs 2.0 to 2.7. On a 2-core
+machine such a run cannot finish inside two hours. The cuts tried are
+in Sections 9.10 to 9.12, 10.16, 11.4 and 11.7.
 
 12 Bench deck measures
 ======================
