@@ -71,7 +71,7 @@ plots:
 
 # Crossed corners of the block benches, run once outside CI; the
 # figures are recorded in doc/design_review.rst
-CROSSED_BENCHES ?= channel tx deser_start frontend divider_step sampler sampler_trim skew
+CROSSED_BENCHES ?= channel tx driver_rout deser_start frontend divider_step sampler sampler_trim skew
 CROSSED_CORNERS ?= fast_hot_low slow_bcs fast_wcs
 
 crossed: netlist

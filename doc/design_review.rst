@@ -118,8 +118,15 @@ otherwise, and its figures are those of the run named in Section 3.
      - The channel is held at −2.0 dB at every corner, coupling is
        0.03 pF/mm a side and the driver is 50 ohm or less at slow_hot.
      - Channel bench at every corner (project row ``channel_loss``) and the
-       channel test comparing the pulse with the inverse FFT of S21.
-     - Run at all four corners and in the unit tests.
+       channel test comparing the pulse with the inverse FFT of S21. Bench
+       ``driver_rout`` at every corner (project row ``driver_rout``): the
+       driver fed by its selector, each pad with its ESD held 50 mV from
+       the rail it is pulled to, the worse of pull-up and pull-down.
+     - Run at all four corners and in the unit tests. ``driver_rout``
+       gives 25.4 ohm (typ), 34.6 ohm (slow_hot), 29.4 ohm (slow_cold) and
+       17.9 ohm (fast_cold), the pull-up the worse except at fast_cold
+       (``signoff sim`` at each corner with the deck of commit fb4b800,
+       schematic).
    * - DR-9
      - Eight large units on one node gave 47 ps steps at slow_hot and an
        edge of about 890 ps, longer than the half period.
@@ -128,10 +135,13 @@ otherwise, and its figures are those of the run named in Section 3.
        steps at fast_cold and 20 ps at slow_hot, swap for the second UI.
      - The delay rows at every corner, and the clk swing at the sampler at
        the last code at slow_hot.
-     - Strobe bench at every corner on codes 0, 1, 64, 126 and 127: clk
-       swings 1.165 V at code 127 at slow_hot and the last step is 36 ps.
-       Release 2: the delay bench over all 128 codes at every corner
-       (Section 5).
+     - Run at every corner: the delay bench over all 128 codes
+       (Section 5). In the sign-off run of commit 736eca1 the range is
+       2693 ps (typ), 4164 ps (slow_hot), 3816 ps (slow_cold) and
+       1784 ps (fast_cold), and the largest step 24.5 ps, 48.2 ps,
+       40.7 ps and 17.3 ps. At slow_hot the last step is 36.4 ps and clk
+       duty at code 127 is 49.4 %. The cause of the 48.2 ps step is
+       discussed in Hardix design failures, Section 9.13.
    * - DR-10
      - The smallest MIM capacitor on a 15 fF node gives about 18 mV a trim
        step.
@@ -194,11 +204,13 @@ design as built, and the answer is given.
      - Held for the first line, whose range was 1019 ps at fast_cold, under
        the two UI (1667 ps) that a whole eye needs.
      - Fixed. The stage now has two inverters in each chain, with four
-       units on each of 32 nodes, and the line spans 1820 ps at fast_cold
-       with steps of 36 ps or less at slow_hot (strobe bench, every
-       corner, project row ``strobe_two_ui``). Swap is not counted as
-       range, and the lane bench keeps the least code that centres the
-       strobe. The trainer takes whole windows only and is tested from every
+       units on each of 32 nodes. In the sign-off run of commit 736eca1
+       the delay bench gives a range of 1784 ps at fast_cold, the shortest
+       of the four corners (2693 ps at typ, 4164 ps at slow_hot and
+       3816 ps at slow_cold), against the two UI of project row
+       ``strobe_two_ui``, with steps of 48.2 ps or less (slow_hot). Swap
+       is not counted as range, and the lane bench keeps the least code
+       that centres the strobe. The trainer takes whole windows only and is tested from every
        starting phase (logic bench, Section 4).
    * - R2-2
      - The sequencer cannot make the far die send idle data, PRBS7 and the
@@ -839,6 +851,10 @@ six runs at once on the 8-core machine).
      - 0 errors in 128 bits, 27.2 ohm, met (204 s)
      - 0 errors in 128 bits, 34.6 ohm, met (208 s)
      - 0 errors in 128 bits, 17.9 ohm, met (169 s)
+   * - ``driver_rout``
+     - 27.2 ohm, pull-down worse, met (2.0 s)
+     - 34.6 ohm, pull-up worse, met (1.6 s)
+     - 17.9 ohm, pull-down worse, met (1.9 s)
    * - ``deser_start``
      - 0 mismatched bits in 16 words, met (56 s)
      - 0 mismatched bits in 16 words, met (51 s)

@@ -72,7 +72,10 @@ With all the range on 16 nodes, slow_hot edges at code 127 took much of
 the half period and the narrow half of the clock shrank along the line
 until the bench lost it at codes 126 and 127. Each stage now has two
 inverters a chain, so the units spread over 32 nodes at four a node, and
-the range grows to 1820 ps at fast_cold.
+the range grew to 1820 ps at fast_cold in the strobe bench of release 1,
+which is no longer kept. The line as resized for matching (Section 11.6)
+spans 1784 ps at fast_cold in the delay bench of the sign-off run of
+commit 736eca1.
 
 2.7 Unit switches with a memory
 -------------------------------
