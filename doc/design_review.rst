@@ -140,8 +140,12 @@ otherwise, and its figures are those of the run named in Section 3.
        2693 ps (typ), 4164 ps (slow_hot), 3816 ps (slow_cold) and
        1784 ps (fast_cold), and the largest step 24.5 ps, 48.2 ps,
        40.7 ps and 17.3 ps. At slow_hot the last step is 36.4 ps and clk
-       duty at code 127 is 49.4 %. The cause of the 48.2 ps step is
-       discussed in Hardix design failures, Section 9.13.
+       duty at code 127 is 49.4 %. A rerun at slow_hot on commit 9007649
+       (``signoff sim``, 1010 CPU seconds) gave the same steps and range,
+       and clk at the trunk swings 1.157 V at code 127 on the 1.14 V
+       supply. The bench reads the swing at the trunk, not at the sampler
+       pins. The cause of the 48.2 ps step is discussed in Hardix design
+       failures, Section 9.13.
    * - DR-10
      - The smallest MIM capacitor on a 15 fF node gives about 18 mV a trim
        step.
