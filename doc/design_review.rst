@@ -214,8 +214,8 @@ design as built, and the answer is given.
        3816 ps at slow_cold), against the two UI of project row
        ``strobe_two_ui``, with steps of 48.2 ps or less (slow_hot). Swap
        is not counted as range, and the lane bench keeps the least code
-       that centres the strobe. The trainer takes whole windows only and is tested from every
-       starting phase (logic bench, Section 4).
+       that centres the strobe. The trainer takes whole windows only and
+       is tested from every starting phase (logic bench, Section 4).
    * - R2-2
      - The sequencer cannot make the far die send idle data, PRBS7 and the
        framing pattern, so a later phase times out between two chiplets.
