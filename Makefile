@@ -48,8 +48,14 @@ build/netlist:
 logic:
 	$(MAKE) -C rtl harness bench-build
 
+# The lane's stage lines go to its run's log, not to the terminal, so the
+# target follows that log while the run goes on (LANE_BENCH=logic is a
+# short try of the same path)
+LANE_BENCH  ?= lane
+LANE_CORNER ?= typ
+
 lane: netlist logic
-	signoff sim signoff/hardix.toml lane --corner typ
+	@scripts/follow_sim.sh signoff/hardix.toml $(LANE_BENCH) $(LANE_CORNER)
 
 include model/tables.mk
 
@@ -65,7 +71,7 @@ plots:
 
 # Crossed corners of the block benches, run once outside CI; the
 # figures are recorded in doc/design_review.rst
-CROSSED_BENCHES ?= channel tx deser_start frontend divider_step sampler sampler_trim skew
+CROSSED_BENCHES ?= channel tx driver_rout deser_start frontend divider_step sampler sampler_trim skew
 CROSSED_CORNERS ?= fast_hot_low slow_bcs fast_wcs
 
 crossed: netlist
