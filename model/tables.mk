@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 # Included by the top Makefile. Each corner runs the model bench once
 # through signoff, and its tables replace those in tests/cases/tables.
+# The logic then trains on them again for the reference codes that the
+# skew bench slices at (benches/ref_codes.spice).
 TABLE_CORNERS ?= typ slow_hot slow_cold fast_cold
 TABLE_DIR     := tests/cases/tables
 
@@ -19,3 +21,4 @@ tables: netlist
 	    cp $$run/$$table.table $(TABLE_DIR)/$$table.table; \
 	  done; \
 	done
+	tclsh scripts/ref_codes.tcl benches/ref_codes.spice
