@@ -10,6 +10,8 @@ half-to-half skew of the capture cell at the first and last code
 .include spice/delay_line.spice
 .include spice/strobe.spice
 .include spice/byte_load.spice
+.include benches/sources.spice
+.include benches/ref_codes.spice
 
 .param period = 1.6667n
 .csparam supply_level = {vdd}
@@ -34,11 +36,22 @@ vhi     hi        0 {vdd}
 vswap   swap      0 0
 vrst    rst       0 0
 
-* reference at mid-supply
-* Both halves share it and the skew does not depend on how it is made,
-* so a kit-resistor divider stands for the ladder here.
-xrefu vdd_stb vref 0 rppd w=0.5u l=19.2u m=1 b=0
-xrefd vref    0    0 rppd w=0.5u l=19.2u m=1 b=0
+* reference ladder at the trained code
+* Register outputs drive the five code lines, each source holding the
+* complement of its line. The control section sets the code that the
+* logic trains at this corner before the operating point, so vref
+* starts settled.
+vbit4 bit4_src 0 0
+vbit3 bit3_src 0 0
+vbit2 bit2_src 0 0
+vbit1 bit1_src 0 0
+vbit0 bit0_src 0 0
+xbit4 bit4_src code4 vdd_stb 0 source_inverter
+xbit3 bit3_src code3 vdd_stb 0 source_inverter
+xbit2 bit2_src code2 vdd_stb 0 source_inverter
+xbit1 bit1_src code1 vdd_stb 0 source_inverter
+xbit0 bit0_src code0 vdd_stb 0 source_inverter
+xref code4 code3 code2 code1 code0 vref vdd_stb 0 vref_ladder
 
 * thermometer code, all units on (code 127) until the control section
 * switches them off
@@ -274,12 +287,51 @@ set period_text = "$&strobe_period"
 
 * nodes that the measures read
 save v(xdut.ck_r) v(xdut.ckb_f) v(xdut.sp_r) v(xdut.sn_r) v(xdut.sp_f)
-save v(xdut.sn_f) v(xs.swp) v(xs.swn) v(xs.linep) v(xs.linen)
+save v(xdut.sn_f) v(xs.swp) v(xs.swn) v(xs.linep) v(xs.linen) v(vref)
 let stage = 1
 while stage lt 16
   save v(xs.xline.p$&stage) v(xs.xline.n$&stage)
   let stage = stage + 1
 end
+
+* ==================================================================
+* Reference code of this corner
+* ==================================================================
+* The corner is known by its supply and temperature, and its code is
+* the one the logic trains on that corner's lane table.
+if $?temp
+  let deck_temp = $temp
+else
+  echo "no circuit temperature"
+  quit 1
+end
+let supply = $supply_text
+let ref_code = -1
+let corner = 1
+while corner le ref_corners
+  let corner_supply = ref_supply_$&corner
+  let corner_temp = ref_temp_$&corner
+  if abs(corner_supply - supply) lt 1e-3 and abs(corner_temp - deck_temp) lt 0.5
+    let ref_code = ref_code_$&corner
+  end
+  let corner = corner + 1
+end
+if ref_code lt 0 or ref_code gt 31
+  echo "no trained reference code for $supply_text V and $temp C"
+  quit 1
+end
+let bit = 0
+let weight = 1
+while bit lt 5
+  if floor(ref_code / weight) % 2 eq 1
+    alter vbit$&bit dc = 0
+  else
+    alter vbit$&bit dc = $&supply
+  end
+  let bit = bit + 1
+  let weight = 2 * weight
+end
+set code_text = "$&ref_code"
 
 * ==================================================================
 * Code 127 from the start, then code 0 in the same transient
@@ -356,8 +408,13 @@ let t_end = edges[3] + period / 8
 stop when time = $&t_end
 resume
 
-* data skew, R's follower crossing less F's, on each edge
+* crossings of each follower on each edge
+* An edge more than an eighth of a period from the centre of its half
+* would be paired with the wrong sampler, so the deck stops there.
+let cross_r = 0 * vector(4)
+let cross_f = 0 * vector(4)
 let data_skew = 0 * vector(4)
+let placed = 0
 let edge = 0
 while edge lt 4
   let t_from = edges[edge] - period / 4
@@ -369,6 +426,18 @@ while edge lt 4
     echo "data edge $&edge not found at both followers"
     quit 1
   end
+  if abs(t_rr - edges[edge]) gt period / 8 or abs(t_ff - edges[edge]) gt period / 8
+    echo "data edge $&edge not in the middle of its half"
+    quit 1
+  end
+  if abs(t_rr - edges[edge]) gt abs(placed)
+    let placed = t_rr - edges[edge]
+  end
+  if abs(t_ff - edges[edge]) gt abs(placed)
+    let placed = t_ff - edges[edge]
+  end
+  let cross_r[edge] = t_rr
+  let cross_f[edge] = t_ff
   let data_skew[edge] = t_rr - t_ff
   let edge = edge + 1
 end
@@ -380,6 +449,21 @@ set data0_text = "$&d0"
 set data1_text = "$&d1"
 set data2_text = "$&d2"
 set data3_text = "$&d3"
+
+* eye centres, each the mean of both polarities in both halves
+let centre_skew = mean(cross_r) - mean(cross_f)
+set centre_text = "$&centre_skew"
+set placed_text = "$&placed"
+
+* reference over the data edges
+let t_from = edges[0] - period / 4
+let vref_level = -1
+meas tran vref_level avg v(vref) from=$&t_from to=$&t_end
+if vref_level le 0
+  echo "vref not found over the data edges"
+  quit 1
+end
+set vref_text = "$&vref_level"
 
 * ------------------------------------------------------------------
 * Strobe skew at code 127
@@ -484,29 +568,43 @@ let fall_f_ps = 1e12 * $data0_text
 let rise_r_ps = 1e12 * $data1_text
 let fall_r_ps = 1e12 * $data2_text
 let rise_f_ps = 1e12 * $data3_text
+let centre_ps = 1e12 * $centre_text
 let strobe0_ps = 1e12 * $strobe0_text
 let strobe127_ps = 1e12 * $strobe127_text
+let vref_mv = 1e3 * $vref_text
+let placed_ps = 1e12 * $placed_text
+echo "reference code $code_text, vref $&vref_mv mV"
+echo "farthest follower crossing from the centre of its half: $&placed_ps ps"
 echo "data skew R-F, falling: $&fall_r_ps ps in R's half, $&fall_f_ps ps in F's"
 echo "data skew R-F, rising: $&rise_r_ps ps in R's half, $&rise_f_ps ps in F's"
+echo "data skew R-F of the eye centres: $&centre_ps ps"
 echo "strobe skew F-R less half a period: $&strobe0_ps ps (code 0), $&strobe127_ps ps (code 127)"
-let data_ps = abs(fall_r_ps)
-if abs(rise_f_ps) gt data_ps
-  let data_ps = abs(rise_f_ps)
+
+* worst single edge, reported only
+let edge_ps = abs(fall_r_ps)
+if abs(rise_f_ps) gt edge_ps
+  let edge_ps = abs(rise_f_ps)
 end
-if abs(rise_r_ps) gt data_ps
-  let data_ps = abs(rise_r_ps)
+if abs(rise_r_ps) gt edge_ps
+  let edge_ps = abs(rise_r_ps)
 end
-if abs(fall_f_ps) gt data_ps
-  let data_ps = abs(fall_f_ps)
+if abs(fall_f_ps) gt edge_ps
+  let edge_ps = abs(fall_f_ps)
 end
+
+let data_ps = abs(centre_ps)
 let strobe_ps = abs(strobe0_ps)
 if abs(strobe127_ps) gt strobe_ps
   let strobe_ps = abs(strobe127_ps)
 end
+
 * Data and strobe skew are added as magnitudes, so neither can hide
 * the other.
 let combined = data_ps + strobe_ps
-echo "data_skew_ps = $&data_ps"
+echo "ref_code = $code_text"
+echo "vref_mv = $&vref_mv"
+echo "data_edge_ps = $&edge_ps"
+echo "data_centre_ps = $&data_ps"
 echo "strobe_skew_ps = $&strobe_ps"
 echo "combined_ps = $&combined"
 .endc

@@ -9,9 +9,14 @@
 *   step_rise step_fall         delay added at the line output per unit
 *   stub_r stub_f               stub buffers of samplers R and F
 *   data_delay                  pad crossing to F's follower crossing
+*   f_fall_f f_rise_r f_fall_r  more delay at F's follower, by data edge
+*   f_rise_f                    and by the sampler half it falls in
 *   fall_f rise_r fall_r rise_f R's follower less F's, by data edge and
 *                               by the sampler half it falls in
 *   data_gain                   1, or 0 for a pad decision stuck low
+*   r_stop f_stop               time from which each follower stays
+*                               high and misses every edge
+*   ladder_base ladder_step     vref at code 0 and per code
 *
 * The strobe nodes are functions of time. Their rising crossings come a
 * delay after strobe_start and every period from there, their falling
@@ -170,15 +175,16 @@ cfall fall_timer 0 1p
 xstub_r clk clkb ck_r ckb_r vdd vss clock_buffer delay={stub_r}
 xstub_f clk clkb ck_f ckb_f vdd vss clock_buffer delay={stub_f}
 
-* followers, R's delay set by the half it is in (ck_r high in R's)
+* followers, delays set by the half the edge is in (ck_r high in R's)
 bhalf half 0 v = v(ck_r) / vdd
-bf_at f_at 0 v = 1g * data_delay
-br_rise r_rise 0 v = 1g * (data_delay + v(half) * rise_r + (1 - v(half)) * rise_f)
-br_fall r_fall 0 v = 1g * (data_delay + v(half) * fall_r + (1 - v(half)) * fall_f)
-bsp_f sp_f 0 v = vdd * ((1 + v(state)) / 2 * edge((v(rise_timer) - v(f_at)) * 1n)
-+ + (1 - v(state)) / 2 * (1 - edge((v(fall_timer) - v(f_at)) * 1n)))
+bf_rise f_rise 0 v = 1g * (data_delay + v(half) * f_rise_r + (1 - v(half)) * f_rise_f)
+bf_fall f_fall 0 v = 1g * (data_delay + v(half) * f_fall_r + (1 - v(half)) * f_fall_f)
+br_rise r_rise 0 v = v(f_rise) + 1g * (v(half) * rise_r + (1 - v(half)) * rise_f)
+br_fall r_fall 0 v = v(f_fall) + 1g * (v(half) * fall_r + (1 - v(half)) * fall_f)
+bsp_f sp_f 0 v = time >= f_stop ? vdd : vdd * ((1 + v(state)) / 2 * edge((v(rise_timer) - v(f_rise)) * 1n)
++ + (1 - v(state)) / 2 * (1 - edge((v(fall_timer) - v(f_fall)) * 1n)))
 bsn_f sn_f 0 v = vdd - v(sp_f)
-bsp_r sp_r 0 v = vdd * ((1 + v(state)) / 2 * edge((v(rise_timer) - v(r_rise)) * 1n)
+bsp_r sp_r 0 v = time >= r_stop ? vdd : vdd * ((1 + v(state)) / 2 * edge((v(rise_timer) - v(r_rise)) * 1n)
 + + (1 - v(state)) / 2 * (1 - edge((v(fall_timer) - v(r_fall)) * 1n)))
 bsn_r sn_r 0 v = vdd - v(sp_r)
 
@@ -201,9 +207,19 @@ rout source pad 50
 rleak pad vss 1g
 .ends pad_esd
 
-.subckt rppd plus minus body w=0.5u l=19.2u m=1 b=0
-rbody plus minus {260 * l / w / m}
-.ends rppd
+.subckt source_inverter in out vdd vss
+bout out 0 v = v(vdd) - v(in)
+.ends source_inverter
+
+* ==================================================================
+* Reference ladder
+* ==================================================================
+* A code line counts as set above half the supply.
+.subckt vref_ladder code4 code3 code2 code1 code0 vref vdd vss
+bcode code 0 v = 16 * u(v(code4) - v(vdd) / 2) + 8 * u(v(code3) - v(vdd) / 2)
++ + 4 * u(v(code2) - v(vdd) / 2) + 2 * u(v(code1) - v(vdd) / 2) + u(v(code0) - v(vdd) / 2)
+bref vref 0 v = ladder_base + v(code) * ladder_step
+.ends vref_ladder
 
 .subckt byte_load vref clk clkb clk300 clk300b vdd_other vss
 rleak vref vss 1g

@@ -39,7 +39,7 @@ The folders under `decks/` hold behavioural stand-ins on which the deck tests (t
 | channel/interposer.spice | channel.sp | interposer_dq (three lines of series R and L into a shunt C), pad_plate and pad_esd (capacitors) |
 | sampler/leaves.spice | sampler.sp, sampler_trim.sp, frontend.sp | rsil, rppd, the two MOSFETs, pad_plate, pad_esd, vref_ladder, clock_buffer, input_amp, follower, strongarm and sr_latch |
 | sampler/capture.spice | sampler.sp | the capture cell as two StrongARMs on v(pad, vref), each with its own offset, trim step, stub and SR latch |
-| skew/strobe.spice | skew.sp | strobe, capture, clock_buffer, driver, pad_esd, rppd and byte_load: a code delay per unit, stubs of their own delays, and followers timed from one pad-crossing detector, R's delay set by the data edge and the sampler half |
+| skew/strobe.spice | skew.sp | strobe, capture, clock_buffer, driver, pad_esd, source_inverter, vref_ladder and byte_load: a code delay per unit, stubs of their own delays, followers timed from one pad-crossing detector with delays of their own for each data edge and sampler half, followers that can stop following the data, and a ladder that is linear in its code. The test writes its own table of trained codes in place of `benches/ref_codes.spice` |
 | delay/strobe.spice | delay.sp | strobe, clock_buffer, driver, pad_esd, rppd and byte_load: fixed hop and stage delays, a code delay set by the number of units on with two units of their own steps, held while an edge is inside the line, and a line that can stop at one unit |
 | delay_glitch/strobe.spice | delay_glitch.sp | strobe, clock_buffer, driver, pad_esd, rppd, byte_load and the two MOSFETs: a fixed line that can flip stage 1's inner node and the trunk once when unit 65 switches on, and a trunk that can stick or stop |
 | vref_exit/front_end.spice | vref_exit.sp | vref_ladder (an ideal tap behind a resistor and its decoupling), driver, pad_esd, source_inverter and splitter (a load on vref in calibration that depends on the pad level) |
