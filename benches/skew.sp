@@ -460,7 +460,7 @@ let t_from = edges[0] - period / 4
 let vref_level = -1
 meas tran vref_level avg v(vref) from=$&t_from to=$&t_end
 if vref_level le 0
-  echo "vref not found over the data edges"
+  echo "no positive vref over the data edges"
   quit 1
 end
 set vref_text = "$&vref_level"

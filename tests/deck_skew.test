@@ -70,8 +70,8 @@ proc expected {case {code 21}} {
 proc run_case {name case args} {
     global standin period start ref_codes ladder_base ladder_step
     set text ".param strobe_period=$period strobe_start=$start\n"
-    append text ".param ladder_base=$ladder_base ladder_step=$ladder_step\n"
-    dict for {key value} $case {
+    set levels [list ladder_base $ladder_base ladder_step $ladder_step]
+    dict for {key value} [dict merge $levels $case] {
         append text ".param $key=$value\n"
     }
     append text ".csparam ref_corners=[llength $ref_codes]\n"
@@ -209,5 +209,13 @@ test skew-10 {a corner with no trained reference code fails the deck} -body {
     list [deck::failed $result] [dict exists [dict get $result figures] combined_ps] \
         [regexp {no trained reference code for 1.26 V and -40 C} [dict get $result log]]
 } -result {1 0 1}
+
+# The vref measure's own guard catches a failed measure, which the
+# stand-in cannot make without losing the data edges first.
+test skew-11 {a reference below ground stops the deck before any figure} -body {
+    set result [run_case low_vref [dict merge $base {ladder_base -0.3}]]
+    list [deck::failed $result] [dict exists [dict get $result figures] vref_mv] \
+        [dict exists [dict get $result figures] combined_ps]
+} -result {1 0 0}
 
 cleanupTests
