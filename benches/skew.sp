@@ -298,7 +298,9 @@ end
 * Reference code of this corner
 * ==================================================================
 * The corner is known by its supply and temperature, and its code is
-* the one the logic trains on that corner's lane table.
+* the one the logic trains on that corner's lane table. The crossed
+* corners have no tables and take the code of the corner with their
+* supply and temperature (slow_hot's or fast_cold's).
 if $?temp
   let deck_temp = $temp
 else
