@@ -842,8 +842,8 @@ tried.
   capacitors of 4.2 um to keep 1783 ps of range at fast_cold), the swap
   four times wider, and the receiver's pair, mirrors, tail and restoring
   inverters enlarged (7.3 ps rms). The 30-seed run read a median of
-  24.1 ps and a worst of 52.5 ps, with 18 of 30 seeds over 20 ps (data
-  part median 6.3 ps, strobe part median 17.9 ps).
+  24.1 ps and a worst of 52.5 ps, with 18 of 30 seeds over 20 ps
+  (single-edge data part median 6.3 ps, strobe part median 17.9 ps).
 
 The third design is kept, because it lowers the skew and meets every
 other row, at about twice the strobe path's energy. The row stays open.
@@ -860,16 +860,58 @@ by 0.6 ps to 5.0 ps, and at half their width it fell by 1.5 ps to
 mismatch is not averaged out by the coupling but comes with the loaded
 nodes' own delay, so neither width was kept.
 
-How far such a trim would go was worked out from the 30-seed figures of
-the sign-off run of commit c3b088e, taking the strobe skew at codes 0
-and 127 and the worse data edge of each seed, with the trim set exactly
-to the nearest step at each code. Three bits of 12 ps (up to 36 ps
-either way) would leave a worst of 19.1 ps and a median of 10.8 ps, and
-four bits of 7 ps a worst of 16.6 ps. The data part (up to 13.2 ps) is
-per lane and cannot be trimmed per byte, and a trim set from the R and
-F window centres carries their rounding, about half a code step each
-(10 ps to 17 ps), so even the trim leaves the row marginal. The data
-skew under mismatch has to come down as well.
+How far such a trim would go was first worked out from the 30-seed
+figures of the sign-off run of commit c3b088e, with the worse single
+data edge of each seed as the data part (up to 13.2 ps). Three bits of
+12 ps set exactly then left a worst of 19.1 ps, which suggested that the
+data part kept the row open. It does not. A single edge's R-minus-F
+difference is mostly the evaluating StrongARM loading its own follower,
+which moves both eyes alike against their own clocks, and that run
+sliced at a divider below the ladder (Section 11.9). The skew bench now
+takes the data part as the difference of the two halves' eye centres.
+In the 30-seed schematic run of commit 995367d at typ it is 0.19 ps in
+the median and 1.18 ps at worst, while the worst single edge of each
+seed reaches 16.2 ps (median 8.0 ps).
+
+The table gives what a per-byte trim, set to its nearest step at code 0
+and again at code 127, would leave of the row in that run. It is worked from
+the run's strobe skew at both codes and its eye-centre data part, and
+no trim was simulated.
+
+.. list-table:: Half-to-half skew left by a strobe trim, 30 seeds at typ (ps)
+   :header-rows: 1
+
+   * - Trim
+     - Median
+     - Worst
+     - Seeds over 20 ps
+   * - None (the bench's figure)
+     - 15.6
+     - 45.5
+     - 11
+   * - Exact
+     - 0.19
+     - 1.18
+     - 0
+   * - Three bits of 12 ps (up to 36 ps either way)
+     - 4.7
+     - 9.5
+     - 0
+   * - Four bits of 7 ps (up to 49 ps either way)
+     - 2.9
+     - 3.8
+     - 0
+   * - Sign and five bits of 3.3 ps (up to 102 ps either way)
+     - 1.5
+     - 2.3
+     - 0
+
+An exact strobe trim would therefore leave 1.2 ps at worst, not
+19.1 ps. The data part under mismatch is per lane but small, and the
+row rests on the strobe part and on how well the trim is trained. A
+trim set from the R and F window centres carries their rounding, about
+half a code step each (10 ps to 17 ps), which this arithmetic leaves
+out.
 
 11.7 Strobe front end still settling at the third clock edge
 ------------------------------------------------------------
@@ -904,6 +946,21 @@ capacitors returned through the unit's inverter) would save about 35.
 NMOS-only switches, which would halve the line, were dropped before for
 their memory at slow_hot (Section 2.7). The target is out of reach with
 this delay line and the kit's PSP models, and ci_cpu_budget stays open.
+
+11.9 Skew bench sliced below the ladder
+---------------------------------------
+The skew bench made vref with a divider of two kit resistors, which the
+capture cell's and byte_load's nine reference dividers pulled to about
+0.39 V, below the ladder's lowest tap. The bench places every data edge
+from the delay of one rising edge, and in a schematic run of the deck of
+commit 23d2f7a at typ both falling edges reached R's follower about
+260 ps late against the rising ones. The bench now slices at the
+ladder's output at the code that the logic trains at the corner, loaded
+as in the byte, and stops when an edge reaches either follower more
+than an eighth of a period from the centre of its half. In the schematic
+runs of commit 995367d at the four corners vref lies at 562 mV to
+640 mV, the farthest crossing is 41 ps to 44 ps early, and a run costs
+1.7 to 2.1 CPU minutes instead of about 1.4.
 
 12 Bench deck measures
 ======================
