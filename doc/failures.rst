@@ -952,15 +952,16 @@ this delay line and the kit's PSP models, and ci_cpu_budget stays open.
 The skew bench made vref with a divider of two kit resistors, which the
 capture cell's and byte_load's nine reference dividers pulled to about
 0.39 V, below the ladder's lowest tap. The bench places every data edge
-from the delay of one rising edge, and in a schematic run of the deck of
-commit 23d2f7a at typ both falling edges reached R's follower about
-260 ps late against the rising ones. The bench now slices at the
-ladder's output at the code that the logic trains at the corner, loaded
-as in the byte, and stops when an edge reaches either follower more
-than an eighth of a period from the centre of its half. In the schematic
-runs of commit 995367d at the four corners vref lies at 562 mV to
-640 mV, the farthest crossing is 41 ps to 44 ps early, and a run costs
-1.7 to 2.1 CPU minutes instead of about 1.4.
+from the delay of one rising edge, and in schematic runs of the deck of
+commit 23d2f7a the falling edges reached R's follower 193 ps
+(slow_cold) to 295 ps (slow_hot) late against the rising ones. The
+bench now slices at the ladder's output at the code that the logic
+trains at the corner, loaded as in the byte, and stops when an edge
+reaches either follower more than an eighth of a period from the centre
+of its half. In the schematic runs of commit 995367d at the four
+corners vref lies at 562 mV to 640 mV and the farthest crossing is
+41 ps to 44 ps early. A run took 1.7 to 2.1 CPU minutes, against 1.4 to
+2.0 for the old deck on the same shared machine.
 
 12 Bench deck measures
 ======================
