@@ -25,7 +25,7 @@ set start  1.5e-9
 # Trained reference codes in place of the deck's generated file, and
 # the stand-in ladder's levels
 set ref_codes {
-    {1.20  25 21}
+    {1.20  25 22}
     {1.14 -40  9}
 }
 set ladder_base 0.45
@@ -42,7 +42,7 @@ proc strobe_skew {case code} {
 # Figures and echoed values the deck must print for a case, in ps and
 # mV. Both followers see the same four edges, so the difference of the
 # eye centres is the mean of the four R-less-F differences.
-proc expected {case {code 21}} {
+proc expected {case {code 22}} {
     global ladder_base ladder_step
     set values [dict create]
     set sum 0.0
@@ -89,7 +89,7 @@ proc run_case {name case args} {
 # Printed values of a run against the expected ones, as a list of
 # misses; the per-edge, eye-centre and per-code skews come from the
 # echo lines
-proc misses {result case {code 21}} {
+proc misses {result case {code 22}} {
     if {[deck::failed $result]} {
         return [list "deck failed"]
     }
