@@ -72,7 +72,9 @@ set defaults {
 proc run_tx {name values {edit {}}} {
     global deck stand_ins defaults
     set text ""
-    foreach file [list [file join $stand_ins .. kit_devices.spice] [file join $stand_ins transmitter.spice]] {
+    foreach file [list [file join $stand_ins .. kit_devices.spice] \
+                       [file join $stand_ins transmitter.spice] \
+                       [file join $stand_ins far_end.spice]] {
         append text [read_text $file] \n
     }
     if {$edit ne ""} {
@@ -230,6 +232,20 @@ test tx-5 {a transmitter that draws no supply stops the deck} -body {
     set result [run_tx no_supply {tx_current 0}]
     list [deck::failed $result] [passing $result]
 } -result {1 0}
+
+# The ESD stand-in hands up to 31 fC with vdd_tx over the compared
+# bits, about 0.24 fC a bit, on top of the stand-in's own draw.
+test tx-7 {a draw of 0.5 fC a bit counts as none} -body {
+    set result [run_tx trickle {tx_current 0.6e-6}]
+    list [deck::failed $result] [passing $result]
+} -result {1 0}
+
+set small {tx_current 2.4e-6}
+
+test tx-8 {a draw of 2 fC a bit counts} -body {
+    set result [run_tx small_supply $small]
+    check_figures $result $small
+} -result {1 1 1 1 1 1 0}
 
 proc without_pull_up {text} {
     regsub -line {^bup .*$} $text {} text
