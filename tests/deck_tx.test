@@ -252,9 +252,8 @@ proc without_pull_up {text} {
     return $text
 }
 
-# With no pull-up current the division for the output resistance fails.
-# ngspice reports it and goes on, so the deck prints "rout_ohm = " with
-# no value, the other figures as usual, and exits 0.
+# With no pull-up the up probe passes no current, and the deck must
+# stop before dividing by it.
 test tx-6 {a driver without pull-up stops the deck} -body {
     set result [run_tx no_pull_up {} without_pull_up]
     list [deck::failed $result] [dict exists [dict get $result figures] rout_ohm]
