@@ -251,11 +251,17 @@ set period_text = "$&strobe_period"
 * ==================================================================
 * Unit c sits on stage s = (c-1) mod 16 + 1, and only that stage's
 * load changes when it switches. Its wire is switched a quarter period
-* clear of the stage's own transitions, at least 0.95 periods after the
-* previous switch, so the two transitions that pass stage s next see
-* code c on every stage: they pass s after the switch and stage s+1
-* before unit c+1 switches there. At 0.75 periods, 7 edges at slow_hot
-* reached the next stage after its unit had switched.
+* clear of the transitions of the node it loads, at least 0.95 periods
+* after the previous switch, so the two transitions that pass stage s
+* next see code c on every stage: they pass s after the switch and
+* stage s+1 before unit c+1 switches there. At 0.75 periods, 7 edges at
+* slow_hot reached the next stage after its unit had switched.
+*
+* Units of codes 1-16, 33-48, 65-80 and 97-112 load the stage's inner
+* nodes, which cross about 190 ps ahead of its outputs at slow_hot.
+* Timed from the outputs, unit 97 had 250 ps to share its charge with
+* the node before the node's next transition, and the first clkb edge
+* after each of the switches of codes 97 to 112 came 14 ps early.
 let start_periods = 8
 let last_code = 127
 let first_stop = 0.3e-9 + start_periods * strobe_period
@@ -273,6 +279,14 @@ save v(stbp) v(stbn) v(xs.ampp) v(xs.ampn) v(xs.rxp) v(xs.rxn)
 + v(xs.xline.p11) v(xs.xline.n11) v(xs.xline.p12) v(xs.xline.n12)
 + v(xs.xline.p13) v(xs.xline.n13) v(xs.xline.p14) v(xs.xline.n14)
 + v(xs.xline.p15) v(xs.xline.n15)
++ v(xs.xline.xs1.mp) v(xs.xline.xs1.mn) v(xs.xline.xs2.mp) v(xs.xline.xs2.mn)
++ v(xs.xline.xs3.mp) v(xs.xline.xs3.mn) v(xs.xline.xs4.mp) v(xs.xline.xs4.mn)
++ v(xs.xline.xs5.mp) v(xs.xline.xs5.mn) v(xs.xline.xs6.mp) v(xs.xline.xs6.mn)
++ v(xs.xline.xs7.mp) v(xs.xline.xs7.mn) v(xs.xline.xs8.mp) v(xs.xline.xs8.mn)
++ v(xs.xline.xs9.mp) v(xs.xline.xs9.mn) v(xs.xline.xs10.mp) v(xs.xline.xs10.mn)
++ v(xs.xline.xs11.mp) v(xs.xline.xs11.mn) v(xs.xline.xs12.mp) v(xs.xline.xs12.mn)
++ v(xs.xline.xs13.mp) v(xs.xline.xs13.mn) v(xs.xline.xs14.mp) v(xs.xline.xs14.mn)
++ v(xs.xline.xs15.mp) v(xs.xline.xs15.mn) v(xs.xline.xs16.mp) v(xs.xline.xs16.mn)
 
 stop when time = $&first_stop
 tran 10p 300n 0 20p
@@ -284,11 +298,16 @@ let previous = time[length(time) - 1] - 0.75 * period
 let code = 1
 while code le last_code
   let stage = (code - 1) % 16 + 1
+  let inner = floor((code - 1) / 16) % 2 eq 0
   let t_last = -1
-  if stage lt 16
-    meas tran t_last when v(xs.xline.p$&stage)=v(xs.xline.n$&stage) cross=LAST
+  if inner
+    meas tran t_last when v(xs.xline.xs{$&stage}.mp)=v(xs.xline.xs{$&stage}.mn) cross=LAST
   else
-    meas tran t_last when v(xs.linep)=v(xs.linen) cross=LAST
+    if stage lt 16
+      meas tran t_last when v(xs.xline.p$&stage)=v(xs.xline.n$&stage) cross=LAST
+    else
+      meas tran t_last when v(xs.linep)=v(xs.linen) cross=LAST
+    end
   end
   if t_last lt 0
     echo "no transition at stage $&stage before code $&code"

@@ -55,6 +55,7 @@ brise rise_out 0 v = v(rise_in) + 1g * stage_rise
 bfall fall_out 0 v = v(fall_in) + 1g * stage_fall
 xwave rise_out fall_out outp outn wave
 bmp mp 0 v = v(outp)
+bmn mn 0 v = v(outn)
 .ends line_stage
 
 .subckt line_model rise_in fall_in out_rise out_fall outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
