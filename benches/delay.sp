@@ -20,6 +20,8 @@ strobe delay from the pad pair to the sampler clocks at every code
 * Supplies and static controls
 * ==================================================================
 vsupply vdd_stb   0 {vdd}
+vdrive  vdd_drv   0 {vdd}
+vstub   vdd_stub  0 {vdd}
 vother  vdd_other 0 {vdd}
 vswap   swap      0 0
 vrst    rst       0 0
@@ -168,8 +170,8 @@ vt127 t127 0 0
 * ==================================================================
 vclkp  clkp_src 0 pulse(0 {vdd} 0.3n 50p 50p {period/2-50p} {period})
 vclkn  clkn_src 0 pulse({vdd} 0 0.3n 50p 50p {period/2-50p} {period})
-xdrvp  clkp_src drvp vdd_stb 0 driver
-xdrvn  clkn_src drvn vdd_stb 0 driver
+xdrvp  clkp_src drvp vdd_drv 0 driver
+xdrvn  clkn_src drvn vdd_drv 0 driver
 
 * Six RC sections of 181 ohm/mm and 0.14 pF/mm with the 150 fF pad at
 * each end stand in for the interposer pair.
@@ -210,8 +212,8 @@ xs stbp stbn swap rst t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 * stubs of the lane's two samplers, as in the capture cell
 * Each stub output carries a sampler clock, its retiming latches and
 * 20 um of stub, about 22 fF a side, as in byte_load.
-xstub_r clk clkb ck_r ckb_r vdd_stb 0 clock_buffer
-xstub_f clk clkb ck_f ckb_f vdd_stb 0 clock_buffer
+xstub_r clk clkb ck_r ckb_r vdd_stub 0 clock_buffer
+xstub_f clk clkb ck_f ckb_f vdd_stub 0 clock_buffer
 cw_ck_r  ck_r  0 22f
 cw_ckb_r ckb_r 0 22f
 cw_ck_f  ck_f  0 22f
@@ -271,6 +273,7 @@ let first_stop = 0.3e-9 + start_periods * strobe_period
 * within its first 25 ns of the 260 ns it simulates.
 save v(stbp) v(stbn) v(xs.ampp) v(xs.ampn) v(xs.rxp) v(xs.rxn)
 + v(xs.swp) v(xs.swn) v(xs.linep) v(xs.linen) v(clk) v(ck_r) v(ckb_f)
++ vsupply#branch vstub#branch
 + v(xs.xline.p1) v(xs.xline.n1) v(xs.xline.p2) v(xs.xline.n2)
 + v(xs.xline.p3) v(xs.xline.n3) v(xs.xline.p4) v(xs.xline.n4)
 + v(xs.xline.p5) v(xs.xline.n5) v(xs.xline.p6) v(xs.xline.n6)
@@ -570,6 +573,42 @@ meas tran vmax max v(clk) from=$&trise1 to=$&trise2
 meas tran vmin min v(clk) from=$&trise1 to=$&trise2
 let swing = vmax - vmin
 
+* ==================================================================
+* Strobe path energy at codes 0 and 127
+* ==================================================================
+* The strobe block (input stage, receiver, swap, line, trunk root and
+* toggle) and the lane's two stubs, whose sixteen twins in byte_load
+* carry the same load, so the stubs count nine times. A strobe period
+* carries sixteen data bits of the byte. Code 0 holds from the fourth
+* period to the first switch, and code 127 for the last four periods.
+let energy_periods = 4
+let code0_end = first_stop
+let code0_start = code0_end - energy_periods * period
+let code127_start = final - energy_periods * period
+let q_path_0 = 1
+let q_stub_0 = 1
+let q_path_127 = 1
+let q_stub_127 = 1
+meas tran q_path_0 integ i(vsupply) from=$&code0_start to=$&code0_end
+meas tran q_stub_0 integ i(vstub) from=$&code0_start to=$&code0_end
+meas tran q_path_127 integ i(vsupply) from=$&code127_start to=$&final
+meas tran q_stub_127 integ i(vstub) from=$&code127_start to=$&final
+let bits = 16 * energy_periods
+let path_0_pj = -1e12 * supply * q_path_0 / bits
+let stub_0_pj = -1e12 * supply * 9 * q_stub_0 / bits
+let path_127_pj = -1e12 * supply * q_path_127 / bits
+let stub_127_pj = -1e12 * supply * 9 * q_stub_127 / bits
+echo "strobe block and stubs (pJ/bit): $&path_0_pj and $&stub_0_pj at code 0, $&path_127_pj and $&stub_127_pj at code 127"
+
+* An unconnected supply still carries rshunt's picoamperes, well under
+* 1e-9 pJ/bit, and a powered block or stub pair takes over 0.01 pJ/bit.
+if path_0_pj lt 1e-3 or stub_0_pj lt 1e-3 or path_127_pj lt 1e-3 or stub_127_pj lt 1e-3
+  echo "no strobe supply charge at code 0 or 127"
+  quit 1
+end
+let energy_0 = path_0_pj + stub_0_pj
+let energy_127 = path_127_pj + stub_127_pj
+
 let min_step_ps = 1e12 * min_step
 let max_step_ps = 1e12 * max_step
 let range_ps = 1e12 * range_r
@@ -593,5 +632,7 @@ echo "delay_code0_ps = $&delay_code0_ps"
 echo "delay_code127_ps = $&delay_code127_ps"
 echo "duty_pct = $&duty"
 echo "clk_swing_v = $&swing"
+echo "strobe_energy_code0_pj_per_bit = $&energy_0"
+echo "strobe_energy_code127_pj_per_bit = $&energy_127"
 .endc
 .end

@@ -126,7 +126,19 @@ proc expected {case} {
         f_code0_ps       [expr {$zero_f * 1e12}] \
         f_code127_ps     [expr {($zero_f + $range(fall)) * 1e12}] \
         duty_pct         [expr {100 * (0.5 + $skew / $period)}] \
-        clk_swing_v      1.2
+        clk_swing_v      1.2 \
+        strobe_energy_code0_pj_per_bit   [strobe_energy $case 0] \
+        strobe_energy_code127_pj_per_bit [strobe_energy $case 127]
+}
+
+# Strobe block and eighteen stubs over the sixteen data bits of a
+# period, in pJ/bit; the ripples cancel over whole periods, and the
+# drivers and byte_load are not counted
+proc strobe_energy {case code} {
+    global period
+    set current [expr {[dict get $case path_current] + $code * [dict get $case unit_current]
+                       + 18 * [dict get $case stub_current]}]
+    expr {1.2 * $current * $period / 16 * 1e12}
 }
 
 # Run the deck on the stand-in with a case's parameters
@@ -149,6 +161,7 @@ proc misses {result case} {
         min_step_ps 0.15 max_step_ps 0.15 range_ps 0.3 step_last_ps 0.15
         delay_code0_ps 0.3 delay_code127_ps 0.3 f_code0_ps 0.3 f_code127_ps 0.3
         duty_pct 0.01 clk_swing_v 0.001
+        strobe_energy_code0_pj_per_bit 0.0005 strobe_energy_code127_pj_per_bit 0.0005
     }
     if {[deck::failed $result]} {
         return [list "deck failed: [lindex [split [string trim [dict get $result log]] \n] end-1]"]
@@ -217,14 +230,17 @@ set base {
     unit_a 37 rise_a 0.4e-12 fall_a 1.3e-12
     unit_b 90 rise_b 1.1e-12 fall_b 3.0e-12
     stuck_unit 0 driver_gain 1
+    path_current 1e-3 unit_current 2e-6 path_ripple 3e-3
+    stub_current 50e-6 stub_ripple 100e-6 driver_current 0.3e-3 other_current 0.5e-3
 }
 
-# Mirror: each worst on the other polarity, and a falling step of
-# unit 37 that is negative
+# Mirror: each worst on the other polarity, a falling step of unit 37
+# that is negative, and a supply current that falls with the code
 set mirror [dict merge $base {
     step_rise 1.2e-12 step_fall 1.0e-12
     rise_a 1.3e-12 fall_a -0.6e-12
     rise_b 3.0e-12 fall_b 1.1e-12
+    unit_current -3e-6 stub_current 80e-6
 }]
 
 # ------------------------------------------------------------------
@@ -262,6 +278,15 @@ test delay-6 {strobe drivers that never toggle fail the deck} -body {
     set result [run_case dead [dict merge $base {driver_gain 0}]]
     list [deck::failed $result] [dict exists [dict get $result figures] min_step_ps] \
         [regexp {no transition at stage 1} [dict get $result log]]
+} -result {1 0 1}
+
+test delay-7 {a strobe path that draws no supply current fails the deck} -body {
+    set result [run_case unpowered [dict merge $base {
+        path_current 0 unit_current 0 path_ripple 0 stub_current 0 stub_ripple 0
+    }]]
+    list [deck::failed $result] \
+        [dict exists [dict get $result figures] strobe_energy_code0_pj_per_bit] \
+        [regexp {no strobe supply charge} [dict get $result log]]
 } -result {1 0 1}
 
 cleanupTests

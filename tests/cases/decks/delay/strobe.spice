@@ -10,6 +10,12 @@
 *   rise_a fall_a rise_b fall_b
 *   stuck_unit                  unit that stops the line (0 for none)
 *   driver_gain                 1, or 0 for drivers that never toggle
+*   path_current unit_current   strobe block supply current, and its
+*   path_ripple                 growth per unit and ripple at the
+*                               strobe frequency
+*   stub_current stub_ripple    supply current of each stub buffer
+*   driver_current              supply current of each strobe driver
+*   other_current               byte_load's supply current
 *
 * Every node is a function of time. Its rising crossings come a delay
 * after strobe_start and every period from there, its falling ones a
@@ -58,7 +64,7 @@ bmp mp 0 v = v(outp)
 bmn mn 0 v = v(outn)
 .ends line_stage
 
-.subckt line_model rise_in fall_in out_rise out_fall outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
+.subckt line_model rise_in fall_in out_rise out_fall outp outn code_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 + t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29
 + t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67
@@ -116,6 +122,7 @@ xs16 r15 f15 r16 f16 p16 n16 line_stage
 bout_rise out_rise 0 v = v(r16) + v(hold_rise)
 bout_fall out_fall 0 v = v(f16) + v(hold_fall)
 xout out_rise out_fall outp outn wave
+bcode_out code_out 0 v = v(code)
 .ends line_model
 
 * ==================================================================
@@ -153,7 +160,7 @@ bswap swap_at 0 v = 4g * hop_delay
 xswap swap_at swap_at swp swn wave
 
 * line
-xline swap_at swap_at line_rise line_fall linep linen t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
+xline swap_at swap_at line_rise line_fall linep linen code t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
 + t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
 + t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51
 + t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70
@@ -167,6 +174,10 @@ bclk_rise strobe_clk_rise 0 v = v(line_rise) + 1g * hop_delay
 bclk_fall strobe_clk_fall 0 v = v(line_fall) + 1g * hop_delay
 xroot strobe_clk_rise strobe_clk_fall clk clkb wave
 rdiv clk300 clk300b 1meg
+
+* supply current, with a ripple that whole strobe periods cancel
+bpath vdds vss i = path_current + unit_current * v(code)
++ + path_ripple * sin(6.283185307179586 * (time - strobe_start) / strobe_period)
 .ends strobe
 
 * The stubs read the trunk delays from the strobe stand-in.
@@ -174,6 +185,8 @@ rdiv clk300 clk300b 1meg
 bstub_rise stub_rise 0 v = v(strobe_clk_rise) + 1g * hop_delay
 bstub_fall stub_fall 0 v = v(strobe_clk_fall) + 1g * hop_delay
 xwave stub_rise stub_fall outp outn wave
+bsupply vdd vss i = stub_current
++ + stub_ripple * sin(6.283185307179586 * (time - strobe_start) / strobe_period)
 .ends clock_buffer
 
 * ==================================================================
@@ -182,6 +195,7 @@ xwave stub_rise stub_fall outp outn wave
 .subckt driver in pad vdd vss
 bsource source 0 v = driver_gain * v(in)
 rout source pad 50
+bsupply vdd vss i = driver_current
 .ends driver
 
 .subckt pad_esd pad vdd vss
@@ -194,4 +208,5 @@ rbody plus minus {260 * l / w / m}
 
 .subckt byte_load vref clk clkb clk300 clk300b vdd_other vss
 rleak vref vss 1g
+bsupply vdd_other vss i = other_current
 .ends byte_load
