@@ -484,8 +484,163 @@ such shift. With the line resized for matching (Section 11.6) the same
 shift remains: in the sign-off run of commit c3b088e clkb's delay at
 slow_hot falls from 8.2 ps above clk's at code 90 to 5.4 ps below at code
 100 and returns to 8.8 ps above at code 120, giving the smallest step
-(20.1 ps at code 97) and the largest (48.2 ps at code 113). The cause is
-not settled, and the slow_hot delay_step row rests on it.
+(20.1 ps at code 97) and the largest (48.2 ps at code 113). Section 9.14
+gives the cause.
+
+9.14 Unit switched too close to its node's next transition
+-----------------------------------------------------------
+Each unit's capacitor floats while its switch is off, at the voltage that
+the operating point left it. At slow_hot that is 0.47 V on the mp side
+and 1.14 V on the mn side. Switching the unit on shares that charge with
+the node, and the stage then restores the node. The delay bench switched
+each unit a quarter period after the last crossing at its stage's
+outputs, but the units of codes 1 to 16, 33 to 48, 65 to 80 and 97 to
+112 load the stage's inner nodes (mp and mn), which cross about 190 ps
+ahead of the outputs at codes near 100. Unit 97 was switched 248 ps
+before its node's next transition, with mn at 0 V meeting a capacitor at
+1.14 V, and the clkb edge that followed left stage 1 in 321 ps instead
+of 335 ps (302 ps at code 96). The bench times the first two edges after
+each switch, and from code 97 to code 112 the first was always the clkb
+edge, so every clkb delay of those codes read about 14 ps early. The
+step into code 97 came out 14 ps short and the step into code 113, whose
+clkb edge was settled again, 14 ps long. The table gives the runs at
+slow_hot, all on the schematic.
+
+.. list-table:: clkb steps at slow_hot around codes 97 and 113
+   :header-rows: 1
+
+   * - Run
+     - Step into 97
+     - Step into 113
+     - clkb delay at 97, 112
+   * - Delay bench, all codes in one transient (commit 23d2f7a)
+     - 20.1 ps
+     - 48.2 ps
+     - 6847.1, 7378.8 ps
+   * - The bench's sweep started at code 89 from its operating point
+     - 20.0 ps
+     - 48.9 ps
+     - 6847.2, 7378.4 ps
+   * - Codes 96, 97, 112 and 113 held, each from its own operating point
+     - 33.7 ps
+     - 36.6 ps
+     - 6860.8, 7390.9 ps
+   * - Sweep from code 89, each unit switched a quarter period from its
+       own node's transitions
+     - 33.0 ps
+     - 38.1 ps
+     - 6860.2, 7389.1 ps
+
+The sweep started at code 89 repeats the full sweep within 0.5 ps at
+every code from 90 on, so the length of the history does not matter, only
+the instant of each switch against its node's transitions. The held codes
+read clk delays within 1 ps of the sweep's and steps of 34.0 ps and
+36.5 ps on clk. The rshunt option is not the cause: the floating
+voltages are 0.471 V and 1.140 V at 1 TOhm and 0.472 V and 1.140 V at
+100 TOhm (0.368 V and 1.118 V at 10 GOhm). The upward order leaves every
+unit off until its code, so each unit meets its node with the operating
+point's charge, and which rail the node sits on at the switch depends on
+where the schedule falls. The 0.95 periods between switches are not the
+cause either, because the error lies between a switch and the first edge
+after it.
+
+The bench now switches each unit a quarter period clear of the
+transitions of the node it loads, inner or output, and saves the 32
+inner nodes. In its slow_hot run at commit b2a038d the steps are 24.2 ps
+(code 16) to 37.1 ps (code 114), against 20.1 ps to 48.2 ps before, the
+range 4163 ps and the duty 49.4 %, and clkb lies 6.6 ps to 9.1 ps behind
+clk at every code. The run took 16.9 CPU minutes, as before. The code
+changes one unit at a
+time in the product too, while the strobe runs, and the first edge after
+a switch can see a unit that is still sharing its charge. At unit 97 that
+edge's delay lay between those of codes 96 and 97, so it splits the step
+rather than adding to it. The bench's step figures are those of settled
+codes, which is what the training votes on. The stand-in of the deck
+tests has no inner nodes of its own, so the tests do not see this timing
+(Section 12.7).
+
+9.15 Strobe path energy booked at its first figure
+---------------------------------------------------
+The energy budget and the review's DR-13 book 0.7 pJ/bit for the strobe
+path, from the first release (0.57 pJ/bit in its lane), but the line,
+swap and receiver were later enlarged for matching (Section 11.6). The
+lane bench reads its strobe supply apart (``energy_stb_pj``, over the
+compared bits), but that supply also carries the strobe transmitter and
+the reference ladder, the lane's own stubs sit on its receiver supply,
+and no block is split out. Probe runs of the delay bench's circuit with
+one supply a block, each held at the logic's trained code from its own
+operating point for 12 periods, give the figures below. Each is the
+supply charge of the last four periods over the 16 data bits that a
+strobe period carries, in pJ/bit, on the schematic. Periods 5 to 8
+read within 0.0005 pJ/bit of them.
+
+.. list-table:: Strobe path energy per data bit at the trained codes
+   :header-rows: 1
+
+   * - Block
+     - typ, code 60
+     - slow_hot, code 34
+     - slow_cold, code 17
+     - fast_cold, code 77
+   * - input stage and receiver
+     - 0.106
+     - 0.086
+     - 0.083
+     - 0.134
+   * - swap
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - delay line
+     - 0.938
+     - 0.688
+     - 0.549
+     - 1.145
+   * - trunk root and toggle
+     - 0.078
+     - 0.068
+     - 0.068
+     - 0.090
+   * - 18 stubs of the byte
+     - 0.294
+     - 0.261
+     - 0.250
+     - 0.337
+   * - strobe path
+     - 1.416
+     - 1.103
+     - 0.949
+     - 1.705
+   * - lane total (sign-off run of commit 736eca1)
+     - 3.48
+     - 2.80
+     - 2.60
+     - 4.27
+   * - strobe drivers
+     - 0.218
+     - 0.192
+     - 0.192
+     - 0.245
+   * - reference ladder
+     - 0.019
+     - 0.015
+     - 0.013
+     - 0.025
+
+The strobe path takes 36 % to 41 % of the lane's energy, and the line
+alone 58 % to 67 % of the path. The swap's own supply feeds only its
+select inverter, and the charge through its pass gates is the
+receiver's. The delay
+bench now prints the strobe block and the stubs at codes 0 and 127
+(``strobe_energy_code0_pj_per_bit`` and
+``strobe_energy_code127_pj_per_bit``), with the stubs counted nine times
+from the lane's two. At typ the probes read 0.988 pJ/bit at code 0 and
+1.904 pJ/bit at code 127, and code 60 lies within 0.005 pJ/bit of the
+straight line between them, so a trained code's share follows from the
+bench's two figures. The bench's slow_hot run at commit b2a038d reads
+0.870 pJ/bit at code 0 and 1.758 pJ/bit at code 127, which puts code 34
+at 1.107 pJ/bit against the probe's 1.103.
 
 10 Model bench
 ==============
