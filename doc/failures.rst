@@ -540,22 +540,26 @@ voltages are 0.471 V and 1.140 V at 1 TOhm and 0.472 V and 1.140 V at
 100 TOhm (0.368 V and 1.118 V at 10 GOhm). The upward order leaves every
 unit off until its code, so each unit meets its node with the operating
 point's charge, and which rail the node sits on at the switch depends on
-where the schedule falls. The 0.95 periods between switches are not the
-cause either, because the error lies between a switch and the first edge
-after it.
+where the schedule falls. No run with more time between switches was
+made, because the error lies between a switch and the first edge after
+it, which that time does not change.
 
 The bench now switches each unit a quarter period clear of the
 transitions of the node it loads, inner or output, and saves the 32
 inner nodes. In its slow_hot run at commit b2a038d the steps are 24.2 ps
 (code 16) to 37.1 ps (code 114), against 20.1 ps to 48.2 ps before, the
 range 4163 ps and the duty 49.4 %, and clkb lies 6.6 ps to 9.1 ps behind
-clk at every code. The run took 16.9 CPU minutes, as before. The code
-changes one unit at a
-time in the product too, while the strobe runs, and the first edge after
-a switch can see a unit that is still sharing its charge. At unit 97 that
-edge's delay lay between those of codes 96 and 97, so it splits the step
-rather than adding to it. The bench's step figures are those of settled
-codes, which is what the training votes on. The stand-in of the deck
+clk at every code. The run took 16.9 CPU minutes, as before. A quarter
+period does not settle every unit completely: in the sweep from code 89
+with this timing, clkb read 1.8 ps early at code 112 against the held
+code, and the step into 113 38.1 ps against 36.6 ps.
+
+The code changes one unit at a time in the product too, while the strobe
+runs, and the first edge after a switch can meet a unit that is still
+sharing its charge. At unit 97 that edge's delay lay between those of
+codes 96 and 97, so it split the step rather than adding to it. The
+bench's steps are now those of settled codes within about 2 ps, and
+settled codes are what the training votes on. The stand-in of the deck
 tests has no inner nodes of its own, so the tests do not see this timing
 (Section 12.7).
 
