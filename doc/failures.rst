@@ -549,7 +549,16 @@ transitions of the node it loads, inner or output, and saves the 32
 inner nodes. In its slow_hot run at commit b2a038d the steps are 24.2 ps
 (code 16) to 37.1 ps (code 114), against 20.1 ps to 48.2 ps before, the
 range 4163 ps and the duty 49.4 %, and clkb lies 6.6 ps to 9.1 ps behind
-clk at every code. The run took 16.9 CPU minutes, as before. A quarter
+clk at every code. The run took 16.9 CPU minutes, as before. At
+slow_cold the largest step fell from 40.7 ps in the sign-off run of
+commit c3b088e to 34.8 ps (16.1 CPU minutes), and fast_cold reads
+4.4 ps to 17.8 ps against 4.6 ps to 17.3 ps (20.3 CPU minutes, with no
+earlier run on this machine to compare). At fast_cold both worst steps
+lie among codes 1 to 3. The steps of codes 1 to 15 scatter between
+4.4 ps and 17.8 ps on both clocks, and those from code 16 on lie between
+10.7 ps and 16.2 ps. The first codes are switched while the strobe front
+end may still be settling (Section 11.7), but the scatter has not been
+explained. A quarter
 period does not settle every unit completely: in the sweep from code 89
 with this timing, clkb read 1.8 ps early at code 112 against the held
 code, and the step into 113 38.1 ps against 36.6 ps.
