@@ -553,7 +553,8 @@ clk at every code. The run took 16.9 CPU minutes, as before. At
 slow_cold the largest step fell from 40.7 ps in the sign-off run of
 commit c3b088e to 34.8 ps (16.1 CPU minutes), and fast_cold reads
 4.4 ps to 17.8 ps against 4.6 ps to 17.3 ps (20.3 CPU minutes, with no
-earlier run on this machine to compare). At fast_cold both worst steps
+earlier run on this machine to compare). Typ reads 15.0 ps to 24.5 ps
+as before (17.8 CPU minutes). At fast_cold both worst steps
 lie among codes 1 to 3. The steps of codes 1 to 15 scatter between
 4.4 ps and 17.8 ps on both clocks, and those from code 16 on lie between
 10.7 ps and 16.2 ps. The first codes are switched while the strobe front
@@ -651,9 +652,38 @@ bench now prints the strobe block and the stubs at codes 0 and 127
 from the lane's two. At typ the probes read 0.988 pJ/bit at code 0 and
 1.904 pJ/bit at code 127, and code 60 lies within 0.005 pJ/bit of the
 straight line between them, so a trained code's share follows from the
-bench's two figures. The bench's slow_hot run at commit b2a038d reads
-0.870 pJ/bit at code 0 and 1.758 pJ/bit at code 127, which puts code 34
-at 1.107 pJ/bit against the probe's 1.103.
+bench's two figures. The table gives the bench's runs at commit
+b2a038d, in pJ/bit, with the trained code's share taken from the
+straight line and the probe's figure beside it.
+
+.. list-table:: Strobe path energy from the delay bench
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 127
+     - Trained code, line
+     - Trained code, probe
+   * - typ
+     - 0.990
+     - 1.904
+     - 1.422 (60)
+     - 1.416
+   * - slow_hot
+     - 0.870
+     - 1.758
+     - 1.107 (34)
+     - 1.103
+   * - slow_cold
+     - 0.837
+     - 1.710
+     - 0.954 (17)
+     - 0.949
+   * - fast_cold
+     - 1.138
+     - 2.077
+     - 1.708 (77)
+     - 1.705
 
 10 Model bench
 ==============
