@@ -677,12 +677,12 @@ straight line and the probe's figure beside it.
    * - slow_cold
      - 0.837
      - 1.710
-     - 0.954 (17)
+     - 0.953 (17)
      - 0.949
    * - fast_cold
      - 1.138
      - 2.077
-     - 1.708 (77)
+     - 1.707 (77)
      - 1.705
 
 10 Model bench
