@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------
+# capture_draw.tcl  Drawing helpers shared by the capture cells
+# ------------------------------------------------------------------
+namespace eval capture_draw {}
+
+# A box in microns, painted or erased
+proc capture_draw::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A device from the kit's generator, lower-left corner of its Magic
+# bounding box at (x, y); flip mirrors it left to right
+proc capture_draw::device {name type x y params {flip 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$params
+    select cell $name
+    if {$flip} {
+        sideways
+    }
+    set bounds [box values]
+    select clear
+    return [lmap value $bounds {expr {$value}}]
+}
+
+# Via1 centred on (x, y), with its metal grown to meet the endcap rules
+proc capture_draw::via1 {x y {m1 0.3} {m2 0.3}} {
+    set half [expr {$m1 / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {$m2 / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via2 centred on (x, y)
+proc capture_draw::via2 {x y {m2 0.4} {m3 0.4}} {
+    set half [expr {$m2 / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {$m3 / 2.0}]
+    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via3 centred on (x, y)
+proc capture_draw::via3 {x y {m3 0.4} {m4 0.4}} {
+    set half [expr {$m3 / 2.0}]
+    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {$m4 / 2.0}]
+    rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Substrate tap row: diffusion with a contact row, covered by Metal1
+proc capture_draw::ptap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# N-well tap: diffusion with contacts, covered by Metal1
+proc capture_draw::ntap {x1 y1 x2 y2} {
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect nsubdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# Labelled port on a pad of the given metal, centred on (x, y)
+proc capture_draw::pin {name layer x y {size 0.6}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Plain net label on metal, for probes and extraction names
+proc capture_draw::name {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# Supply rails of a leaf, 0.6 um tall, full width
+proc capture_draw::rails {width height} {
+    rect metal1 0 0 $width 0.6
+    rect metal1 0 [expr {$height - 0.6}] $width $height
+    foreach {net y} [list vss 0.3 vdd [expr {$height - 0.3}]] {
+        box [expr {$width / 2.0}]um ${y}um [expr {$width / 2.0}]um ${y}um
+        label $net c metal1
+        select area label
+        port make
+        select clear
+    }
+}
+
+# Fresh cell in the current session; a copy left on disk by an earlier
+# run would be read back with subcells that no longer exist
+proc capture_draw::start {cell} {
+    file delete -force $cell.mag
+    load $cell -silent
+    box values 0 0 0 0
+    snap internal
+    drc off
+}
+
+# Cell and its generated devices written beside the script's output
+proc capture_draw::finish {cell} {
+    load $cell
+    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    writeall force {*}$cells
+}
