@@ -14,7 +14,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
+# leaves of the drawn capture cell, in the order the cell is built
+CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
+
 .PHONY: all setup netlist logic lane plots crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
+.PHONY: layout layout-leaves layout-plot trim-build
 
 # ------------------------------------------------------------------
 # Main job
@@ -32,7 +36,7 @@ setup:
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/capture_cell.spice $(CAPTURE_LEAVES:%=build/netlist/capture_%.spice)
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -42,6 +46,50 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# Drawn capture cell's schematic: the hand-written top and its leaves,
+# renamed capture_<leaf> and without their estimated wire loads
+build/netlist/capture_cell.spice: spice/capture_cell.spice scripts/capture_netlist.tcl \
+  $(CAPTURE_LEAVES:%=build/netlist/%.spice)
+	tclsh scripts/capture_netlist.tcl $@ --top $< $(CAPTURE_LEAVES:%=build/netlist/%.spice)
+
+build/netlist/capture_%.spice: build/netlist/%.spice scripts/capture_netlist.tcl
+	tclsh scripts/capture_netlist.tcl $@ $<
+
+# ------------------------------------------------------------------
+# Capture cell layout
+# ------------------------------------------------------------------
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_TCL := layout/capture_draw.tcl $(CAPTURE_LEAVES:%=layout/capture_%.tcl)
+
+layout: build/layout/capture_cell/capture_cell.gds
+
+build/layout/capture_cell/capture_cell.gds: layout/capture.tcl $(LAYOUT_TCL) scripts/finish_gds.py
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../../layout/capture.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "^capture: wrote" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/finish_gds.py $(@D)/capture_cell_raw.gds $@
+
+# one leaf alone, for its own DRC and LVS
+layout-leaves: $(CAPTURE_LEAVES:%=build/layout/capture_%/capture_%.gds)
+
+define LEAF_LAYOUT
+build/layout/capture_$(1)/capture_$(1).gds: layout/capture_$(1).tcl layout/capture_draw.tcl scripts/finish_gds.py
+	@mkdir -p $$(@D)
+	printf 'source ../../../%s\ncapture_%s_draw\ngds write capture_%s_raw.gds\nputs "capture: wrote"\nquit -noprompt\n' \
+	  $$< $(1) $(1) >$$(@D)/run.tcl
+	cd $$(@D) && $$(MAGIC) run.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^capture: wrote" $$(@D)/magic.log || { tail -20 $$(@D)/magic.log; exit 1; }
+	$$(PYTHON_EXE) scripts/finish_gds.py $$(@D)/capture_$(1)_raw.gds $$@
+endef
+$(foreach leaf,$(CAPTURE_LEAVES),$(eval $(call LEAF_LAYOUT,$(leaf))))
+
+layout-plot: build/layout/capture_cell/capture_cell.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/capture_layout.png 1200
+
+# netlists and layout that the trim bits reach, for the trim fault
+trim-build: netlist layout
 
 # Verilated slice logic and its table harness, which the model and
 # lane benches train on
