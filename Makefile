@@ -68,8 +68,9 @@ build/layout/capture_cell/capture_cell.gds: layout/capture.tcl $(LAYOUT_TCL) scr
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) ../../../layout/capture.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@grep -q "^capture: wrote" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep "^capture:" $(@D)/magic.log
 	$(PYTHON_EXE) scripts/finish_gds.py $(@D)/capture_cell_raw.gds $@
+	@grep -qx "capture: wrote" $(@D)/magic.log || { echo "capture cell drawn without some leaves" >&2; exit 1; }
 
 # one leaf alone, for its own DRC and LVS
 layout-leaves: $(CAPTURE_LEAVES:%=build/layout/capture_%/capture_%.gds)

@@ -3,8 +3,12 @@
 # ------------------------------------------------------------------
 namespace eval capture_draw {}
 
-# A box in microns, painted or erased
+# A box in microns on the 5 nm grid
 proc capture_draw::rect {layer x1 y1 x2 y2} {
+    set x1 [expr {round($x1 * 200) / 200.0}]
+    set y1 [expr {round($y1 * 200) / 200.0}]
+    set x2 [expr {round($x2 * 200) / 200.0}]
+    set y2 [expr {round($y2 * 200) / 200.0}]
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -32,22 +36,24 @@ proc capture_draw::via1 {x y {m1 0.3} {m2 0.3}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Via2 centred on (x, y)
-proc capture_draw::via2 {x y {m2 0.4} {m3 0.4}} {
-    set half [expr {$m2 / 2.0}]
-    rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set half [expr {$m3 / 2.0}]
-    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# Via between metal n and n+1 (n from 2 to 4) centred on (x, y)
+proc capture_draw::via {n x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    foreach layer [list metal$n metal[expr {$n + 1}]] {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Via3 centred on (x, y)
-proc capture_draw::via3 {x y {m3 0.4} {m4 0.4}} {
-    set half [expr {$m3 / 2.0}]
-    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set half [expr {$m4 / 2.0}]
-    rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# Stack of vias from metal low to metal high centred on (x, y)
+proc capture_draw::stack {low high x y} {
+    for {set n $low} {$n < $high} {incr n} {
+        if {$n == 1} {
+            via1 $x $y 0.4 0.4
+        } else {
+            via $n $x $y
+        }
+    }
 }
 
 # Substrate tap row: diffusion with a contact row, covered by Metal1
@@ -98,7 +104,6 @@ proc capture_draw::start {cell} {
     file delete -force $cell.mag
     load $cell -silent
     box values 0 0 0 0
-    snap internal
     drc off
 }
 
