@@ -2,6 +2,7 @@
 # Makefile  Netlists, lane run, unit tests and sign-off
 # ------------------------------------------------------------------
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
