@@ -526,20 +526,18 @@ proc capture_strongarm_draw {} {
             di_p    {set span {-2.44 3.40}}
             di_n    {set span {-3.40 2.44}}
             sign_b  {set span [list 0 [expr {$signc0 + 0.51}]]}
-            {trim[5]} {set span [list [expr {-$outer - 2.2}] $signc0]}
-            default {set span [list [expr {-$outer - 2.2}] $outer]}
+            {trim[5]} {set span [list [expr {-$outer}] $signc0]}
+            default {set span [list [expr {-$outer}] $outer]}
         }
         lassign $span ua ub
         capture_strongarm_hwire metal1 [expr {$ua - 0.15}] [expr {$ub + 0.15}] $v 0.22
     }
 
-    # trim pins at the left end, staggered over their tracks
+    # trim pins straddle the axis, staggered over their tracks
     set i 0
     foreach net {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5]} {
         set v [capture_strongarm_track $g $net]
-        set u [expr {-$outer - 1.40 - 0.80 * ($i % 2)}]
-        capture_strongarm_via $u $v 0
-        dict set ::capture_strongarm_pinpos $net [capture_strongarm_xy $u $v]
+        capture_strongarm_via [expr {$i % 2 ? 0.40 : -0.40}] $v 0
         incr i
     }
 
@@ -580,7 +578,6 @@ proc capture_strongarm_port {name layer x y index} {
 proc capture_strongarm_pins {} {
     set g [capture_strongarm_geometry]
     dict with g {}
-    set outer [expr {[dict get $g bankend] - 0.10}]
     set pins {}
     dict set pins inp  [list [expr {$axis - 1.02}] [expr {$base1 + 5.91}]]
     dict set pins inn  [list [expr {$axis + 1.02}] [expr {$base1 + 5.91}]]
@@ -590,8 +587,8 @@ proc capture_strongarm_pins {} {
     set i 0
     foreach net {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5]} {
         set v [expr {$track0 + 0.11 + [lsearch -exact $tracks $net] * $trackpitch}]
-        set u [expr {$outer + 1.40 + 0.80 * ($i % 2)}]
-        dict set pins $net [list [expr {$axis - $u}] $v]
+        set u [expr {$i % 2 ? 0.40 : -0.40}]
+        dict set pins $net [list [expr {$axis + $u}] $v]
         incr i
     }
     foreach name [dict keys $pins] {
