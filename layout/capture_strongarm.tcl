@@ -26,12 +26,12 @@ proc capture_strongarm_bank_inputs {} {
 proc capture_strongarm_geometry {} {
     # trim channel tracks, bottom up
     dict set g tracks {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] sign_b di_p di_n}
-    dict set g track0      0.82
+    dict set g track0      1.02
     dict set g trackpitch  0.40
     dict set g trackwidth  0.22
 
     # row bases
-    set base1 4.42
+    set base1 4.62
     dict set g base1  $base1
     dict set g base2  [expr {$base1 + 8.10}]
     dict set g basec1 [expr {$base1 + 8.50}]
@@ -128,6 +128,14 @@ proc capture_strongarm_via {u v {m1pad 1}} {
 }
 
 # Poly contact head; pad 0.29 when a via lands on it
+# Via onto a rail through a Metal1 tab, keeping the via and its
+# Metal2 landing 0.5 um inside the cell edge
+proc capture_strongarm_railvia {u v edge} {
+    capture_strongarm_rect metal1 [expr {$u - 0.145}] $edge [expr {$u + 0.145}] \
+        [expr {$v + ($v > $edge ? 0.15 : -0.15)}]
+    capture_strongarm_via $u $v 0
+}
+
 proc capture_strongarm_polycontact {u v {pad 0.30}} {
     set h [expr {$pad / 2.0}]
     capture_strongarm_rect poly [expr {$u - 0.15}] [expr {$v - 0.15}] \
@@ -378,11 +386,11 @@ proc capture_strongarm_half {g side} {
 
     # supply drops at the outer end
     capture_strongarm_frame $side 0 1
-    capture_strongarm_vwire metal2 $vdddrop [expr {$base1 + 3.85}] [expr {$height - 0.30}]
+    capture_strongarm_vwire metal2 $vdddrop [expr {$base1 + 3.85}] [expr {$height - 0.65}]
     capture_strongarm_via $vdddrop [expr {$base1 + 4.05}] 0
-    capture_strongarm_via $vdddrop [expr {$height - 0.30}] 0
-    capture_strongarm_vwire metal2 $vssdrop 0.30 [expr {$base2 + 0.40}]
-    capture_strongarm_via $vssdrop 0.30 0
+    capture_strongarm_railvia $vdddrop [expr {$height - 0.645}] [expr {$height - 0.60}]
+    capture_strongarm_vwire metal2 $vssdrop 0.65 [expr {$base2 + 0.40}]
+    capture_strongarm_railvia $vssdrop 0.645 0.60
     capture_strongarm_via $vssdrop [expr {$base1 + 0.15}] 0
     capture_strongarm_via $vssdrop [expr {$base2 + 0.20}] 0
 }
@@ -485,8 +493,8 @@ proc capture_strongarm_draw {} {
     capture_strongarm_cut psubdiffcont 1.27 0.12 2.93 0.28
     foreach u {-1.60 1.60} {
         capture_strongarm_frame 1 0 1
-        capture_strongarm_vwire metal2 $u 0.30 [expr {$base1 + 0.20}]
-        capture_strongarm_via $u 0.30 0
+        capture_strongarm_vwire metal2 $u 0.65 [expr {$base1 + 0.20}]
+        capture_strongarm_railvia $u 0.645 0.60
         capture_strongarm_via $u [expr {$base1 + 0.15}] 0
     }
 
@@ -556,20 +564,23 @@ proc capture_strongarm_draw {} {
         lassign [dict get $pins $name] x y
         capture_strongarm_paint metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] \
             [expr {$x + 0.25}] [expr {$y + 0.25}]
-        capture_strongarm_port $name metal2 $x $y $index
+        set class [expr {$name in {outp outn} ? "output" : "input"}]
+        capture_strongarm_port $name metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] \
+            [expr {$x + 0.25}] [expr {$y + 0.25}] $index $class signal
         incr index
     }
-    capture_strongarm_port vdd metal1 [expr {$width / 2.0}] [expr {$height - 0.3}] $index
-    capture_strongarm_port vss metal1 [expr {$width / 2.0}] 0.3 [incr index]
+    capture_strongarm_port vdd metal1 0 [expr {$height - 0.6}] $width $height $index \
+        inout power
+    capture_strongarm_port vss metal1 0 0 $width 0.6 [incr index] inout ground
     save capture_strongarm
 }
 
-proc capture_strongarm_port {name layer x y index} {
-    set xi [format %.3f $x]
-    set yi [format %.3f $y]
-    box values ${xi}um ${yi}um ${xi}um ${yi}um
+proc capture_strongarm_port {name layer x1 y1 x2 y2 index class use} {
+    box values [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
     label $name c $layer
     port make $index
+    port class $class
+    port use $use
 }
 
 # ------------------------------------------------------------------
