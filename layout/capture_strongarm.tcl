@@ -25,7 +25,7 @@ proc capture_strongarm_bank_inputs {} {
 # right half the n chain of every trim bank.
 proc capture_strongarm_geometry {} {
     # trim channel tracks, bottom up
-    dict set g tracks {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] sign_b di_p di_n}
+    dict set g tracks {trim[0] trim[1] trim[2] di_p di_n trim[3] trim[4] trim[5] sign_b}
     dict set g track0      1.02
     dict set g trackpitch  0.40
     dict set g trackwidth  0.22
