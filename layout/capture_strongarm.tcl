@@ -283,7 +283,8 @@ proc capture_strongarm_core {g side} {
 proc capture_strongarm_track {g net} {
     set i [lsearch -exact [dict get $g tracks] $net]
     if {$i < 0} {error "capture_strongarm: no track for $net"}
-    return [expr {[dict get $g track0] + 0.11 + $i * [dict get $g trackpitch]}]
+    dict with g {}
+    return [expr {$track0 + $trackwidth / 2.0 + $i * $trackpitch}]
 }
 
 # ------------------------------------------------------------------
@@ -538,7 +539,7 @@ proc capture_strongarm_draw {} {
             default {set span [list [expr {-$outer}] $outer]}
         }
         lassign $span ua ub
-        capture_strongarm_hwire metal1 [expr {$ua - 0.15}] [expr {$ub + 0.15}] $v 0.22
+        capture_strongarm_hwire metal1 [expr {$ua - 0.15}] [expr {$ub + 0.15}] $v $trackwidth
     }
 
     # trim pins straddle the axis, staggered over their tracks
@@ -597,7 +598,7 @@ proc capture_strongarm_pins {} {
     dict set pins outn [list [expr {$axis + 1.31}] [expr {$base1 + 10.90}]]
     set i 0
     foreach net {trim[0] trim[1] trim[2] trim[3] trim[4] trim[5]} {
-        set v [expr {$track0 + 0.11 + [lsearch -exact $tracks $net] * $trackpitch}]
+        set v [capture_strongarm_track $g $net]
         set u [expr {$i % 2 ? 0.40 : -0.40}]
         dict set pins $net [list [expr {$axis + $u}] $v]
         incr i
