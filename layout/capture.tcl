@@ -32,11 +32,8 @@ foreach leaf $capture::leaves {
         set capture::pins($leaf) [capture_${leaf}_pins]
         capture_${leaf}_draw
         load capture_$leaf
-        # a leaf may leave the session reporting internal units
-        box 1um 1um 1um 1um
-        set scale [lindex [box values] 0]
         select top cell
-        set bounds [lmap value [box values] {expr {$value / double($scale)}}]
+        set bounds [lmap value [box values] {expr {double($value)}}]
         select clear
         lassign $bounds x1 y1 x2 y2
         if {abs($x1) > 0.001 || abs($y1) > 0.001 || $x2 > 200 || $y2 > 200} {
@@ -386,6 +383,18 @@ capture::stub xstub_f outp $line_high \
 # the F half's third latch, outside its buffer
 capture::stub xstub_f outn $line_low {{xff_f_third clk}} 0 0
 capture::stub xstub_f outp $line_high {{xff_f_third clkb}} 0 0
+
+# The R half has no third latch. Its stub nets get open branches as
+# long as those to the F half's third latch, so that the wire on each
+# net equals that on its twin; only the latch's gates stay unmatched.
+foreach {r_output f_output y f_pin} [list outp outn $line_low clk outn outp $line_high clkb] {
+    set run [expr {abs([capture::px xff_f_third $f_pin] - [capture::px xstub_f $f_output])}]
+    set x [capture::px xstub_r $r_output]
+    set end_x [expr {$x - $run}]
+    capture::hwire metal4 $y $x $end_x
+    capture_draw::via 3 $end_x $y
+    capture::vwire metal3 $end_x $y [capture::py xff_f_third $f_pin]
+}
 
 # ------------------------------------------------------------------
 # Retiming chains and reset
