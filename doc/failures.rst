@@ -978,3 +978,64 @@ edge, and that measure then fails with an ngspice error, which voids
 the run. Both crossings are listed as expected failures of the bench,
 and a last crossing before the exit counts as settled at once. The
 bench's pads also got their plates, which left every figure unchanged.
+
+13 Capture cell layout
+======================
+
+The capture cell is drawn in Magic by the Tcl scripts in layout/, one a
+leaf and one for the top, and checked by the kit's KLayout DRC deck and
+by Magic and netgen through the sign-off tool. The notes below were met
+on the followers, the stub buffers and the top. Capacitances come from
+the capacitance-only extraction of the cell named in each note.
+
+13.1 Leaf read back without its devices
+---------------------------------------
+A second run in the same build folder loaded the cell's .mag from the
+first run, whose generated device cells had not been saved, and the
+GDS write stopped with an I/O error. Each drawing procedure now deletes
+its cell's .mag before it loads the cell, and saves every cell it made.
+
+13.2 NMOS placed with the PMOS offsets
+--------------------------------------
+The stub buffer's NMOS were first placed as if their generated box
+began at the diffusion, as a PMOS box begins 0.31 um out at its well.
+An NMOS box begins at the gate's end cap, 0.18 um below the diffusion,
+so the gate links missed the contact pads and LVS found 10 NMOS and 18
+nets against 8 and 8. The offsets are now those of a generated device
+read back from its GDS.
+
+13.3 Port label moved onto a via
+--------------------------------
+Magic moves a label that lies on a Via1 to the via's own type. The
+follower's input pads first had their via at the pad's centre, under
+the label, so the vias were moved off the pads' centres.
+
+13.4 Leaf drawn outside the contract's box
+------------------------------------------
+A leaf that paints with integer coordinates meant as internal units,
+in a session that reads bare numbers as microns, comes out 200 times
+too large (a box of 16016 by 3556 um was met). The top now checks each
+leaf's box against the contract and leaves out, by name, any leaf
+outside it, so that the build fails with that name rather than with a
+DRC report over the whole cell.
+
+13.5 Mirror image of the complementary half
+-------------------------------------------
+The F half is the mirror image of the R half, but sampler F is clocked
+by ckb_f, whose output pad mirrors that of ckb_r, not that of ck_r. A
+mirror image alone would have left the two sampler stubs, and each pair
+of latch stubs, 2.4 um apart (the spacing of the buffer's outputs). The
+samplers' clock pins are placed on their buffers' axes, so that both
+sampler stubs run 1.2 um across, and the latch line from the output
+nearer the latches carries a 1.2 um jog up and down on Metal4, which
+adds no via.
+
+13.6 Third latch on the F half's stub nets
+------------------------------------------
+The F half's retiming flip-flop has a third latch, whose branches put
+about 4.7 fF more wire on ckb_f and ck_f than on their twins ck_r and
+ckb_r, with the StrongARM drawing of that time. The R half's buffer
+outputs now carry open branches as long as those to the third latch,
+which left ckb_f 2.8 fF above ck_r (26.44 and 23.64 fF), the difference
+being the third latch's own clock wiring, and ckb_r 3.0 fF below ck_f
+(extraction of commit b7417f3).
