@@ -34,12 +34,17 @@ proc capture_strongarm_geometry {} {
     set base1 4.62
     dict set g base1  $base1
     dict set g base2  [expr {$base1 + 8.10}]
-    dict set g basec1 [expr {$base1 + 8.50}]
-    dict set g basec2 [expr {$base1 + 9.80}]
     dict set g height [expr {$base1 + 13.38}]
 
-    # banks from the axis outward
-    dict set g order {4 3 2 1 0}
+    # capacitor arrays: bar centres of the own and the other integrator
+    dict set g bar1 [expr {$base1 + 9.53}]
+    dict set g bar2 [expr {$base1 + 11.53}]
+    dict set g link2 3.40
+
+    # Banks from the axis outward.  The small banks sit inside, next to
+    # the capacitor arrays, and only the largest bank's straps run out
+    # to its slice.
+    dict set g order {0 1 2 3 4}
     dict set g bank0 3.80
     dict set g bankgap 0.45
 
@@ -297,15 +302,7 @@ proc capture_strongarm_half {g side} {
     dict with g {}
     set r capture_strongarm_rect
     set inputs [capture_strongarm_bank_inputs]
-    if {$side < 0} {
-        set signnet {trim[5]}
-        set own di_p
-        set other di_n
-    } else {
-        set signnet sign_b
-        set own di_n
-        set other di_p
-    }
+    set signnet [expr {$side < 0 ? "trim\[5\]" : "sign_b"}]
     set ulo [expr {$bank0 - 0.35}]
     set uhi [expr {$bankend + 1.00}]
 
@@ -352,7 +349,8 @@ proc capture_strongarm_half {g side} {
         # first inverter, m fingers, gate pad over its first column
         capture_strongarm_inverter $c0 $m
         capture_strongarm_via $and 2.05
-        capture_strongarm_vwire metal2 $and 2.05 [expr {$basec2 - $base1 + 0.91}]
+        capture_strongarm_vwire metal2 $and 2.05 \
+            [expr {[capture_strongarm_capline $g and $bit] - $base1 + 0.15}]
     }
 
     # upper tier: second inverter per bank, mirrored about the strap
@@ -366,7 +364,8 @@ proc capture_strongarm_half {g side} {
         capture_strongarm_via $and 2.05
         capture_strongarm_via $en 2.05
         capture_strongarm_frame $side 0 1
-        capture_strongarm_vwire metal2 $en [expr {$base2 - 2.05}] [expr {$basec1 + 0.91}]
+        capture_strongarm_vwire metal2 $en [expr {$base2 - 2.05}] \
+            [expr {[capture_strongarm_capline $g en $bit] + 0.15}]
         capture_strongarm_frame $side $base2 -1
     }
 
@@ -380,10 +379,10 @@ proc capture_strongarm_half {g side} {
     capture_strongarm_cut psubdiffcont [expr {$bank0 + 0.07}] [expr {$base1 + 0.12}] \
         [expr {$bankend - 0.07}] [expr {$base1 + 0.28}]
 
-    # capacitor rows: own enable on the own integrator, inverted
-    # select on the other integrator
-    capture_strongarm_caprow $g $side $basec1 $own en 2.44
-    capture_strongarm_caprow $g $side $basec2 $other and 3.40
+    # capacitor arrays beside the core: own enable on the own
+    # integrator, inverted select on the other integrator
+    capture_strongarm_caparray $g $side en
+    capture_strongarm_caparray $g $side and
 
     # supply drops at the outer end
     capture_strongarm_frame $side 0 1
@@ -425,42 +424,86 @@ proc capture_strongarm_inverter {c0 m} {
     capture_strongarm_hwire metal1 [lindex $cols 1] [lindex $cols $last] 2.05 0.16
 }
 
-# One row of MOS capacitors, bank islands side by side, gates on a
-# poly bar below strapped by the integrator's Metal1 bus.
-proc capture_strongarm_caprow {g side base dinet kind link} {
+# Strap height of a bank's capacitors.  The largest bank sits below
+# its bar, the others above it.
+proc capture_strongarm_capline {g kind bit} {
+    set bar [dict get $g [expr {$kind eq "en" ? "bar1" : "bar2"}]]
+    return [expr {$bit == 4 ? $bar - 0.55 : $bar + 0.55}]
+}
+
+# Bank islands along one strap line, each pushed inward as far as its
+# neighbour allows while its strap still reaches the bank's column.
+proc capture_strongarm_islands {g kind bits} {
+    set umin [expr {[dict get $g bank0] + 0.15}]
+    set islands {}
+    foreach bit $bits {
+        set s [dict get $g slice$bit]
+        set m [dict get $s m]
+        set target [dict get $s $kind]
+        set first [expr {max($umin, $target - 0.70 * $m)}]
+        set last [expr {$first + 0.70 * $m}]
+        set strapend [expr {max($last + 0.08, $target + 0.15)}]
+        lappend islands [list $bit $first $m $target $strapend]
+        set umin [expr {max($last + 0.51, $strapend + 0.26)}]
+    }
+    return $islands
+}
+
+# Two rows of MOS capacitors on one poly bar beside the core.  The
+# bank nets run out to the islands on their own straps, so the
+# integrator stays short.
+proc capture_strongarm_caparray {g side kind} {
     dict with g {}
     set r capture_strongarm_rect
-    capture_strongarm_frame $side $base 1
-    set ubus [expr {$bankend - 0.20}]
-    $r poly $bank0 0.20 $ubus 0.50
-    $r metal1 [expr {$link - 0.15}] 0.20 $ubus 0.50
-    for {set u [expr {$bank0 + 0.20}]} {$u < $ubus - 0.20} {set u [expr {$u + 1.5}]} {
-        capture_strongarm_cut polycont [expr {$u - 0.08}] 0.27 [expr {$u + 0.08}] 0.43
+    if {$kind eq "en"} {
+        set bar $bar1
+        set link 2.44
+        set dinet [expr {$side < 0 ? "di_p" : "di_n"}]
+    } else {
+        set bar $bar2
+        set link [dict get $g link2]
+        set dinet [expr {$side < 0 ? "di_n" : "di_p"}]
     }
-    capture_strongarm_via $link 0.35 0
+    capture_strongarm_frame $side 0 1
 
-    foreach bit $order {
-        set s [dict get $g slice$bit]
-        dict with s {}
-        set cols {}
-        for {set i 0} {$i <= $m} {incr i} {lappend cols [expr {$start + 0.15 + 0.70 * $i}]}
-        set gates [capture_strongarm_mos n $cols 0.75 0.3 0.32]
-        foreach gt $gates {
-            capture_strongarm_finger $gt 0.32 0.50 0.75
-            capture_strongarm_finger $gt 0.32 1.05 1.23
+    set rows [list [capture_strongarm_islands $g $kind {4}] -1 \
+        [capture_strongarm_islands $g $kind {0 1 2 3}] 1]
+    set ubus 0
+    foreach {islands dir} $rows {
+        foreach island $islands {
+            lassign $island bit first m target strapend
+            set line [capture_strongarm_capline $g $kind $bit]
+            set v0 [expr {$dir > 0 ? $bar + 0.40 : $bar - 0.70}]
+            set cols {}
+            for {set i 0} {$i <= $m} {incr i} {lappend cols [expr {$first + 0.70 * $i}]}
+            set gates [capture_strongarm_mos n $cols $v0 0.3 0.32]
+            foreach gt $gates {
+                capture_strongarm_finger $gt 0.32 [expr {$bar + $dir * 0.15}] \
+                    [expr {$bar + $dir * 0.40}]
+                capture_strongarm_finger $gt 0.32 [expr {$bar + $dir * 0.70}] \
+                    [expr {$bar + $dir * 0.88}]
+            }
+            $r metal1 [expr {$first - 0.08}] [expr {$line - 0.13}] $strapend \
+                [expr {$line + 0.13}]
+            capture_strongarm_via $target $line 0
+            set ubus [expr {max($ubus, [lindex $cols end])}]
         }
-        set target [dict get $s $kind]
-        set ua [expr {min([lindex $cols 0] - 0.08, $target - 0.15)}]
-        set ub [expr {max([lindex $cols end] + 0.08, $target + 0.15)}]
-        $r metal1 $ua 0.77 $ub 1.03
-        capture_strongarm_via $target 0.90 0
     }
 
-    # link from the bus to the integrator's track or column
-    if {$link > 3} {
+    # Feed the bar from its inner end only.  A Metal1 bus along it
+    # would couple to the bank straps on both sides, while the bare
+    # silicided bar adds only about 0.4 kOhm to its far end.
+    $r poly $bank0 [expr {$bar - 0.15}] $ubus [expr {$bar + 0.15}]
+    $r metal1 [expr {min($link - 0.15, $bank0 + 0.05)}] [expr {$bar - 0.15}] \
+        [expr {max($link + 0.15, $bank0 + 0.35)}] [expr {$bar + 0.15}]
+    capture_strongarm_cut polycont [expr {$bank0 + 0.12}] [expr {$bar - 0.08}] \
+        [expr {$bank0 + 0.28}] [expr {$bar + 0.08}]
+    capture_strongarm_via $link $bar 0
+
+    # the other integrator arrives on its channel track
+    if {$kind eq "and"} {
         set tv [capture_strongarm_track $g $dinet]
-        capture_strongarm_frame $side 0 1
-        capture_strongarm_vwire metal2 $link [expr {$tv - 0.15}] [expr {$base + 0.35}]
+        capture_strongarm_vwire metal2 $link [expr {$tv - 0.15}] [expr {$bar + 0.15}]
         capture_strongarm_via $link $tv 0
     }
 }
@@ -532,8 +575,8 @@ proc capture_strongarm_draw {} {
     foreach net $tracks {
         set v [capture_strongarm_track $g $net]
         switch -exact -- $net {
-            di_p    {set span {-2.44 3.40}}
-            di_n    {set span {-3.40 2.44}}
+            di_p    {set span [list -2.44 $link2]}
+            di_n    {set span [list [expr {-$link2}] 2.44]}
             sign_b  {set span [list 0 [expr {$signc0 + 0.51}]]}
             {trim[5]} {set span [list [expr {-$outer}] $signc0]}
             default {set span [list [expr {-$outer}] $outer]}
