@@ -36,9 +36,13 @@ proc capture_strongarm_geometry {} {
     dict set g base2  [expr {$base1 + 8.10}]
     dict set g height [expr {$base1 + 13.38}]
 
-    # capacitor arrays: bar centres of the own and the other integrator
-    dict set g bar1 [expr {$base1 + 9.53}]
-    dict set g bar2 [expr {$base1 + 11.53}]
+    # capacitor arrays: unit size, then bar centres of the own and the
+    # other integrator, each bar 0.40 from its diffusion rows
+    set capw 0.30
+    dict set g capw  $capw
+    dict set g capl  0.32
+    dict set g bar1  [expr {$base1 + 9.23 + $capw}]
+    dict set g bar2  [expr {$base1 + 10.63 + 3.0 * $capw}]
     dict set g link2 3.40
 
     # Banks from the axis outward.  The small banks sit inside, next to
@@ -428,20 +432,22 @@ proc capture_strongarm_inverter {c0 m} {
 # its bar, the others above it.
 proc capture_strongarm_capline {g kind bit} {
     set bar [dict get $g [expr {$kind eq "en" ? "bar1" : "bar2"}]]
-    return [expr {$bit == 4 ? $bar - 0.55 : $bar + 0.55}]
+    set offset [expr {0.40 + [dict get $g capw] / 2.0}]
+    return [expr {$bit == 4 ? $bar - $offset : $bar + $offset}]
 }
 
 # Bank islands along one strap line, each pushed inward as far as its
 # neighbour allows while its strap still reaches the bank's column.
 proc capture_strongarm_islands {g kind bits} {
     set umin [expr {[dict get $g bank0] + 0.15}]
+    set pitch [expr {[dict get $g capl] + 0.38}]
     set islands {}
     foreach bit $bits {
         set s [dict get $g slice$bit]
         set m [dict get $s m]
         set target [dict get $s $kind]
-        set first [expr {max($umin, $target - 0.70 * $m)}]
-        set last [expr {$first + 0.70 * $m}]
+        set first [expr {max($umin, $target - $pitch * $m)}]
+        set last [expr {$first + $pitch * $m}]
         set strapend [expr {max($last + 0.08, $target + 0.15)}]
         lappend islands [list $bit $first $m $target $strapend]
         set umin [expr {max($last + 0.51, $strapend + 0.26)}]
@@ -473,15 +479,17 @@ proc capture_strongarm_caparray {g side kind} {
         foreach island $islands {
             lassign $island bit first m target strapend
             set line [capture_strongarm_capline $g $kind $bit]
-            set v0 [expr {$dir > 0 ? $bar + 0.40 : $bar - 0.70}]
+            set v0 [expr {$dir > 0 ? $bar + 0.40 : $bar - 0.40 - $capw}]
             set cols {}
-            for {set i 0} {$i <= $m} {incr i} {lappend cols [expr {$first + 0.70 * $i}]}
-            set gates [capture_strongarm_mos n $cols $v0 0.3 0.32]
+            for {set i 0} {$i <= $m} {incr i} {
+                lappend cols [expr {$first + ($capl + 0.38) * $i}]
+            }
+            set gates [capture_strongarm_mos n $cols $v0 $capw $capl]
             foreach gt $gates {
-                capture_strongarm_finger $gt 0.32 [expr {$bar + $dir * 0.15}] \
+                capture_strongarm_finger $gt $capl [expr {$bar + $dir * 0.15}] \
                     [expr {$bar + $dir * 0.40}]
-                capture_strongarm_finger $gt 0.32 [expr {$bar + $dir * 0.70}] \
-                    [expr {$bar + $dir * 0.88}]
+                capture_strongarm_finger $gt $capl [expr {$bar + $dir * (0.40 + $capw)}] \
+                    [expr {$bar + $dir * (0.58 + $capw)}]
             }
             $r metal1 [expr {$first - 0.08}] [expr {$line - 0.13}] $strapend \
                 [expr {$line + 0.13}]
