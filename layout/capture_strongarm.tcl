@@ -36,13 +36,16 @@ proc capture_strongarm_geometry {} {
     dict set g base2  [expr {$base1 + 8.10}]
     dict set g height [expr {$base1 + 13.38}]
 
-    # capacitor arrays: unit size, then bar centres of the own and the
-    # other integrator, each bar 0.40 from its diffusion rows
-    set capw 0.30
+    # capacitor arrays: unit size, bar centre to diffusion, then the
+    # bars of the other and the own integrator
+    set capw  0.30
+    set reach 0.25
     dict set g capw  $capw
     dict set g capl  0.32
-    dict set g bar1  [expr {$base1 + 9.23 + $capw}]
-    dict set g bar2  [expr {$base1 + 10.63 + 3.0 * $capw}]
+    dict set g reach $reach
+    set bar [expr {$base1 + 8.83 + $capw + $reach}]
+    dict set g bar1  $bar
+    dict set g bar2  [expr {$bar + 0.60 + 2.0 * ($capw + $reach)}]
     dict set g link2 3.40
 
     # Banks from the axis outward.  The small banks sit inside, next to
@@ -431,8 +434,8 @@ proc capture_strongarm_inverter {c0 m} {
 # Strap height of a bank's capacitors.  The largest bank sits below
 # its bar, the others above it.
 proc capture_strongarm_capline {g kind bit} {
-    set bar [dict get $g [expr {$kind eq "en" ? "bar1" : "bar2"}]]
-    set offset [expr {0.40 + [dict get $g capw] / 2.0}]
+    set bar [dict get $g [expr {$kind eq "en" ? "bar2" : "bar1"}]]
+    set offset [expr {[dict get $g reach] + [dict get $g capw] / 2.0}]
     return [expr {$bit == 4 ? $bar - $offset : $bar + $offset}]
 }
 
@@ -462,11 +465,12 @@ proc capture_strongarm_caparray {g side kind} {
     dict with g {}
     set r capture_strongarm_rect
     if {$kind eq "en"} {
-        set bar $bar1
+        set bar $bar2
         set link 2.44
+        capture_strongarm_vwire metal2 $link [expr {$base1 + 10.20}] [expr {$bar + 0.15}]
         set dinet [expr {$side < 0 ? "di_p" : "di_n"}]
     } else {
-        set bar $bar2
+        set bar $bar1
         set link [dict get $g link2]
         set dinet [expr {$side < 0 ? "di_n" : "di_p"}]
     }
@@ -479,7 +483,7 @@ proc capture_strongarm_caparray {g side kind} {
         foreach island $islands {
             lassign $island bit first m target strapend
             set line [capture_strongarm_capline $g $kind $bit]
-            set v0 [expr {$dir > 0 ? $bar + 0.40 : $bar - 0.40 - $capw}]
+            set v0 [expr {$dir > 0 ? $bar + $reach : $bar - $reach - $capw}]
             set cols {}
             for {set i 0} {$i <= $m} {incr i} {
                 lappend cols [expr {$first + ($capl + 0.38) * $i}]
@@ -487,9 +491,9 @@ proc capture_strongarm_caparray {g side kind} {
             set gates [capture_strongarm_mos n $cols $v0 $capw $capl]
             foreach gt $gates {
                 capture_strongarm_finger $gt $capl [expr {$bar + $dir * 0.15}] \
-                    [expr {$bar + $dir * 0.40}]
-                capture_strongarm_finger $gt $capl [expr {$bar + $dir * (0.40 + $capw)}] \
-                    [expr {$bar + $dir * (0.58 + $capw)}]
+                    [expr {$bar + $dir * $reach}]
+                capture_strongarm_finger $gt $capl [expr {$bar + $dir * ($reach + $capw)}] \
+                    [expr {$bar + $dir * ($reach + $capw + 0.18)}]
             }
             $r metal1 [expr {$first - 0.08}] [expr {$line - 0.13}] $strapend \
                 [expr {$line + 0.13}]
