@@ -41,7 +41,7 @@ proc capture_strongarm_geometry {} {
     set capw  0.30
     set reach 0.25
     dict set g capw  $capw
-    dict set g capl  0.32
+    dict set g capl  0.44
     dict set g reach $reach
     set bar [expr {$base1 + 8.83 + $capw + $reach}]
     dict set g bar1  $bar

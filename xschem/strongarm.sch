@@ -495,107 +495,109 @@ C {lab_pin.sym} 800 3230 0 1 {name=l378 lab=vss}
 C {lab_pin.sym} 760 3200 0 0 {name=l379 lab=and_n4}
 C {lab_pin.sym} 800 3200 0 1 {name=l380 lab=vss}
 T {Switched MOS capacitors, added on the selected side} -40 3330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MCP0 l=0.32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MCP0 l=0.44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l381 lab=en_p0}
 C {lab_pin.sym} 20 3430 0 1 {name=l382 lab=en_p0}
 C {lab_pin.sym} -20 3400 0 0 {name=l383 lab=di_p}
 C {lab_pin.sym} 20 3400 0 1 {name=l384 lab=vss}
-T {unit, 1.25 fF inverted and 0.36 fF off at typ} -40 3445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3400 0 0 {name=MCN0 l=0.32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit L=0.44u: at 0.32u the drawn array's
+wiring on di_p and di_n (extracted layout)
+held the trim range under 62 mV at slow_cold} -40 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3400 0 0 {name=MCN0 l=0.44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3370 0 1 {name=l385 lab=en_n0}
 C {lab_pin.sym} 280 3430 0 1 {name=l386 lab=en_n0}
 C {lab_pin.sym} 240 3400 0 0 {name=l387 lab=di_n}
 C {lab_pin.sym} 280 3400 0 1 {name=l388 lab=vss}
-T {L=0.3u keeps overlap small against the channel} 220 3445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=MCP1 l=0.32u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {long L keeps overlap small against the channel} 220 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=MCP1 l=0.44u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3370 0 1 {name=l389 lab=en_p1}
 C {lab_pin.sym} 540 3430 0 1 {name=l390 lab=en_p1}
 C {lab_pin.sym} 500 3400 0 0 {name=l391 lab=di_p}
 C {lab_pin.sym} 540 3400 0 1 {name=l392 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3400 0 0 {name=MCN1 l=0.32u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3400 0 0 {name=MCN1 l=0.44u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3370 0 1 {name=l393 lab=en_n1}
 C {lab_pin.sym} 800 3430 0 1 {name=l394 lab=en_n1}
 C {lab_pin.sym} 760 3400 0 0 {name=l395 lab=di_n}
 C {lab_pin.sym} 800 3400 0 1 {name=l396 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3400 0 0 {name=MCP2 l=0.32u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3400 0 0 {name=MCP2 l=0.44u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3370 0 1 {name=l397 lab=en_p2}
 C {lab_pin.sym} 1060 3430 0 1 {name=l398 lab=en_p2}
 C {lab_pin.sym} 1020 3400 0 0 {name=l399 lab=di_p}
 C {lab_pin.sym} 1060 3400 0 1 {name=l400 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3400 0 0 {name=MCN2 l=0.32u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3400 0 0 {name=MCN2 l=0.44u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3370 0 1 {name=l401 lab=en_n2}
 C {lab_pin.sym} 1320 3430 0 1 {name=l402 lab=en_n2}
 C {lab_pin.sym} 1280 3400 0 0 {name=l403 lab=di_n}
 C {lab_pin.sym} 1320 3400 0 1 {name=l404 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MCP3 l=0.32u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MCP3 l=0.44u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l405 lab=en_p3}
 C {lab_pin.sym} 20 3630 0 1 {name=l406 lab=en_p3}
 C {lab_pin.sym} -20 3600 0 0 {name=l407 lab=di_p}
 C {lab_pin.sym} 20 3600 0 1 {name=l408 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3600 0 0 {name=MCN3 l=0.32u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3600 0 0 {name=MCN3 l=0.44u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3570 0 1 {name=l409 lab=en_n3}
 C {lab_pin.sym} 280 3630 0 1 {name=l410 lab=en_n3}
 C {lab_pin.sym} 240 3600 0 0 {name=l411 lab=di_n}
 C {lab_pin.sym} 280 3600 0 1 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3600 0 0 {name=MCP4 l=0.32u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3600 0 0 {name=MCP4 l=0.44u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3570 0 1 {name=l413 lab=en_p4}
 C {lab_pin.sym} 540 3630 0 1 {name=l414 lab=en_p4}
 C {lab_pin.sym} 500 3600 0 0 {name=l415 lab=di_p}
 C {lab_pin.sym} 540 3600 0 1 {name=l416 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=MCN4 l=0.32u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=MCN4 l=0.44u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3570 0 1 {name=l417 lab=en_n4}
 C {lab_pin.sym} 800 3630 0 1 {name=l418 lab=en_n4}
 C {lab_pin.sym} 760 3600 0 0 {name=l419 lab=di_n}
 C {lab_pin.sym} 800 3600 0 1 {name=l420 lab=vss}
 T {Switched MOS capacitors, removed from the other side} -40 3730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MRP0 l=0.32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MRP0 l=0.44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 1 {name=l421 lab=and_n0}
 C {lab_pin.sym} 20 3830 0 1 {name=l422 lab=and_n0}
 C {lab_pin.sym} -20 3800 0 0 {name=l423 lab=di_p}
 C {lab_pin.sym} 20 3800 0 1 {name=l424 lab=vss}
 T {on at code 0, switched off with MCN0} -40 3845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3800 0 0 {name=MRN0 l=0.32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3800 0 0 {name=MRN0 l=0.44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3770 0 1 {name=l425 lab=and_p0}
 C {lab_pin.sym} 280 3830 0 1 {name=l426 lab=and_p0}
 C {lab_pin.sym} 240 3800 0 0 {name=l427 lab=di_n}
 C {lab_pin.sym} 280 3800 0 1 {name=l428 lab=vss}
 T {on at code 0, switched off with MCP0} 220 3845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3800 0 0 {name=MRP1 l=0.32u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3800 0 0 {name=MRP1 l=0.44u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3770 0 1 {name=l429 lab=and_n1}
 C {lab_pin.sym} 540 3830 0 1 {name=l430 lab=and_n1}
 C {lab_pin.sym} 500 3800 0 0 {name=l431 lab=di_p}
 C {lab_pin.sym} 540 3800 0 1 {name=l432 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3800 0 0 {name=MRN1 l=0.32u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3800 0 0 {name=MRN1 l=0.44u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3770 0 1 {name=l433 lab=and_p1}
 C {lab_pin.sym} 800 3830 0 1 {name=l434 lab=and_p1}
 C {lab_pin.sym} 760 3800 0 0 {name=l435 lab=di_n}
 C {lab_pin.sym} 800 3800 0 1 {name=l436 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3800 0 0 {name=MRP2 l=0.32u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3800 0 0 {name=MRP2 l=0.44u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3770 0 1 {name=l437 lab=and_n2}
 C {lab_pin.sym} 1060 3830 0 1 {name=l438 lab=and_n2}
 C {lab_pin.sym} 1020 3800 0 0 {name=l439 lab=di_p}
 C {lab_pin.sym} 1060 3800 0 1 {name=l440 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3800 0 0 {name=MRN2 l=0.32u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3800 0 0 {name=MRN2 l=0.44u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3770 0 1 {name=l441 lab=and_p2}
 C {lab_pin.sym} 1320 3830 0 1 {name=l442 lab=and_p2}
 C {lab_pin.sym} 1280 3800 0 0 {name=l443 lab=di_n}
 C {lab_pin.sym} 1320 3800 0 1 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MRP3 l=0.32u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MRP3 l=0.44u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 1 {name=l445 lab=and_n3}
 C {lab_pin.sym} 20 4030 0 1 {name=l446 lab=and_n3}
 C {lab_pin.sym} -20 4000 0 0 {name=l447 lab=di_p}
 C {lab_pin.sym} 20 4000 0 1 {name=l448 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=MRN3 l=0.32u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4000 0 0 {name=MRN3 l=0.44u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3970 0 1 {name=l449 lab=and_p3}
 C {lab_pin.sym} 280 4030 0 1 {name=l450 lab=and_p3}
 C {lab_pin.sym} 240 4000 0 0 {name=l451 lab=di_n}
 C {lab_pin.sym} 280 4000 0 1 {name=l452 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=MRP4 l=0.32u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=MRP4 l=0.44u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3970 0 1 {name=l453 lab=and_n4}
 C {lab_pin.sym} 540 4030 0 1 {name=l454 lab=and_n4}
 C {lab_pin.sym} 500 4000 0 0 {name=l455 lab=di_p}
 C {lab_pin.sym} 540 4000 0 1 {name=l456 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 4000 0 0 {name=MRN4 l=0.32u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4000 0 0 {name=MRN4 l=0.44u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3970 0 1 {name=l457 lab=and_p4}
 C {lab_pin.sym} 800 4030 0 1 {name=l458 lab=and_p4}
 C {lab_pin.sym} 760 4000 0 0 {name=l459 lab=di_n}
