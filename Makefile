@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
 # Makefile  Netlists, lane run, unit tests and sign-off
 # ------------------------------------------------------------------
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
 PYTHON_EXE ?= python3
-PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 SHELL    := /bin/bash
@@ -24,7 +24,7 @@ CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
-all: netlist logic lane
+all: netlist logic layout lane
 
 # Debian packages and the Python modules that the tests import; the EDA
 # tools and the PDK come with the machine and are only checked
@@ -32,7 +32,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make tcl tcllib python3-pip >/dev/null
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
-	@for tool in ngspice xschem iverilog vvp verilator yosys signoff tclsh python3 g++; do \
+	@for tool in ngspice xschem magic iverilog vvp verilator yosys signoff tclsh python3 g++; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
@@ -98,7 +98,7 @@ trim-build: netlist layout
 logic:
 	$(MAKE) -C rtl harness bench-build
 
-lane: netlist logic
+lane: netlist logic layout
 	signoff sim signoff/hardix.toml lane --corner typ
 
 include model/tables.mk
@@ -145,7 +145,7 @@ channel-test:
 model-test:
 	python3 tests/test_model.py
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -41,7 +41,7 @@ proc capture_clock_buffer::track_y {track} {
 }
 
 # Inverter column with its active-area left edge at x
-proc capture_clock_buffer::column {side index x name p_width n_width input output} {
+proc capture_clock_buffer::column {side x name p_width n_width input output} {
     variable width
     variable n_top
     variable p_bottom
@@ -95,15 +95,13 @@ proc capture_clock_buffer_draw {} {
 
     # both halves, the right one the mirror image of the left
     set x $capture_clock_buffer::first
-    set index 0
     foreach {name p_width n_width input output} $capture_clock_buffer::columns {
         foreach side {0 1} {
-            lassign [capture_clock_buffer::column $side $index $x $name $p_width $n_width $input $output] gate line
+            lassign [capture_clock_buffer::column $side $x $name $p_width $n_width $input $output] gate line
         }
         set gates($name) $gate
         set lines($name) $line
         set x [expr {$x + $capture_clock_buffer::pitch}]
-        incr index
     }
 
     # channel tracks; at the axis the two nets of each pair change
@@ -141,11 +139,12 @@ proc capture_clock_buffer_pins {} {
     set gate  [expr {$capture_clock_buffer::first + 0.405}]
     set pin_y [expr {[capture_clock_buffer::track_y pin] - 0.05}]
     set out_y [capture_clock_buffer::track_y out]
-    dict create \
+    set pins [dict create \
         inp  [list $gate $pin_y] \
         inn  [list [expr {$width - $gate}] $pin_y] \
         outp [list [expr {$axis - 1.2}] $out_y] \
         outn [list [expr {$axis + 1.2}] $out_y] \
         vdd  [list $axis [expr {$capture_clock_buffer::height - 0.3}]] \
-        vss  [list $axis 0.3]
+        vss  [list $axis 0.3]]
+    dict map {name xy} $pins {lmap value $xy {format %.3f $value}}
 }

@@ -79,12 +79,6 @@ proc capture_draw::pin {name layer x y {size 0.6}} {
     select clear
 }
 
-# Plain net label on metal, for probes and extraction names
-proc capture_draw::name {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
 # Supply rails of a leaf, 0.6 um tall, full width
 proc capture_draw::rails {width height} {
     rect metal1 0 0 $width 0.6

@@ -156,11 +156,12 @@ proc capture_follower_pins {} {
     set x $capture_follower::device_x
     set y $capture_follower::pin_y
     set width $capture_follower::width
-    dict create \
+    set pins [dict create \
         inp  [list [expr {$x + 1.99}] $y] \
         inn  [list [expr {$width - $x - 1.99}] $y] \
         outp [list [expr {$x + 0.46}] $y] \
         outn [list [expr {$width - $x - 0.46}] $y] \
         vdd  [list [expr {$width / 2.0}] [expr {$capture_follower::height - 0.3}]] \
-        vss  [list [expr {$width / 2.0}] 0.3]
+        vss  [list [expr {$width / 2.0}] 0.3]]
+    dict map {name xy} $pins {lmap value $xy {format %.3f $value}}
 }

@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------
 # capture_netlist.tcl  Self-contained schematic of the drawn capture cell
 # ------------------------------------------------------------------
-# tclsh scripts/capture_netlist.tcl OUT [--top TOP.spice] LEAF.spice ...
-#
 # Every leaf subcircuit is renamed capture_<leaf>, so that it cannot
 # collide with the schematic leaves that other composites still use,
 # and loses its cw_ wire loads, which extraction replaces.
