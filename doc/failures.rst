@@ -1036,6 +1036,6 @@ The F half's retiming flip-flop has a third latch, whose branches put
 about 4.7 fF more wire on ckb_f and ck_f than on their twins ck_r and
 ckb_r, with the StrongARM drawing of that time. The R half's buffer
 outputs now carry open branches as long as those to the third latch,
-which left ckb_f 2.8 fF above ck_r (26.44 and 23.64 fF), the difference
+which left ckb_f 2.8 fF above ck_r (26.46 and 23.66 fF), the difference
 being the third latch's own clock wiring, and ckb_r 3.0 fF below ck_f
-(extraction of commit b7417f3).
+(extraction of commit 49dbaec).
