@@ -500,9 +500,9 @@ C {lab_pin.sym} 20 3370 0 1 {name=l381 lab=en_p0}
 C {lab_pin.sym} 20 3430 0 1 {name=l382 lab=en_p0}
 C {lab_pin.sym} -20 3400 0 0 {name=l383 lab=di_p}
 C {lab_pin.sym} 20 3400 0 1 {name=l384 lab=vss}
-T {unit L=0.44u: at 0.32u the drawn array's
-wiring on di_p and di_n (extracted layout)
-held the trim range under 62 mV at slow_cold} -40 3445 0 0 0.2 0.2 {}
+T {unit L=0.44u: at 0.32u the wiring of the drawn
+arrays held sampler_trim at 1.75 mV a code
+at slow_cold (extracted layout)} -40 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 3400 0 0 {name=MCN0 l=0.44u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3370 0 1 {name=l385 lab=en_n0}
 C {lab_pin.sym} 280 3430 0 1 {name=l386 lab=en_n0}
