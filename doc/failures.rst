@@ -1039,3 +1039,100 @@ outputs now carry open branches as long as those to the third latch,
 which left ckb_f 2.8 fF above ck_r (26.46 and 23.66 fF), the difference
 being the third latch's own clock wiring, and ckb_r 3.0 fF below ck_f
 (extraction of commit 49dbaec).
+
+13.7 Trim capacitors spread along the StrongARM
+-----------------------------------------------
+The StrongARM first placed each trim bank's capacitors above the bank's
+own logic, in two rows along the whole cell, so that di_p and di_n each
+ran a poly bar with a Metal1 bus across both halves, between the bank
+straps and beside each other. The extraction of commit 5a0a178 put
+34.5 fF of wiring on each node, 4.8 fF of it between them, where the
+schematic has none. With that StrongARM in place of the schematic one,
+sampler_trim at slow_cold gave about 1.3 mV a code, which takes the
+range to about 40 mV against the 60 mV of the specification and the
+schematic's 68.5 to 69.5 mV.
+
+Each half now holds two short poly bars beside the core, one for each
+integrating node. The largest bank's capacitors sit on one side of a
+bar and the four other banks on the other, the banks are ordered from
+the smallest outward, and only the static enable and inverted-select
+straps run out to the bank logic. The bars are fed from their inner
+ends without a Metal1 bus, because a bus couples to the straps along
+the whole bar, and the silicided bar adds only about 0.4 kOhm to its
+far end. The other node reaches its bar on the short channel track, as
+before. This halved the wiring (16.8 fF at commit 24c4278, with the
+bars 0.10 um from their capacitors), but sampler_trim at slow_cold
+still gave about 1.75 mV a code against about 2.2 mV on the schematic,
+so the unit capacitor's length was raised from 0.32 um to 0.44 um in
+both views. The outline and the pins are unchanged.
+
+The table gives the capacitance-only extraction of the StrongARM leaf
+at each commit, in fF.
+
+.. list-table:: Wiring on the StrongARM's nodes, extracted layout
+   :header-rows: 1
+
+   * - Net
+     - 5a0a178
+     - bb5000b
+     - 5790918
+   * - di_p, all wiring
+     - 34.52
+     - 17.75
+     - 17.66
+   * - di_n, all wiring
+     - 34.45
+     - 17.67
+     - 17.59
+   * - di_p to di_n
+     - 4.83
+     - 3.41
+     - 3.37
+   * - outp, outn
+     - 1.71, 1.72
+     - 1.71, 1.72
+     - 1.73, 1.74
+   * - inp, inn
+     - 0.57, 0.57
+     - 0.57, 0.57
+     - 0.57, 0.57
+
+The bench's threshold search did not finish on the extracted StrongARM.
+The run of commit 5a0a178 ran out of its 350 decision cycles with
+samplers 0 and 2 still at their first codes, and in the run of commit
+5790918 sampler 2 found no code after code 32 in 256 cycles and sampler
+0 none after code 8 in 154, so it was stopped at cycle 270. The run of
+commit bb5000b was stopped at cycle 103 to free the machine. The figures
+below are taken from the codes that were found, with the shifts from
+codes 0 and 32 as the bench takes them, so the largest step covers only
+the steps between codes found. The run of commit 5a0a178 found neither
+code 0 nor code 32, so its thresholds are given instead (those codes
+lay within 0.75 mV of zero in the later runs).
+
+.. list-table:: sampler_trim at slow_cold, extracted StrongARM
+   :header-rows: 1
+
+   * - Commit
+     - Codes found
+     - Mean transfer
+     - Range up
+     - Range down
+     - Largest step found
+   * - 5a0a178
+     - 13 of 64
+     - 1.3 to 1.4 mV a code
+     - 34.6 mV at code 57 (threshold)
+     - 20.5 mV at code 16 (threshold)
+     - 1.9 mV
+   * - bb5000b
+     - 35 of 64
+     - 1.72 to 1.75 mV a code
+     - 42.0 mV at code 56
+     - 41.4 mV at code 24
+     - 2.03 mV
+   * - 5790918
+     - 44 of 64
+     - 2.20 to 2.25 mV a code
+     - 69.8 mV
+     - 68.3 mV
+     - 2.65 mV
