@@ -1136,3 +1136,7 @@ lay within 0.75 mV of zero in the later runs).
      - 69.8 mV
      - 68.3 mV
      - 2.65 mV
+
+At slow_hot the run of commit 5790918 finished on all 64 codes: the
+largest step is 3.65 mV, the range 97.0 mV up and 96.5 mV down, with
+no reversal.
