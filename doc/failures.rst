@@ -1137,6 +1137,9 @@ lay within 0.75 mV of zero in the later runs).
      - 68.3 mV
      - 2.65 mV
 
-At slow_hot the run of commit 5790918 finished on all 64 codes: the
-largest step is 3.65 mV, the range 97.0 mV up and 96.5 mV down, with
-no reversal.
+At slow_hot and typ the runs of commit 5790918 finished on all 64
+codes. The largest step is 3.65 mV at both, against 3.65 mV (slow_hot)
+and 3.40 mV (typ) on the schematic with the shorter unit. The range is
+97.0 mV up and 96.5 mV down at slow_hot and 95.3 mV and 95.7 mV at
+typ, with no reversal. The crossed corners, where the schematic already
+stepped 4.65 mV, were not run.
