@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------
 # Makefile  Netlists, lane run, unit tests and sign-off
 # ------------------------------------------------------------------
-PDK_ROOT ?= /opt/pdk
-PDK      := ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
 SHELL    := /bin/bash
@@ -14,12 +15,16 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
+# leaves of the drawn capture cell, in the order the cell is built
+CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
+
 .PHONY: all setup netlist logic lane plots crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
+.PHONY: layout layout-leaves layout-plot trim-build
 
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
-all: netlist logic lane
+all: netlist logic layout lane
 
 # Debian packages and the Python modules that the tests import; the EDA
 # tools and the PDK come with the machine and are only checked
@@ -27,12 +32,12 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make tcl tcllib python3-pip >/dev/null
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
-	@for tool in ngspice xschem iverilog vvp verilator yosys signoff tclsh python3 g++; do \
+	@for tool in ngspice xschem magic iverilog vvp verilator yosys signoff tclsh python3 g++; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing PDK: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/capture_cell.spice $(CAPTURE_LEAVES:%=build/netlist/capture_%.spice)
 
 build/netlist/%.spice: xschem/%.sch | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -42,6 +47,51 @@ build/netlist/%.spice: xschem/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# Drawn capture cell's schematic: the hand-written top and its leaves,
+# renamed capture_<leaf> and without their estimated wire loads
+build/netlist/capture_cell.spice: spice/capture_cell.spice scripts/capture_netlist.tcl \
+  $(CAPTURE_LEAVES:%=build/netlist/%.spice)
+	tclsh scripts/capture_netlist.tcl $@ --top $< $(CAPTURE_LEAVES:%=build/netlist/%.spice)
+
+build/netlist/capture_%.spice: build/netlist/%.spice scripts/capture_netlist.tcl
+	tclsh scripts/capture_netlist.tcl $@ $<
+
+# ------------------------------------------------------------------
+# Capture cell layout
+# ------------------------------------------------------------------
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_TCL := layout/capture_draw.tcl $(CAPTURE_LEAVES:%=layout/capture_%.tcl)
+
+layout: build/layout/capture_cell/capture_cell.gds
+
+build/layout/capture_cell/capture_cell.gds: layout/capture.tcl $(LAYOUT_TCL) scripts/finish_gds.py
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../../layout/capture.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep "^capture:" $(@D)/magic.log
+	$(PYTHON_EXE) scripts/finish_gds.py $(@D)/capture_cell_raw.gds $@
+	@grep -qx "capture: wrote" $(@D)/magic.log || { echo "capture cell drawn without some leaves" >&2; exit 1; }
+
+# one leaf alone, for its own DRC and LVS
+layout-leaves: $(CAPTURE_LEAVES:%=build/layout/capture_%/capture_%.gds)
+
+define LEAF_LAYOUT
+build/layout/capture_$(1)/capture_$(1).gds: layout/capture_$(1).tcl layout/capture_draw.tcl scripts/finish_gds.py
+	@mkdir -p $$(@D)
+	printf 'source ../../../%s\ncapture_%s_draw\ngds write capture_%s_raw.gds\nputs "capture: wrote"\nquit -noprompt\n' \
+	  $$< $(1) $(1) >$$(@D)/run.tcl
+	cd $$(@D) && $$(MAGIC) run.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^capture: wrote" $$(@D)/magic.log || { tail -20 $$(@D)/magic.log; exit 1; }
+	$$(PYTHON_EXE) scripts/finish_gds.py $$(@D)/capture_$(1)_raw.gds $$@
+endef
+$(foreach leaf,$(CAPTURE_LEAVES),$(eval $(call LEAF_LAYOUT,$(leaf))))
+
+layout-plot: build/layout/capture_cell/capture_cell.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/capture_layout.png 1200
+
+# netlists and layout that the trim bits reach, for the trim fault
+trim-build: netlist layout
 
 # Verilated slice logic and its table harness, which the model and
 # lane benches train on
@@ -54,7 +104,7 @@ logic:
 LANE_BENCH  ?= lane
 LANE_CORNER ?= typ
 
-lane: netlist logic
+lane: netlist logic layout
 	@scripts/follow_sim.sh signoff/hardix.toml $(LANE_BENCH) $(LANE_CORNER)
 
 include model/tables.mk
@@ -101,7 +151,7 @@ channel-test:
 model-test:
 	python3 tests/test_model.py
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

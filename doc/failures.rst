@@ -1278,3 +1278,168 @@ edge, and that measure then fails with an ngspice error, which voids
 the run. Both crossings are listed as expected failures of the bench,
 and a last crossing before the exit counts as settled at once. The
 bench's pads also got their plates, which left every figure unchanged.
+
+13 Capture cell layout
+======================
+
+The capture cell is drawn in Magic by the Tcl scripts in layout/, one a
+leaf and one for the top, and checked by the kit's KLayout DRC deck and
+by Magic and netgen through the sign-off tool. The notes below were met
+on the followers, the stub buffers and the top. Capacitances come from
+the capacitance-only extraction of the cell named in each note.
+
+13.1 Leaf read back without its devices
+---------------------------------------
+A second run in the same build folder loaded the cell's .mag from the
+first run, whose generated device cells had not been saved, and the
+GDS write stopped with an I/O error. Each drawing procedure now deletes
+its cell's .mag before it loads the cell, and saves every cell it made.
+
+13.2 NMOS placed with the PMOS offsets
+--------------------------------------
+The stub buffer's NMOS were first placed as if their generated box
+began at the diffusion, as a PMOS box begins 0.31 um out at its well.
+An NMOS box begins at the gate's end cap, 0.18 um below the diffusion,
+so the gate links missed the contact pads and LVS found 10 NMOS and 18
+nets against 8 and 8. The offsets are now those of a generated device
+read back from its GDS.
+
+13.3 Port label moved onto a via
+--------------------------------
+Magic moves a label that lies on a Via1 to the via's own type. The
+follower's input pads first had their via at the pad's centre, under
+the label, so the vias were moved off the pads' centres.
+
+13.4 Leaf drawn outside the contract's box
+------------------------------------------
+A leaf that paints with integer coordinates meant as internal units,
+in a session that reads bare numbers as microns, comes out 200 times
+too large (a box of 16016 by 3556 um was met). The top now checks each
+leaf's box against the contract and leaves out, by name, any leaf
+outside it, so that the build fails with that name rather than with a
+DRC report over the whole cell.
+
+13.5 Mirror image of the complementary half
+-------------------------------------------
+The F half is the mirror image of the R half, but sampler F is clocked
+by ckb_f, whose output pad mirrors that of ckb_r, not that of ck_r. A
+mirror image alone would have left the two sampler stubs, and each pair
+of latch stubs, 2.4 um apart (the spacing of the buffer's outputs). The
+samplers' clock pins are placed on their buffers' axes, so that both
+sampler stubs run 1.2 um across, and the latch line from the output
+nearer the latches carries a 1.2 um jog up and down on Metal4, which
+adds no via.
+
+13.6 Third latch on the F half's stub nets
+------------------------------------------
+The F half's retiming flip-flop has a third latch, whose branches put
+about 4.7 fF more wire on ckb_f and ck_f than on their twins ck_r and
+ckb_r, with the StrongARM drawing of that time. The R half's buffer
+outputs now carry open branches as long as those to the third latch,
+which left ckb_f 2.8 fF above ck_r (26.46 and 23.66 fF), the difference
+being the third latch's own clock wiring, and ckb_r 3.0 fF below ck_f
+(extraction of commit 49dbaec).
+
+13.7 Trim capacitors spread along the StrongARM
+-----------------------------------------------
+The StrongARM first placed each trim bank's capacitors above the bank's
+own logic, in two rows along the whole cell, so that di_p and di_n each
+ran a poly bar with a Metal1 bus across both halves, between the bank
+straps and beside each other. The extraction of commit 5a0a178 put
+34.5 fF of wiring on each node, 4.8 fF of it between them, where the
+schematic has none. With that StrongARM in place of the schematic one,
+sampler_trim at slow_cold gave about 1.3 mV a code, which takes the
+range to about 40 mV against the 60 mV of the specification and the
+schematic's 68.5 to 69.5 mV.
+
+Each half now holds two short poly bars beside the core, one for each
+integrating node. The largest bank's capacitors sit on one side of a
+bar and the four other banks on the other, the banks are ordered from
+the smallest outward, and only the static enable and inverted-select
+straps run out to the bank logic. The bars are fed from their inner
+ends without a Metal1 bus, because a bus couples to the straps along
+the whole bar, and the silicided bar adds only about 0.4 kOhm to its
+far end. The other node reaches its bar on the short channel track, as
+before. This halved the wiring (16.8 fF at commit 24c4278, with the
+bars 0.10 um from their capacitors), but sampler_trim at slow_cold
+still gave about 1.75 mV a code against about 2.2 mV on the schematic,
+so the unit capacitor's length was raised from 0.32 um to 0.44 um in
+both views. The outline and the pins are unchanged.
+
+The table gives the capacitance-only extraction of the StrongARM leaf
+at each commit, in fF.
+
+.. list-table:: Wiring on the StrongARM's nodes, extracted layout
+   :header-rows: 1
+
+   * - Net
+     - 5a0a178
+     - bb5000b
+     - 5790918
+   * - di_p, all wiring
+     - 34.52
+     - 17.75
+     - 17.66
+   * - di_n, all wiring
+     - 34.45
+     - 17.67
+     - 17.59
+   * - di_p to di_n
+     - 4.83
+     - 3.41
+     - 3.37
+   * - outp, outn
+     - 1.71, 1.72
+     - 1.71, 1.72
+     - 1.73, 1.74
+   * - inp, inn
+     - 0.57, 0.57
+     - 0.57, 0.57
+     - 0.57, 0.57
+
+The bench's threshold search did not finish on the extracted StrongARM.
+The run of commit 5a0a178 ran out of its 350 decision cycles with
+samplers 0 and 2 still at their first codes, and in the run of commit
+5790918 sampler 2 found no code after code 32 in 256 cycles and sampler
+0 none after code 8 in 154, so it was stopped at cycle 270. The run of
+commit bb5000b was stopped at cycle 103 to free the machine. The figures
+below are taken from the codes that were found, with the shifts from
+codes 0 and 32 as the bench takes them, so the largest step covers only
+the steps between codes found. The run of commit 5a0a178 found neither
+code 0 nor code 32, so its thresholds are given instead (those codes
+lay within 0.75 mV of zero in the later runs).
+
+.. list-table:: sampler_trim at slow_cold, extracted StrongARM
+   :header-rows: 1
+
+   * - Commit
+     - Codes found
+     - Mean transfer
+     - Range up
+     - Range down
+     - Largest step found
+   * - 5a0a178
+     - 13 of 64
+     - 1.3 to 1.4 mV a code
+     - 34.6 mV at code 57 (threshold)
+     - 20.5 mV at code 16 (threshold)
+     - 1.9 mV
+   * - bb5000b
+     - 35 of 64
+     - 1.72 to 1.75 mV a code
+     - 42.0 mV at code 56
+     - 41.4 mV at code 24
+     - 2.03 mV
+   * - 5790918
+     - 44 of 64
+     - 2.20 to 2.25 mV a code
+     - 69.8 mV
+     - 68.3 mV
+     - 2.65 mV
+
+At slow_hot and typ the runs of commit 5790918 finished on all 64
+codes. The largest step is 3.65 mV at both, against 3.65 mV (slow_hot)
+and 3.40 mV (typ) on the schematic with the shorter unit. The range is
+97.0 mV up and 96.5 mV down at slow_hot and 95.3 mV and 95.7 mV at
+typ, with no reversal. The crossed corners, where the schematic already
+stepped 4.65 mV, were not run.
