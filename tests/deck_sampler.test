@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# deck_sampler.test  Known-answer tests of the sampler bench deck
+# deck_sampler.test  Known-answer tests of the sampler and decision decks
 # ------------------------------------------------------------------
 
 package require tcltest 2
@@ -29,12 +29,17 @@ set defaults {
     sa_flip_from -2  sa_flip_to -1  sa_stuck_high 0
     amp_gain 1  amp_offset 0  amp_swing 1  amp_level 0.6  amp_load 1meg
     fol_gain 1  fol_level 0.6
-    cap_stuck_r 0  cap_stopped_f 0
+    cap_stuck_r 0  cap_stopped_f 0  cap_dead_r 0
+    cap_lag_rise_r 1p  cap_lag_fall_r 1p  cap_lag_rise_f 1p  cap_lag_fall_f 1p
 }
 
 # Each case runs once, on first use
 set results [dict create]
 proc case_run {name settings} {
+    case_deck $name $settings benches/sampler.sp
+}
+
+proc case_deck {name settings deck} {
     global results defaults stand_ins
     if {![dict exists $results $name]} {
         set stubs ""
@@ -43,7 +48,7 @@ proc case_run {name settings} {
         }
         append stubs [read_text [file join $stand_ins leaves.spice]]
         append stubs [read_text [file join $stand_ins capture.spice]]
-        dict set results $name [deck::run sampler_$name benches/sampler.sp $stubs \
+        dict set results $name [deck::run [file rootname [file tail $deck]]_$name $deck $stubs \
             -keep {benches/sources.spice}]
     }
     dict get $results $name
@@ -145,5 +150,81 @@ test sampler-4 {a stopped F clock stops the deck} -body {
         [dict exists [dict get $result figures] offset_trimmed_mv] \
         [dict exists [dict get $result figures] offset_untrimmed_mv]
 } -result {1 0 0}
+
+# ------------------------------------------------------------------
+# Decision delay
+# ------------------------------------------------------------------
+
+# The decision bench runs the same stand-ins at trim code 0.
+proc decision_run {name settings} {
+    case_deck $name $settings benches/decision.sp
+}
+
+# The stand-in decides on its input at the end of a window that closes
+# when its clock, through 10 kohm and 5 fF, crosses mid-supply, 34.7 ps
+# after the clock. Its comparison reaches the decision through a lag of
+# lag times ln 2, so the data may cross that much earlier. Offsets of
+# 0.1 mV move a crossing by 0.05 ps at the pad's 2 mV/ps. The lag is
+# integrated by the simulator to within about 3 ps.
+set window_ps 34.66
+proc expected_delay {lag_ps} {
+    global window_ps
+    expr {$window_ps - $lag_ps * log(2)}
+}
+
+proc delay_mismatches {result lags} {
+    set problems {}
+    set worst -Inf
+    foreach {name lag} $lags {
+        set expected [expected_delay $lag]
+        set worst [expr {max($worst, $expected)}]
+        set found [deck::figure $result decision_delay_${name}_ps]
+        if {abs($found - $expected) > 3.0} {
+            lappend problems "$name [format %.2f $found] ps, expected [format %.2f $expected]"
+        }
+    }
+    set found [deck::figure $result decision_delay_ps]
+    if {abs($found - $worst) > 3.0} {
+        lappend problems "worst [format %.2f $found] ps, expected [format %.2f $worst]"
+    }
+    return $problems
+}
+
+set small_residuals {
+    cap_offset_r  0.1e-3 cap_step_r 2.5e-3
+    cap_offset_f -0.1e-3 cap_step_f 2.5e-3
+}
+
+# Lags are negative delays here: each lag sets how much earlier than
+# the window's end the data must cross.
+set r_rise_latest {r_rise 5  r_fall 30 f_rise 20 f_fall 40}
+test sampler-5 {decision delay of each sampler and edge, the latest on R rising} -body {
+    set lags [dict create cap_lag_rise_r 5p cap_lag_fall_r 30p cap_lag_rise_f 20p cap_lag_fall_f 40p]
+    delay_mismatches [decision_run r_rise_latest [dict merge $small_residuals $lags]] $r_rise_latest
+} -result {}
+
+set f_fall_latest {r_rise 30 r_fall 20 f_rise 40 f_fall 5}
+test sampler-6 {decision delay, the latest on F falling, lags swapped} -body {
+    set lags [dict create cap_lag_rise_r 30p cap_lag_fall_r 20p cap_lag_rise_f 40p cap_lag_fall_f 5p]
+    delay_mismatches [decision_run f_fall_latest [dict merge $small_residuals $lags]] $f_fall_latest
+} -result {}
+
+test sampler-7 {a decision stuck at 1 never flips and prints no delay} -body {
+    set result [decision_run stuck_decision [dict merge $small_residuals {cap_stuck_r 1}]]
+    list [deck::failed $result] [dict exists [dict get $result figures] decision_delay_ps] \
+        [regexp {did not flip} [dict get $result log]]
+} -result {1 0 1}
+
+test sampler-8 {no data crossing at R's input stops the deck} -body {
+    set result [decision_run dead_r [dict merge $small_residuals {cap_dead_r 1}]]
+    list [expr {[dict get $result status] != 0}] \
+        [dict exists [dict get $result figures] decision_delay_ps] \
+        [regexp {no data crossing for trial} [dict get $result log]]
+} -result {1 0 1}
+
+test sampler-9 {a stopped F clock stops the decision deck} -body {
+    set result [decision_run stopped_f_decision [dict merge $small_residuals {cap_stopped_f 1}]]
+    list [deck::failed $result] [dict exists [dict get $result figures] decision_delay_ps]
+} -result {1 0}
 
 cleanupTests

@@ -93,13 +93,16 @@ bn  outn vss v = {fol_level} - {fol_gain} * v(inp, inn) / 2
 * plus raise_jump on the s = 1 codes from m = raise_jump_at on, less
 * lower_jump on the s = 0 codes from m = lower_jump_at on. It lies
 * hysteresis / 2 lower after a 1 than after a 0. Decisions taken between
-* flip_from and flip_to are inverted.
+* flip_from and flip_to are inverted. The comparison reaches the
+* decision through a lag of lag_rise (input rising through the
+* threshold) or lag_fall (falling) times ln 2, so the data may cross up
+* to the window's end less that lag and still be taken.
 .subckt strongarm inp inn clk outp outn t5 t4 t3 t2 t1 t0 vdd vss
 + offset={sa_offset} step={sa_step} sign_zero={sa_sign_zero}
 + raise_jump={sa_raise_jump} raise_jump_at={sa_raise_jump_at}
 + lower_jump={sa_lower_jump} lower_jump_at={sa_lower_jump_at}
 + hysteresis={sa_hysteresis} flip_from={sa_flip_from} flip_to={sa_flip_to}
-+ stuck_high={sa_stuck_high}
++ stuck_high={sa_stuck_high} lag_rise=0.1p lag_fall=0.1p
 
 * trim code
 bsign sign vss v = hi(v(t5, vss) - v(vdd, vss) / 2)
@@ -122,7 +125,12 @@ bwin   window vss v = hi(v(clk, vss) - v(vdd, vss) / 2) * hi(v(vdd, vss) / 2 - v
 * Outside the window the held decision regenerates to 0 or 1, so an
 * input exactly at the threshold still gives a whole decision.
 bflip  flip vss v = hi(1e9 * (time - {flip_from})) * hi(1e9 * ({flip_to} - time))
-braw   raw  vss v = sharp(v(inp, inn) - v(th, vss))
+bcmp   cmp  vss v = sharp(v(inp, inn) - v(th, vss))
+blag   vss lag I = 1f * (v(cmp, vss) - v(lag, vss))
++                / (v(cmp, vss) > v(lag, vss) ? {lag_rise} : {lag_fall})
+clag   lag vss 1f
+rlag   lag vss 1T
+braw   raw  vss v = sharp(v(lag, vss) - 0.5)
 bdec   dec  vss v = (1 - {stuck_high})
 +               * (v(raw, vss) * (1 - v(flip, vss)) + (1 - v(raw, vss)) * v(flip, vss))
 +               + {stuck_high}
