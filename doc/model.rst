@@ -253,6 +253,29 @@ times UI/128::
    python3 -m model eye --characterisation RUN/blocks/characterisation.json \
        --victim BITS --aggressor-a BITS --aggressor-b BITS --delay-a UI --delay-b UI
 
+3.8 Eyes at the sampler inputs
+------------------------------
+The lane also compares the eye at each sampler input (the difference of
+its follower's outputs) for the same bits. The waveform is built as at
+the pad from the sampler-input step responses of the three wires, and
+is folded from the victim's pad crossing plus the front end's delay to
+that half. The threshold is the sampler-side threshold at the trained
+reference code (Section 3.3), with no residual offset. Height and width
+are measured as at the pad, with 256 phases, and the centre is the
+middle phase of the widest open run, given against the centre of the pad
+eye found the same way at VDD/2. The command also prints each half's own
+width at 1e-12 from Section 3.4 (the open interval less the timing
+budget) at the trained strobe and reference codes::
+
+   python3 -m model sampler-eye --characterisation RUN/blocks/characterisation.json \
+       --victim BITS --aggressor-a BITS --aggressor-b BITS --delay-a UI --delay-b UI \
+       --vref-code N --strobe-code N --swap 0
+
+The lane places that 1e-12 eye about the transistor eye's centre at each
+sampler input and measures it from the sampler's decision, which comes
+the decision bench's delay after the clock's mid-supply crossing. The
+model itself still times each sampler from its clock pin.
+
 4 Budget
 ========
 

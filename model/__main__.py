@@ -206,6 +206,23 @@ def pad_eye(arguments):
     return 0
 
 
+def sampler_eye(arguments):
+    """The eye at both sampler inputs for a bit pattern, and each half's
+    width at 1e-12 at the trained codes."""
+    data = blocks.load(arguments.characterisation)
+    model = Slice(data)
+    thresholds = {half: float(model.threshold(half, arguments.vref_code, 0.0)) for half in ("r", "f")}
+    eyes = eye.sampler_eyes(data["steps"], bits(arguments.victim), bits(arguments.aggressor_a),
+                            bits(arguments.aggressor_b), arguments.delay_a, arguments.delay_b, thresholds)
+    widths = model.half_widths(arguments.vref_code, arguments.strobe_code, arguments.swap)
+    for half in ("r", "f"):
+        print(f"model_sampler_{half}_height_mv = {eyes[half]['height'] * 1e3:.1f}")
+        print(f"model_sampler_{half}_width_ps = {eyes[half]['width'] * 1e12:.1f}")
+        print(f"model_sampler_{half}_centre_ps = {eyes[half]['centre'] * 1e12:.1f}")
+        print(f"model_pda_width_{half}_ps = {widths[half] * 1e12:.1f}")
+    return 0
+
+
 def delay(arguments):
     """Longer of the two halves' strobe delays at a code, as paired by
     the bench, for sizing the drift runs."""
@@ -246,6 +263,18 @@ def main():
     command.add_argument("--delay-a", type=float, default=0.0, help="UI")
     command.add_argument("--delay-b", type=float, default=0.0, help="UI")
     command.set_defaults(run=pad_eye)
+
+    command = commands.add_parser("sampler-eye", help="eyes at both sampler inputs for a bit pattern")
+    command.add_argument("--characterisation", required=True)
+    command.add_argument("--victim", required=True)
+    command.add_argument("--aggressor-a", required=True)
+    command.add_argument("--aggressor-b", required=True)
+    command.add_argument("--delay-a", type=float, default=0.0, help="UI")
+    command.add_argument("--delay-b", type=float, default=0.0, help="UI")
+    command.add_argument("--vref-code", type=int, required=True)
+    command.add_argument("--strobe-code", type=int, required=True)
+    command.add_argument("--swap", type=int, default=0)
+    command.set_defaults(run=sampler_eye)
 
     command = commands.add_parser("delay", help="strobe delay at a code, for sizing runs")
     command.add_argument("--characterisation", required=True)

@@ -157,6 +157,16 @@ class Slice:
         gap = self.sampling_time("r", code, swap) - self.sampling_time("f", code, swap)
         return (gap + self.ui / 2) % self.ui - self.ui / 2
 
+    def half_widths(self, vref_code, strobe_code, swap=0):
+        """Each half's own width at 1e-12, as eye() takes it, in seconds."""
+        spread = budget.threshold_error(self.front.ladder_step * self.ladder_scale)
+        loss = sum(budget.timing_items(self.half_skew(strobe_code, swap)).values())
+        widths = {}
+        for half in ("r", "f"):
+            interval = self.interval(half, vref_code, 0.0, spread)
+            widths[half] = -np.inf if interval is None else interval[1] - interval[0] - loss
+        return widths
+
     def eye(self, vref_code, strobe_code, swap=0):
         """Width at 1e-12 common to all bits, and the margin of the
         strobe at strobe_code to the nearer edge, both in seconds."""

@@ -434,6 +434,132 @@ def test_pad_eye_height_and_width():
 
 
 # ------------------------------------------------------------------
+# Eyes at the sampler inputs
+# ------------------------------------------------------------------
+RAMP = 400e-12
+PAD_DELAY = 300e-12
+
+
+def ramp_steps(delays, swings):
+    """Victim steps that ramp linearly over RAMP from delays[node] after
+    the driver edge, swinging swings[node] about the node's middle (the
+    pad from 0 to 1 V); the aggressors couple nothing."""
+    count = int(round(8 * budget.UI / STEP))
+    grid = np.arange(count) * STEP - blocks.LEAD
+    wires = {"v": {}, "a": {}, "b": {}}
+    for node, delay in delays.items():
+        low = 0.0 if node == "pad" else -swings[node] / 2
+        rise = low + swings[node] * np.clip((grid - delay) / RAMP, 0, 1)
+        wires["v"][node] = {"rise": rise.tolist(), "fall": (2 * low + swings[node] - rise).tolist()}
+        for wire in ("a", "b"):
+            wires[wire][node] = {"rise": [0.0] * count, "fall": [0.0] * count}
+    wires["v"]["pad_delay_rise"] = delays["pad"] + RAMP / 2
+    for half in ("r", "f"):
+        wires["v"][f"front_delay_{half}_rise"] = delays[half] - delays["pad"]
+    return {"step": STEP, "lead": blocks.LEAD, "vdd_tx": 1.0, "wires": wires}
+
+
+def test_sampler_eye_known_answers():
+    # Crossings at mid-ramp, so each eye is open at every phase but the
+    # crossing's, and its centre lies half a UI from it. R lags the pad
+    # by 150 ps and F by 180 ps.
+    ui = budget.UI
+    bins = 2 * eye.WIDTH_BINS
+    steps = ramp_steps({"pad": PAD_DELAY, "r": PAD_DELAY + 150e-12, "f": PAD_DELAY + 180e-12},
+                       {"pad": 1.0, "r": 0.8, "f": 0.6})
+    pattern = [0, 1, 1, 0, 1, 0, 0, 1] * 6
+    quiet = [0] * len(pattern)
+    eyes = eye.sampler_eyes(steps, pattern, quiet, quiet, 0.0, 0.0, {"r": 0.0, "f": 0.0})
+    assert abs(eyes["r"]["centre"] - 150e-12) <= ui / bins, eyes["r"]
+    assert abs(eyes["f"]["centre"] - 180e-12) <= ui / bins, eyes["f"]
+    assert abs(eyes["r"]["height"] - 0.8) < 1e-6 and abs(eyes["f"]["height"] - 0.6) < 1e-6, eyes
+    for half in ("r", "f"):
+        assert abs(eyes[half]["width"] - (ui - ui / bins)) < 1e-15, eyes[half]
+
+    # R's threshold a quarter of its swing up: a 1 opens a quarter RAMP
+    # after its rise's middle and shuts a quarter RAMP before its fall's,
+    # so the eye is UI - RAMP / 2 wide about the same centre. F's a
+    # quarter down shuts its 0s alike.
+    eyes = eye.sampler_eyes(steps, pattern, quiet, quiet, 0.0, 0.0, {"r": 0.2, "f": -0.15})
+    for half, lag in (("r", 150e-12), ("f", 180e-12)):
+        assert abs(eyes[half]["width"] - (ui - 0.5 * RAMP)) <= ui / bins, eyes[half]
+        assert abs(eyes[half]["centre"] - lag) <= ui / bins, eyes[half]
+
+
+def test_sampler_eye_halves_in_both_orders():
+    # F ahead of R and wider apart than before, halves' figures kept apart
+    steps = ramp_steps({"pad": PAD_DELAY, "r": PAD_DELAY + 240e-12, "f": PAD_DELAY + 90e-12},
+                       {"pad": 1.0, "r": 0.5, "f": 0.9})
+    pattern = [0, 1, 1, 0, 1, 0, 0, 1] * 6
+    quiet = [0] * len(pattern)
+    eyes = eye.sampler_eyes(steps, pattern, quiet, quiet, 0.0, 0.0, {"r": 0.0, "f": 0.0})
+    step = budget.UI / (2 * eye.WIDTH_BINS)
+    assert abs(eyes["r"]["centre"] - 240e-12) <= step and abs(eyes["f"]["centre"] - 90e-12) <= step, eyes
+    assert abs(eyes["r"]["height"] - 0.5) < 1e-6 and abs(eyes["f"]["height"] - 0.9) < 1e-6, eyes
+
+
+def test_sampler_eye_shut_and_garbled():
+    steps = ramp_steps({"pad": PAD_DELAY, "r": PAD_DELAY + 150e-12, "f": PAD_DELAY + 180e-12},
+                       {"pad": 1.0, "r": 0.8, "f": 0.6})
+    pattern = [0, 1, 1, 0, 1, 0, 0, 1] * 6
+    quiet = [0] * len(pattern)
+    # threshold above every 1 at F
+    assert raises(InputError, eye.sampler_eyes, steps, pattern, quiet, quiet, 0.0, 0.0,
+                  {"r": 0.0, "f": 0.5})
+    assert raises(InputError, eye.sampler_eyes, steps, [], quiet, quiet, 0.0, 0.0, {"r": 0.0, "f": 0.0})
+    assert raises(InputError, eye.sampler_eyes, steps, [0, 2] * 24, quiet, quiet, 0.0, 0.0,
+                  {"r": 0.0, "f": 0.0})
+    # too few bits of each kind to fold
+    assert raises(InputError, eye.sampler_eyes, steps, [0, 1] * 4, [0] * 8, [0] * 8, 0.0, 0.0,
+                  {"r": 0.0, "f": 0.0})
+
+
+def test_folded_delay():
+    ui = budget.UI
+    assert abs(eye.folded(100e-12, ui) - 100e-12) < 1e-18
+    assert abs(eye.folded(-100e-12, ui) + 100e-12) < 1e-18
+    assert abs(eye.folded(ui + 50e-12, ui) - 50e-12) < 1e-18
+    assert abs(eye.folded(ui - 50e-12, ui) + 50e-12) < 1e-18
+
+
+class HalfWidths:
+    """The parts of a Slice that half_widths reads: each half's open
+    interval and a fixed half-to-half skew."""
+    ui = budget.UI
+    ladder_scale = 1.0
+
+    def __init__(self, intervals, skew=0.0):
+        self.intervals = intervals
+        self.skew = skew
+        self.front = type("Front", (), {"ladder_step": 20e-3})()
+
+    def half_skew(self, code, swap=0):
+        return self.skew
+
+    def interval(self, half, vref_code, residual, spread=0.0):
+        return self.intervals[half]
+
+
+def test_half_widths():
+    from model.slice import Slice
+    loss = sum(budget.timing_items(0.0).values())
+    model = HalfWidths({"r": (100e-12, 600e-12), "f": (150e-12, 550e-12)})
+    widths = Slice.half_widths(model, 16, 60)
+    assert abs(widths["r"] - (500e-12 - loss)) < 1e-18, widths
+    assert abs(widths["f"] - (400e-12 - loss)) < 1e-18, widths
+    # halves the other way round
+    widths = Slice.half_widths(HalfWidths({"r": (150e-12, 550e-12), "f": (100e-12, 600e-12)}), 16, 60)
+    assert widths["r"] < widths["f"], widths
+    # a measured skew above the limit costs its excess on both halves
+    skewed = Slice.half_widths(HalfWidths({"r": (100e-12, 600e-12), "f": (150e-12, 550e-12)},
+                                          skew=35e-12), 16, 60)
+    assert abs(skewed["r"] - (500e-12 - loss - 15e-12)) < 1e-18, skewed
+    # a shut half
+    shut = Slice.half_widths(HalfWidths({"r": None, "f": (150e-12, 550e-12)}), 16, 60)
+    assert shut["r"] == -np.inf
+
+
+# ------------------------------------------------------------------
 # Retraining
 # ------------------------------------------------------------------
 class Line:
