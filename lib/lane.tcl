@@ -283,3 +283,83 @@ proc lane::code_bits {code width} {
     }
     return $bits
 }
+
+# ------------------------------------------------------------------
+# Eye centre and the sampler's decision
+# ------------------------------------------------------------------
+# Middle of the open run that measure::eye_width found, from the t0
+# and bin count it was given
+proc lane::eye_centre {t0 opening ui bins} {
+    foreach name {width start} {
+        if {![dict exists $opening $name] || ![string is double -strict [dict get $opening $name]]} {
+            error "lane::eye_centre: the opening has no $name"
+        }
+    }
+    set width [dict get $opening width]
+    if {$width <= 0} {
+        error "lane::eye_centre: the eye is shut"
+    }
+    expr {$t0 + [dict get $opening start] + ($width - $ui / $bins) / 2.0}
+}
+
+# Decision delays from a sampler bench log: the four
+# decision_delay_<half>_<edge>_ps lines, in seconds. A missing,
+# repeated or unreadable line fails.
+proc lane::decision_delays {text} {
+    set delays [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*decision_delay_([rf])_(rise|fall)_ps\s*=\s*(\S+)\s*$} $line -> half edge value]} {
+            if {![string is double -strict $value]} {
+                error "lane::decision_delays: $half $edge reads \"$value\""
+            }
+            if {[dict exists $delays $half $edge]} {
+                error "lane::decision_delays: $half $edge given twice"
+            }
+            dict set delays $half $edge [expr {$value * 1e-12}]
+        }
+    }
+    foreach half {r f} {
+        foreach edge {rise fall} {
+            if {![dict exists $delays $half $edge]} {
+                error "lane::decision_delays: no decision delay for $half $edge"
+            }
+        }
+    }
+    return $delays
+}
+
+# Margin of a sampler's decision inside an eye of the given width
+# placed about centre. The decision comes the delay after the clock,
+# earliest for the edge with the shorter delay and latest for the
+# other; the earliest is held against the eye's opening and the latest
+# against its closing. Times may be phases, folded to the centre's UI.
+proc lane::decision_margin {centre width clock early late ui} {
+    foreach name {centre width clock early late ui} {
+        if {![string is double -strict [set $name]]} {
+            error "lane::decision_margin: $name is not a number: \"[set $name]\""
+        }
+    }
+    if {$width <= 0} {
+        error "lane::decision_margin: the eye is shut"
+    }
+    if {$late < $early} {
+        error "lane::decision_margin: late delay precedes early delay"
+    }
+    set first [lane::phase_error $centre [expr {$clock + $early}] $ui]
+    set last  [lane::phase_error $centre [expr {$clock + $late}] $ui]
+    expr {min($width / 2.0 + $first, $width / 2.0 - $last)}
+}
+
+# Difference of a model figure from the transistors', in percent of
+# the transistors'
+proc lane::error_pct {model transistor} {
+    foreach name {model transistor} {
+        if {![string is double -strict [set $name]]} {
+            error "lane::error_pct: $name is not a number: \"[set $name]\""
+        }
+    }
+    if {$transistor <= 0} {
+        error "lane::error_pct: the transistor figure must be positive, got $transistor"
+    }
+    expr {100.0 * abs($model - $transistor) / $transistor}
+}

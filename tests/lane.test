@@ -193,4 +193,72 @@ test code_bits-1 {most significant bit first} -body {
     list [lane::code_bits 6 3] [lane::code_bits 37 6]
 } -result {{1 1 0} {1 0 0 1 0 1}}
 
+# ------------------------------------------------------------------
+# Eye centre and the sampler's decision
+# ------------------------------------------------------------------
+test eye-centre-1 {middle of the open run} -body {
+    # 100 open phases of 256 from phase 20: phases 20 to 119, middle 69.5
+    set opening [dict create width [expr {100 * 833e-12 / 256}] start [expr {20 * 833e-12 / 256}]]
+    near [lane::eye_centre 1e-9 $opening 833e-12 256] [expr {1e-9 + 69.5 * 833e-12 / 256}] 1e-18
+} -result 1
+
+test eye-centre-2 {a shut eye or a missing start fails} -body {
+    list [catch {lane::eye_centre 0 {width 0 start 0} 833e-12 256}] \
+         [catch {lane::eye_centre 0 {width 1e-10} 833e-12 256}]
+} -result {1 1}
+
+set sampler_log {
+half R: code 33, threshold -2.1 mV at code 0, 0.2 mV trimmed
+decision_delay_r_rise_ps = 121.5
+decision_delay_r_fall_ps = 98.25
+decision_delay_f_rise_ps = 130
+decision_delay_f_fall_ps = 101.75
+decision_delay_ps = 130
+}
+
+test decision-delays-1 {each half and edge read apart, in seconds} -body {
+    set delays [lane::decision_delays $sampler_log]
+    list [near [dict get $delays r rise] 121.5e-12 1e-18] [near [dict get $delays r fall] 98.25e-12 1e-18] \
+         [near [dict get $delays f rise] 130e-12 1e-18] [near [dict get $delays f fall] 101.75e-12 1e-18]
+} -result {1 1 1 1}
+
+test decision-delays-2 {a missing, failed or repeated line fails} -body {
+    list [catch {lane::decision_delays [string map {decision_delay_f_fall_ps other_ps} $sampler_log]} missing] \
+         [catch {lane::decision_delays [string map {"= 98.25" "= failed"} $sampler_log]} failed] \
+         [catch {lane::decision_delays "$sampler_log\ndecision_delay_r_rise_ps = 1\n"} repeated] \
+         $missing
+} -result {1 1 1 {lane::decision_delays: no decision delay for f fall}}
+
+# An eye 400 ps wide about 1000 ps, clock 60 ps before its centre,
+# decisions 100 ps (one edge) and 170 ps (the other) after the clock:
+# 200 + 40 = 240 ps to the opening and 200 - 110 = 90 ps to the
+# closing.
+test decision-margin-1 {latest decision against the closing edge} -body {
+    near [lane::decision_margin 1000e-12 400e-12 940e-12 100e-12 170e-12 833e-12] 90e-12 1e-18
+} -result 1
+
+test decision-margin-2 {earliest decision against the opening edge} -body {
+    # clock 300 ps early: 200 - 200 = 0 to the opening, 200 + 130 to the closing
+    near [lane::decision_margin 1000e-12 400e-12 700e-12 100e-12 170e-12 833e-12] 0.0 1e-18
+} -result 1
+
+test decision-margin-3 {phases a UI apart give the same margin} -body {
+    near [lane::decision_margin 1000e-12 400e-12 [expr {940e-12 + 2 * 833e-12}] 100e-12 170e-12 833e-12] \
+        90e-12 1e-18
+} -result 1
+
+test decision-margin-4 {delays in the wrong order, a shut eye or garbage fail} -body {
+    list [catch {lane::decision_margin 1000e-12 400e-12 940e-12 170e-12 100e-12 833e-12}] \
+         [catch {lane::decision_margin 1000e-12 0 940e-12 100e-12 170e-12 833e-12}] \
+         [catch {lane::decision_margin 1000e-12 400e-12 none 100e-12 170e-12 833e-12}]
+} -result {1 1 1}
+
+test error-pct-1 {model above and below the transistors} -body {
+    list [near [lane::error_pct 110.0 100.0] 10.0 1e-9] [near [lane::error_pct 80.0 100.0] 20.0 1e-9]
+} -result {1 1}
+
+test error-pct-2 {a transistor figure of zero or garbage fails} -body {
+    list [catch {lane::error_pct 1.0 0.0}] [catch {lane::error_pct x 1.0}]
+} -result {1 1}
+
 cleanupTests
