@@ -107,6 +107,40 @@ model::spiceinit $workdir
 cd $workdir
 
 # ------------------------------------------------------------------
+# Decision delay at this corner
+# ------------------------------------------------------------------
+# The decision bench's deck runs here in its own folder, on the
+# corner's header and netlist.
+proc decision_deck {folder} {
+    global root header netlist
+    set handle [open [file join $root benches decision.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> file]} {
+            set line ".include [file join $root $file]"
+        }
+        append deck $line \n
+    }
+    file mkdir $folder
+    model::spiceinit $folder
+    set path [file join $folder decision.sp]
+    write_file $path $deck
+    return $path
+}
+
+puts stderr "lane: decision delay at $corner"
+set decision_path [decision_deck [file join $workdir decision]]
+run_ngspice $decision_path
+set handle [open [file rootname $decision_path].log]
+set decision_log [read $handle]
+close $handle
+if {[catch {lane::decision_delays $decision_log} delays]} {
+    fail $delays
+}
+
+# ------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------
 proc serial_bits {count offset} {
@@ -394,7 +428,30 @@ foreach half_name {r f} clock_column {ck_r ckb_f} {
         fail "too few edges at sampler $half_name"
     }
     set centre [expr {[lane::circular_mean $crossings $ui] + $ui / 2}]
-    set miss($half_name) [lane::phase_error $centre [lane::circular_mean $clock $ui] $ui]
+    set clock_phase($half_name) [lane::circular_mean $clock $ui]
+    set miss($half_name) [lane::phase_error $centre $clock_phase($half_name) $ui]
+    set sampler($half_name) $diff
+    set mean_centre($half_name) $centre
+}
+
+# eyes at both sampler inputs, for the same bits as the pad's
+# Each is folded from the pad's eye start moved by the front end's
+# delay, and its centre is the middle of its open run at the threshold,
+# as the model takes it.
+set centre_bins 256
+set opening [measure::eye_width $time $pad(v) $ui $eye_start $eye_bits $half $centre_bins]
+if {[catch {lane::eye_centre $eye_start $opening $ui $centre_bins} pad_centre]} {
+    fail "pad eye: $pad_centre"
+}
+foreach half_name {r f} {
+    set start_at [expr {$eye_start + [lane::phase_error $t_centre $mean_centre($half_name) $ui]}]
+    set eye_at($half_name) [measure::eye_height $time $sampler($half_name) $ui $start_at $eye_bits]
+    set opening [measure::eye_width $time $sampler($half_name) $ui $start_at $eye_bits 0.0 $centre_bins]
+    if {[catch {lane::eye_centre $start_at $opening $ui $centre_bins} open_centre($half_name)]} {
+        fail "sampler $half_name eye: $open_centre($half_name)"
+    }
+    set width_at($half_name) [dict get $opening width]
+    set centre_at($half_name) [lane::phase_error $pad_centre $open_centre($half_name) $ui]
 }
 
 # energy over the compared bits
@@ -436,6 +493,44 @@ if {$height_mv <= 0 || $width_ps <= 0} {
 set height_error [expr {100.0 * abs([dict get $predicted eye_height_mv] - $height_mv) / $height_mv}]
 set width_error  [expr {100.0 * abs([dict get $predicted eye_width_ps] - $width_ps) / $width_ps}]
 
+# eyes at the sampler inputs, and the model's 1e-12 eye of each half
+# placed about the transistor eye's centre and held against the
+# sampler's decision at the trained code
+if {[catch {model::python sampler-eye --characterisation [dict get $model characterisation] \
+        --victim $victim_bits --aggressor-a $aggressor_bits(a) --aggressor-b $aggressor_bits(b) \
+        --delay-a $aggressor_delay(a) --delay-b $aggressor_delay(b) \
+        --vref-code $vref_code --strobe-code $strobe_code --swap $swap} output]
+        || [catch {model::figures_of $output} sampler_model]} {
+    fail "model sampler eye prediction failed: $output"
+}
+set sampler_height_error 0.0
+set sampler_width_error 0.0
+set lane_margin Inf
+foreach half_name {r f} {
+    set height_at($half_name) [expr {[dict get $eye_at($half_name) height] * 1e3}]
+    if {[catch {
+        set error_h [lane::error_pct [dict get $sampler_model model_sampler_${half_name}_height_mv] $height_at($half_name)]
+        set error_w [lane::error_pct [dict get $sampler_model model_sampler_${half_name}_width_ps] \
+                         [expr {$width_at($half_name) * 1e12}]]
+    } message]} {
+        fail "sampler $half_name eye comparison: $message"
+    }
+    set sampler_height_error [expr {max($sampler_height_error, $error_h)}]
+    set sampler_width_error  [expr {max($sampler_width_error, $error_w)}]
+
+    set early [expr {min([dict get $delays $half_name rise], [dict get $delays $half_name fall])}]
+    set late  [expr {max([dict get $delays $half_name rise], [dict get $delays $half_name fall])}]
+    set pda_width [expr {[dict get $sampler_model model_pda_width_${half_name}_ps] * 1e-12}]
+    set clock_at($half_name) [lane::phase_error $open_centre($half_name) $clock_phase($half_name) $ui]
+    set decision_at($half_name) [lane::phase_error $open_centre($half_name) \
+                                     [expr {$clock_phase($half_name) + $late}] $ui]
+    if {[catch {lane::decision_margin $open_centre($half_name) $pda_width $clock_phase($half_name) \
+            $early $late $ui} margin($half_name)]} {
+        fail "sampler $half_name decision margin: $margin($half_name)"
+    }
+    set lane_margin [expr {min($lane_margin, $margin($half_name))}]
+}
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
@@ -458,6 +553,27 @@ puts [format "model_eye_height_mv = %.1f" [dict get $predicted eye_height_mv]]
 puts [format "model_eye_width_ps = %.1f" [dict get $predicted eye_width_ps]]
 puts [format "model_height_error_pct = %.2f" $height_error]
 puts [format "model_width_error_pct = %.2f" $width_error]
+foreach half_name {r f} {
+    foreach edge {rise fall} {
+        puts [format "decision_delay_%s_%s_ps = %.1f" $half_name $edge [expr {[dict get $delays $half_name $edge] * 1e12}]]
+    }
+}
+foreach half_name {r f} {
+    puts [format "sampler_%s_height_mv = %.1f" $half_name $height_at($half_name)]
+    puts [format "sampler_%s_width_ps = %.1f" $half_name [expr {$width_at($half_name) * 1e12}]]
+    puts [format "sampler_%s_centre_ps = %.1f" $half_name [expr {$centre_at($half_name) * 1e12}]]
+    foreach name {height_mv width_ps centre_ps} {
+        set key model_sampler_${half_name}_$name
+        puts "$key = [dict get $sampler_model $key]"
+    }
+    puts "model_pda_width_${half_name}_ps = [dict get $sampler_model model_pda_width_${half_name}_ps]"
+    puts [format "sampler_clock_%s_ps = %.1f" $half_name [expr {$clock_at($half_name) * 1e12}]]
+    puts [format "sampler_decision_%s_ps = %.1f" $half_name [expr {$decision_at($half_name) * 1e12}]]
+    puts [format "strobe_margin_lane_%s_ui = %.4f" $half_name [expr {$margin($half_name) / $ui}]]
+}
+puts [format "model_sampler_height_error_pct = %.2f" $sampler_height_error]
+puts [format "model_sampler_width_error_pct = %.2f" $sampler_width_error]
+puts [format "strobe_margin_lane_ui = %.4f" [expr {$lane_margin / $ui}]]
 puts [format "energy_pj_per_bit = %.3f" [expr {$per_bit * 1e12}]]
 foreach name {tx rx stb} {
     puts [format "energy_%s_pj = %.2f" $name [expr {$energy($name) * 1e12}]]
