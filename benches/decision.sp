@@ -111,7 +111,8 @@ let first_threshold = supply_level / 2
 * count of bisection steps, until its decision flips. Both samplers
 * run at once, on alternate edges of one pad stream: R on rising
 * edges and F on falling ones, then, after one pad edge is left out,
-* R on falling edges and F on rising ones. A trial's offset is the
+* R on falling edges and F on rising ones, each direction after two
+* warm-up edges. A trial's offset is the
 * time of its pad edge's middle from the nominal clock edge. Each
 * trial edge is set 0.8 ns before its clock, and read 0.87 ns after
 * it from the SR latch, so a slow resolution near the flip still
@@ -138,7 +139,11 @@ if t_r0 lt 0
 end
 
 * bisection 0 R rising, 1 F falling, 2 F rising, 3 R falling
+* Each sampler's first two edges in each direction only set the pad's
+* history: at slow_cold a first edge from a long-settled level was
+* still taken 10 ps later than the edges that follow a UI after another.
 let trials    = 9
+let warm      = 2
 let lead      = 0.8e-9
 let early     = 0 * vector(4) - 0.25e-9
 let late      = 0 * vector(4) + 0.25e-9
@@ -182,19 +187,26 @@ while running eq 1
     let pending[slot] = -1
   end
 
-  * this sampler's next trial
+  * this sampler's next trial, or a warm-up edge that is not read
   let b = -1
-  if slot eq 0 and cycle le trials
+  let counted = 1
+  let r_start = trials + warm + 2
+  let f_start = trials + warm + 1
+  if slot eq 0 and cycle le trials + warm
     let b = 0
+    let counted = cycle gt warm
   end
-  if slot eq 0 and cycle ge trials + 2 and cycle le 2 * trials + 1
+  if slot eq 0 and cycle ge r_start and cycle lt r_start + trials + warm
     let b = 3
+    let counted = cycle ge r_start + warm
   end
-  if slot eq 1 and cycle le trials
+  if slot eq 1 and cycle le trials + warm
     let b = 1
+    let counted = cycle gt warm
   end
-  if slot eq 1 and cycle ge trials + 1 and cycle le 2 * trials
+  if slot eq 1 and cycle ge f_start and cycle lt f_start + trials + warm
     let b = 2
+    let counted = cycle ge f_start + warm
   end
   if b ge 0
     * The term's last edge must be over before it is folded into the
@@ -222,12 +234,14 @@ while running eq 1
       alter vswing_f dc = $&swing_now
       alter vedge_f dc = $&start_ns
     end
-    let pending[slot] = b
+    if counted
+      let pending[slot] = b
+    end
     let tried[slot] = offset
     let tried_at[slot] = cycle
   end
 
-  if slot eq 0 and cycle eq 2 * trials + 2
+  if slot eq 0 and cycle eq r_start + trials + warm
     let running = 0
   end
   if slot eq 1
