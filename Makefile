@@ -124,7 +124,7 @@ plots:
 CROSSED_BENCHES ?= channel tx driver_rout deser_start frontend divider_step sampler sampler_trim skew
 CROSSED_CORNERS ?= fast_hot_low slow_bcs fast_wcs
 
-crossed: netlist
+crossed: netlist layout
 	@for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
