@@ -212,23 +212,13 @@ if t_r0 lt 0
   quit 1
 end
 
-* Each half has a pad level of its own. The pad moves twice a cycle,
-* 0.45 ns after R's edge to F's level and 0.5 ns after F's edge to R's,
-* so each level settles for about 0.4 ns before its sampler's edge. The
-* half whose level is set has decided about 1.2 ns before, so its last
-* decision is known when its next level is chosen.
-let after_r = 0.45e-9
-let after_f = 0.5e-9
-let t_first = t_r0 + 0.75 * period
-delete all
-stop when time = $&t_first
-resume
-let t_f0 = -1
-meas tran t_f0 when v(stub_n)=$&threshold rise=1 td=$&t_r0
-if t_f0 lt t_r0 + 0.3 * period or t_f0 gt t_r0 + 0.7 * period
-  echo "F clock edge at $&t_f0, not near half a period after $&t_r0"
-  quit 1
-end
+* Sampler F fires about half a period after R, on the same pad level.
+* The pad moves 1.2 ns after R's edge, once R's decision is in its SR
+* latch and F is 0.3 ns past its edge; F's decision of the cycle before
+* is read from its latch just ahead of its own edge. R's decision is
+* therefore known when the next pad level is chosen, and F's one cycle
+* later.
+let aperture = 1.2e-9
 
 * pad-referred search settings
 let resolution     = 0.25e-3
@@ -290,206 +280,230 @@ let value      = 0 * vector(4)
 let width      = 0 * vector(4)
 let retried    = 0 * vector(4)
 
-* search state by cell, and the pad level and code in effect at each
-* sampler's next edge
-let magnitude = 0 * vector(2)
-let finished  = 0 * vector(2)
-let epoch     = 0 * vector(2)
-let probe     = 0 * vector(4)
-let probe_epoch = 0 * vector(4)
+* search state by cell
+let magnitude    = 0 * vector(2)
+let finished     = 0 * vector(2)
+let epoch        = 0 * vector(2)
+let probe_now    = 0 * vector(2)
+let probe_before = 0 * vector(2)
+let epoch_now    = 0 * vector(2)
+let epoch_before = 0 * vector(2)
 
 let out_of_range = 0
 let unresolved = 0
+let early = 0
 let abandoned = 0
-let cycle = 1
-let h = 1
+let cycle = 0
 let running = 1
 while running eq 1
-  * F's stop then R's; each reads its half's latch and sets its level
-  let t_next = t_r0 + cycle * period + after_r
-  if h eq 0
-    let t_next = t_f0 + cycle * period + after_f
-  end
+  let t_next = t_r0 + cycle * period + aperture
   delete all
   stop when time = $&t_next
   resume
   let last = length(time) - 1
 
+  * F's clock edge, once
+  if cycle eq 0
+    let t_f0 = -1
+    meas tran t_f0 when v(stub_n)=$&threshold rise=1 td=$&t_r0
+    if t_f0 lt t_r0 + 0.3 * period or t_f0 gt t_r0 + 0.7 * period
+      echo "F clock edge at $&t_f0, not near half a period after $&t_r0"
+      quit 1
+    end
+    let f_read = t_f0 - t_r0 - 0.1e-9
+  end
+  let t_f = t_next - aperture + f_read
+  let last_f = last
+  while last_f gt 0 and time[last_f] gt t_f
+    let last_f = last_f - 1
+  end
+
   let c = 0
   while c lt 2
-    let s = 2 * c + h
-    if s eq 0
-      let level = v($hold_r0)[last]
-    end
-    if s eq 1
-      let level = v($hold_f0)[last]
-    end
-    if s eq 2
-      let level = v($hold_r1)[last]
-    end
-    if s eq 3
-      let level = v($hold_f1)[last]
-    end
-    let q = level gt threshold
-    let p = probe[s]
+    let h = 0
+    while h lt 2
+      let s = 2 * c + h
 
-    * Decisions count from the fourth cycle on: the first ones follow
-    * the operating point, where the samplers have not yet settled to
-    * their running state. A decision taken on the code before counts
-    * only as the history of the next.
-    let counted = 1
-    if cycle lt 3 or finished[c] eq 1 or done[s] eq 1 or probe_epoch[s] ne epoch[c]
-      let counted = 0
-    end
+      * R's decision on this cycle's pad, F's on the last cycle's
+      if s eq 0
+        let level = v($hold_r0)[last]
+      end
+      if s eq 1
+        let level = v($hold_f0)[last_f]
+      end
+      if s eq 2
+        let level = v($hold_r1)[last]
+      end
+      if s eq 3
+        let level = v($hold_f1)[last_f]
+      end
+      let q = level gt threshold
+      let p = probe_now[c]
+      let seen = epoch_now[c]
+      if h eq 1
+        let p = probe_before[c]
+        let seen = epoch_before[c]
+      end
 
-    * A latch still between logic levels leaves both this decision and
-    * the history of the next one unknown, so neither is used.
-    if last_sure[s] eq 0
-      let counted = 0
-    end
-    let last_sure[s] = 1
-    if abs(level - threshold) lt 0.4 * supply
-      let last_sure[s] = 0
-      if counted
-        let unresolved = unresolved + 1
+      * Decisions count from the fourth cycle on: the first ones follow
+      * the operating point, where the samplers have not yet settled to
+      * their running state. A decision taken on the code before counts
+      * only as the history of the next.
+      let counted = 1
+      if cycle lt 3 + h or finished[c] eq 1 or done[s] eq 1 or seen ne epoch[c]
         let counted = 0
       end
-    end
 
-    * ---------------- bracket the threshold just tested ----------------
-    if counted
-      if last_q[s] eq 0
-        if q eq 1 and (has_upper_high[s] eq 0 or p lt upper_high[s])
-          let upper_high[s] = p
-          let has_upper_high[s] = 1
-        end
-        if q eq 0 and (has_upper_low[s] eq 0 or p gt upper_low[s])
-          let upper_low[s] = p
-          let has_upper_low[s] = 1
-        end
-      else
-        if q eq 1 and (has_lower_high[s] eq 0 or p lt lower_high[s])
-          let lower_high[s] = p
-          let has_lower_high[s] = 1
-        end
-        if q eq 0 and (has_lower_low[s] eq 0 or p gt lower_low[s])
-          let lower_low[s] = p
-          let has_lower_low[s] = 1
+      * A latch still between logic levels leaves both this decision and
+      * the history of the next one unknown, so neither is used.
+      if last_sure[s] eq 0
+        let counted = 0
+      end
+      let last_sure[s] = 1
+      if abs(level - threshold) lt 0.4 * supply
+        let last_sure[s] = 0
+        if counted
+          let unresolved = unresolved + 1
+          let counted = 0
         end
       end
-      * a bracket turned inside out keeps only its newest end
-      if has_upper_low[s] and has_upper_high[s] and upper_low[s] ge upper_high[s]
-        if q eq 1
-          let has_upper_low[s] = 0
-        else
-          let has_upper_high[s] = 0
-        end
-      end
-      if has_lower_low[s] and has_lower_high[s] and lower_low[s] ge lower_high[s]
-        if q eq 1
-          let has_lower_low[s] = 0
-        else
-          let has_lower_high[s] = 0
-        end
-      end
-      let decisions[s] = decisions[s] + 1
-      let upper_done = has_upper_low[s] and has_upper_high[s] and upper_high[s] - upper_low[s] le 1.01 * resolution
-      let lower_done = has_lower_low[s] and has_lower_high[s] and lower_high[s] - lower_low[s] le 1.01 * resolution
 
-      * A band far from the last code's, as a stray decision leaves it,
-      * is searched once more from the middle just found.
-      let retry = 0
-      if upper_done and lower_done and has_previous[s] and retried[s] eq 0
-        let upper = (upper_low[s] + upper_high[s]) / 2
-        let lower = (lower_low[s] + lower_high[s]) / 2
-        if abs(upper - lower - hysteresis[s]) gt band_tolerance
-          let retry = 1
-          let retried[s] = 1
-          let predicted[s] = (upper + lower) / 2
-          let has_upper_low[s] = 0
-          let has_upper_high[s] = 0
-          let has_lower_low[s] = 0
-          let has_lower_high[s] = 0
-          let upper_widen[s] = resolution
-          let lower_widen[s] = resolution
-          let shown_band = 1000 * (upper - lower)
-          let shown_last = 1000 * hysteresis[s]
-          let code = 32 * c + magnitude[c]
-          echo "cell $&c half $&h, code $&code: band $&shown_band mV after $&shown_last mV, searched again"
+      * ---------------- bracket the threshold just tested --------------
+      if counted
+        if last_q[s] eq 0
+          if q eq 1 and (has_upper_high[s] eq 0 or p lt upper_high[s])
+            let upper_high[s] = p
+            let has_upper_high[s] = 1
+          end
+          if q eq 0 and (has_upper_low[s] eq 0 or p gt upper_low[s])
+            let upper_low[s] = p
+            let has_upper_low[s] = 1
+          end
+        else
+          if q eq 1 and (has_lower_high[s] eq 0 or p lt lower_high[s])
+            let lower_high[s] = p
+            let has_lower_high[s] = 1
+          end
+          if q eq 0 and (has_lower_low[s] eq 0 or p gt lower_low[s])
+            let lower_low[s] = p
+            let has_lower_low[s] = 1
+          end
+        end
+        * a bracket turned inside out keeps only its newest end
+        if has_upper_low[s] and has_upper_high[s] and upper_low[s] ge upper_high[s]
+          if q eq 1
+            let has_upper_low[s] = 0
+          else
+            let has_upper_high[s] = 0
+          end
+        end
+        if has_lower_low[s] and has_lower_high[s] and lower_low[s] ge lower_high[s]
+          if q eq 1
+            let has_lower_low[s] = 0
+          else
+            let has_lower_high[s] = 0
+          end
+        end
+        let decisions[s] = decisions[s] + 1
+        let upper_done = has_upper_low[s] and has_upper_high[s] and upper_high[s] - upper_low[s] le 1.01 * resolution
+        let lower_done = has_lower_low[s] and has_lower_high[s] and lower_high[s] - lower_low[s] le 1.01 * resolution
+
+        * A band far from the last code's, as a stray decision leaves it,
+        * is searched once more from the middle just found.
+        let retry = 0
+        if upper_done and lower_done and has_previous[s] and retried[s] eq 0
+          let upper = (upper_low[s] + upper_high[s]) / 2
+          let lower = (lower_low[s] + lower_high[s]) / 2
+          if abs(upper - lower - hysteresis[s]) gt band_tolerance
+            let retry = 1
+            let retried[s] = 1
+            let predicted[s] = (upper + lower) / 2
+            let has_upper_low[s] = 0
+            let has_upper_high[s] = 0
+            let has_lower_low[s] = 0
+            let has_lower_high[s] = 0
+            let upper_widen[s] = resolution
+            let lower_widen[s] = resolution
+            let shown_band = 1000 * (upper - lower)
+            let shown_last = 1000 * hysteresis[s]
+            let code = 32 * c + magnitude[c]
+            echo "cell $&c half $&h, code $&code: band $&shown_band mV after $&shown_last mV, searched again"
+          end
+        end
+        if retry eq 0 and ((upper_done and lower_done) or decisions[s] ge max_decisions)
+          let upper = (upper_low[s] + upper_high[s]) / 2
+          let lower = (lower_low[s] + lower_high[s]) / 2
+          let done[s] = 1
+          let good[s] = upper_done and lower_done
+          let value[s] = (upper + lower) / 2
+          let width[s] = upper - lower
         end
       end
-      if retry eq 0 and ((upper_done and lower_done) or decisions[s] ge max_decisions)
-        let upper = (upper_low[s] + upper_high[s]) / 2
-        let lower = (lower_low[s] + lower_high[s]) / 2
-        let done[s] = 1
-        let good[s] = upper_done and lower_done
-        let value[s] = (upper + lower) / 2
-        let width[s] = upper - lower
-      end
+      let last_q[s] = q
+      let h = h + 1
     end
-    let last_q[s] = q
 
     * ---------------- code finished on both halves -------------------
     if finished[c] eq 0 and done[2 * c] eq 1 and done[2 * c + 1] eq 1
       let m = magnitude[c]
       let code = 32 * c + m
-      let half = 0
-      while half lt 2
-        let j = 2 * c + half
-        let shown = 1000 * value[j]
-        let shown_band = 1000 * width[j]
-        let shown_count = decisions[j]
-        echo "cell $&c half $&half, code $&code: $&shown mV, band $&shown_band mV, $&shown_count decisions"
-        let found[64 * half + code] = value[j]
-        let bracketed[64 * half + code] = good[j]
-        let band[64 * half + code] = width[j]
-        if good[j]
-          let hysteresis[j] = width[j]
+      let h = 0
+      while h lt 2
+        let s = 2 * c + h
+        let shown = 1000 * value[s]
+        let shown_band = 1000 * width[s]
+        let shown_count = decisions[s]
+        echo "cell $&c half $&h, code $&code: $&shown mV, band $&shown_band mV, $&shown_count decisions"
+        let found[64 * h + code] = value[s]
+        let bracketed[64 * h + code] = good[s]
+        let band[64 * h + code] = width[s]
+        if good[s]
+          let hysteresis[s] = width[s]
         end
 
         * The step into magnitude m sets bit k, the lowest zero bit of
         * m - 1, and clears the bits below it.
-        if has_previous[j] and good[j]
+        if has_previous[s] and good[s]
           let k = 0
           let below = 0
           while floor((m - 1) / 2 ^ k) % 2 eq 1
-            let below = below + weight[5 * j + k]
+            let below = below + weight[5 * s + k]
             let k = k + 1
           end
-          let weight[5 * j + k] = value[j] - previous[j] + below
-          let known[5 * j + k] = 1
+          let weight[5 * s + k] = value[s] - previous[s] + below
+          let known[5 * s + k] = 1
 
           * bits not yet seen are taken at twice the bit below
           let k = k + 1
           while k lt 5
-            if known[5 * j + k] eq 0
-              let weight[5 * j + k] = 2 * weight[5 * j + k - 1]
+            if known[5 * s + k] eq 0
+              let weight[5 * s + k] = 2 * weight[5 * s + k - 1]
             end
             let k = k + 1
           end
         end
-        let previous[j] = value[j]
-        let has_previous[j] = good[j]
+        let previous[s] = value[s]
+        let has_previous[s] = good[s]
 
         if m lt 31
           let k = 0
           let below = 0
           while floor(m / 2 ^ k) % 2 eq 1
-            let below = below + weight[5 * j + k]
+            let below = below + weight[5 * s + k]
             let k = k + 1
           end
-          let predicted[j] = value[j] + weight[5 * j + k] - below
+          let predicted[s] = value[s] + weight[5 * s + k] - below
         end
-        let has_upper_low[j] = 0
-        let has_upper_high[j] = 0
-        let has_lower_low[j] = 0
-        let has_lower_high[j] = 0
-        let upper_widen[j] = resolution
-        let lower_widen[j] = resolution
-        let decisions[j] = 0
-        let retried[j] = 0
-        let done[j] = 0
-        let half = half + 1
+        let has_upper_low[s] = 0
+        let has_upper_high[s] = 0
+        let has_lower_low[s] = 0
+        let has_lower_high[s] = 0
+        let upper_widen[s] = resolution
+        let lower_widen[s] = resolution
+        let decisions[s] = 0
+        let retried[s] = 0
+        let done[s] = 0
+        let h = h + 1
       end
       let magnitude[c] = m + 1
       let epoch[c] = epoch[c] + 1
@@ -510,9 +524,9 @@ while running eq 1
         let b2 = supply * (1 - (floor(n / 4) - 2 * floor(n / 8)))
         let b1 = supply * (1 - (floor(n / 2) - 2 * floor(n / 4)))
         let b0 = supply * (1 - (n - 2 * floor(n / 2)))
-        let half = 0
-        while half lt 2
-          let line = 100 + 20 * c + 10 * half
+        let h = 0
+        while h lt 2
+          let line = 100 + 20 * c + 10 * h
           alter vtrim$&line dc = $&b0
           let line = line + 1
           alter vtrim$&line dc = $&b1
@@ -524,54 +538,111 @@ while running eq 1
           alter vtrim$&line dc = $&b4
           let line = line + 1
           alter vtrim$&line dc = $&b5
-          let half = half + 1
+          let h = h + 1
         end
       end
     end
 
-    * ---------------- next pad level of this half --------------------
-    * After a 0 the next decision tests the upper threshold, after a 1
-    * the lower. Each is first probed at its prediction, then searched
-    * outward from there in doubling steps and bisected once bracketed.
-    * Once the one selected is bracketed, a level just beyond it turns
-    * the decision over so that the other one can be tested.
-    if finished[c] eq 0 and done[s] eq 0
-      if q eq 0
-        let low = upper_low[s]
-        let high = upper_high[s]
-        let has_low = has_upper_low[s]
-        let has_high = has_upper_high[s]
-        let p = predicted[s] + hysteresis[s] / 2
-        let widen = upper_widen[s]
-      else
-        let low = lower_low[s]
-        let high = lower_high[s]
-        let has_low = has_lower_low[s]
-        let has_high = has_lower_high[s]
-        let p = predicted[s] - hysteresis[s] / 2
-        let widen = lower_widen[s]
+    * ---------------- next pad level of this cell --------------------
+    * The pad serves R and F in turn while both are open, R alone while
+    * F's decision on this cycle's pad is not known, and F once R is
+    * done. F's next decision follows the one it is taking now, on this
+    * cycle's pad. That one is known where F's latch has already turned
+    * from F's last decision, and is otherwise taken from where this pad lies
+    * against the bracket that F's last decision selects, else from R's
+    * decision on the same pad at the same code. A wrong guess only
+    * wastes the level: every decision is bracketed on its real history.
+    let p = probe_now[c]
+    if finished[c] eq 0
+      let pending = v($hold_f0)[last]
+      if c eq 1
+        let pending = v($hold_f1)[last]
       end
-      if has_low and has_high eq 0
-        let p = low + widen
-        let widen = 2 * widen
+      let turned = abs(pending - threshold) ge 0.4 * supply and last_sure[2 * c + 1] eq 1 and (pending gt threshold) ne last_q[2 * c + 1]
+      let owner = -1
+      if done[2 * c + 1] eq 0
+        let owner = 1
       end
-      if has_low eq 0 and has_high
-        let p = high - widen
-        let widen = 2 * widen
+      if done[2 * c] eq 0 and last_sure[2 * c] eq 1 and (owner eq -1 or turned eq 0 or cycle % 2 eq 0)
+        let owner = 0
       end
-      if has_low and has_high
-        let p = (low + high) / 2
-        if high - low le 1.01 * resolution
-          let p = high + resolution
-          if q eq 1
-            let p = low - resolution
+      if owner ge 0
+        let s = 2 * c + owner
+        let q = last_q[s]
+        if owner eq 1
+          let side = last_q[s]
+          let low = upper_low[s]
+          let high = upper_high[s]
+          let has_low = has_upper_low[s]
+          let has_high = has_upper_high[s]
+          if side eq 1
+            let low = lower_low[s]
+            let high = lower_high[s]
+            let has_low = has_lower_low[s]
+            let has_high = has_lower_high[s]
+          end
+          let q = last_q[2 * c]
+          if last_sure[2 * c] eq 0
+            let q = probe_now[c] gt predicted[s] + (0.5 - side) * hysteresis[s]
+          end
+          if has_low and probe_now[c] le low
+            let q = 0
+          end
+          if has_high and probe_now[c] ge high
+            let q = 1
+          end
+
+          * A latch that has turned since F's last decision holds the
+          * new one; one that has not may still be waiting for it.
+          if turned
+            let q = pending gt threshold
+            let early = early + 1
           end
         end
-      end
-      if q eq 0
-        let upper_widen[s] = widen
-      else
-        let lower_widen[s] = widen
+
+        * After a 0 the next decision tests the upper threshold, after a
+        * 1 the lower. Each is first probed at its prediction, then
+        * searched outward from there in doubling steps and bisected
+        * once bracketed. Once the one selected is bracketed, a probe
+        * just beyond it turns the decision over so that the other one
+        * can be tested.
+        if q eq 0
+          let low = upper_low[s]
+          let high = upper_high[s]
+          let has_low = has_upper_low[s]
+          let has_high = has_upper_high[s]
+          let p = predicted[s] + hysteresis[s] / 2
+          let widen = upper_widen[s]
+        else
+          let low = lower_low[s]
+          let high = lower_high[s]
+          let has_low = has_lower_low[s]
+          let has_high = has_lower_high[s]
+          let p = predicted[s] - hysteresis[s] / 2
+          let widen = lower_widen[s]
+        end
+        if has_low and has_high eq 0
+          let p = low + widen
+          let widen = 2 * widen
+        end
+        if has_low eq 0 and has_high
+          let p = high - widen
+          let widen = 2 * widen
+        end
+        if has_low and has_high
+          let p = (low + high) / 2
+          if high - low le 1.01 * resolution
+            let p = high + resolution
+            if q eq 1
+              let p = low - resolution
+            end
+          end
+        end
+        if q eq 0
+          let upper_widen[s] = widen
+        else
+          let lower_widen[s] = widen
+        end
       end
       if abs(p) gt probe_limit
         let out_of_range = out_of_range + 1
@@ -581,18 +652,17 @@ while running eq 1
           let p = -probe_limit
         end
       end
+      let source = (p - intercept) / slope
+      alter vpad$&c dc = $&source
     end
-    let source = (p - intercept) / slope
-    alter vpad$&c dc = $&source
-    let probe[s] = p
-    let probe_epoch[s] = epoch[c]
+    let probe_before[c] = probe_now[c]
+    let probe_now[c] = p
+    let epoch_before[c] = epoch_now[c]
+    let epoch_now[c] = epoch[c]
     let c = c + 1
   end
 
-  if h eq 0
-    let cycle = cycle + 1
-  end
-  let h = 1 - h
+  let cycle = cycle + 1
   if mean(finished) eq 1 or abandoned eq 1
     let running = 0
   end
@@ -603,6 +673,7 @@ while running eq 1
 end
 echo "trim search cycles: $&cycle"
 echo "decisions read between logic levels and skipped: $&unresolved"
+echo "F decisions known from a turned latch at the pad's move: $&early"
 if out_of_range gt 0
   echo "$&out_of_range probes beyond the pad's search range"
 end

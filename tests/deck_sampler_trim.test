@@ -31,7 +31,7 @@ proc read_text {path} {
 set defaults {
     sa_offset 4.13m  sa_step 6.06m  sa_sign_zero 0  sa_hysteresis 5.1m
     sa_raise_jump 0  sa_raise_jump_at 32  sa_lower_jump 0  sa_lower_jump_at 32
-    sa_flip_from -2  sa_flip_to -1  sa_stuck_high 0  sa_stopped_f 0
+    sa_flip_from -2  sa_flip_to -1  sa_stuck_high 0  sa_stopped_f 0  sa_pad_load 1T
     sa_offset_r 4.13m  sa_step_r 6.06m  sa_raise_jump_r 0  sa_lower_jump_r 0
     sa_offset_f 4.13m  sa_step_f 6.06m  sa_raise_jump_f 0  sa_lower_jump_f 0
     amp_gain 2.5  amp_offset 0  amp_swing 1  amp_level 0.6  amp_load 1meg
@@ -316,5 +316,13 @@ test sampler_trim-9 {sampler F without its clock prints no trim figure} -body {
     }
     list [deck::failed $result] $printed [regexp -line {^Error} [dict get $result log]]
 } -result {1 {0 0 0 0} 0}
+
+# A pad held down by 20 ohm reaches a fifth of its source's swing.
+test sampler_trim-10 {a pad that does not follow its source stops the deck} -body {
+    set result [case_run pad_loaded {sa_pad_load 20}]
+    list [expr {[dict get $result status] != 0}] \
+        [dict exists [dict get $result figures] trim_step_max_mv] \
+        [regexp -line {^pad does not follow its source} [dict get $result log]]
+} -result {1 0 1}
 
 cleanupTests

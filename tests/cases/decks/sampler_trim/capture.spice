@@ -4,8 +4,8 @@
 * Needs leaves.spice, spice/splitter.spice, spice/ff_ms.spice and
 * spice/ff_msm.spice. The test sets
 * sa_offset_r, sa_step_r, sa_raise_jump_r, sa_lower_jump_r and their
-* _f twins, and sa_stopped_f; the other sa_ parameters are shared by
-* both samplers.
+* _f twins, sa_stopped_f and sa_pad_load (a resistor from the pad to
+* ground); the other sa_ parameters are shared by both samplers.
 
 .subckt capture pad vref cal clk clkb rst
 + trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
@@ -13,6 +13,7 @@
 + r f vdd vss
 
 * splitter and stubs, F's input held low when its clock is stopped
+rload  pad vss {sa_pad_load}
 xsplit pad vref cal sp_r sn_r sp_f sn_f vdd vss splitter
 bstop clkb_f_in vss v = (1 - sa_stopped_f) * v(clkb, vss)
 xstub_r clk clkb      ck_r ckb_r vdd vss clock_buffer
