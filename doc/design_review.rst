@@ -182,9 +182,20 @@ otherwise, and its figures are those of the run named in Section 3.
      - The strobe path comes to 0.6 to 0.8 pJ/bit over 8 bits against
        0.5 booked.
      - moderate
-     - The budget books 0.7 pJ/bit.
-     - Energy row, with the strobe path's share reported by the lane bench.
-     - Run at typ (Section 3).
+     - The budget books 0.7 pJ/bit. The line, swap and receiver were
+       since enlarged for matching (Hardix design failures, Section
+       11.6), and the strobe path now takes about twice that.
+     - Energy row at every corner. The delay bench reports the strobe
+       path's energy at codes 0 and 127 (stretch rows
+       ``strobe_energy_code0`` and ``strobe_energy_code127``), and probe
+       runs of its circuit give it at the trained codes (Hardix design
+       failures, Section 9.15).
+     - Run at every corner. The strobe receiver, swap, line, trunk root,
+       toggle and the byte's 18 stubs take 1.416 pJ/bit at typ (code
+       60), 1.103 at slow_hot (34), 0.949 at slow_cold (17) and 1.705 at
+       fast_cold (77), 36 % to 41 % of the lane's total, in probe runs on
+       the schematic. The lane's total meets the 6 pJ/bit limit
+       (Section 9).
 
 2 Second review
 ===============
@@ -512,16 +523,20 @@ sample is named. The table gives what each bench does.
        threshold with the found code and with code 0. Figures are the
        worse half's pad-referred magnitudes.
    * - ``sampler_trim``
-     - DR-10
-     - Four samplers, each behind its own follower, all on clk from
-       their own stubs. Both follower inputs take, through resistors of
-       the amplifier's load value, the amplifier's output pair for the
-       pad level under test, from a DC sweep. They take all 64 codes, 16
-       or 17 each. At each code the thresholds after a 0 and after a 1
-       are bracketed to 0.25 mV at the pad and the code's threshold is
-       their middle. Figures are the largest step between adjacent
-       codes, the shift at the top code of each sign and the count of
-       steps of the wrong sign.
+     - DR-10, R3-3
+     - Two capture cells (input amplifier, both followers, stub buffers,
+       both samplers with their SR latches and retiming), one for each
+       trim sign, each fed from its own pad through 50 ohm with its plate
+       and ESD and clocked through the trunk root and its own stubs. The
+       reference is the ladder at code 16 with nine reference dividers
+       on it. Both samplers of a cell hold the same code and are searched
+       together over all 32 codes of their sign. At each code the
+       thresholds after a 0 and after a 1 are bracketed and the code's
+       threshold is their middle. Figures are the worse half's largest
+       step between adjacent codes, its smaller shift at the top code of
+       each sign and the count of steps of the wrong sign. Before
+       release 3 the bench fed each follower from an ideal source
+       through 4.4 kOhm (R3-3).
    * - ``skew``
      - DR-7
      - Strobe drivers, 3 mm wires, pads and the strobe block with
@@ -531,14 +546,21 @@ sample is named. The table gives what each bench does.
        The code-0 edge is the first to enter the line after the switch,
        followed stage by stage to the sampler pins. Four data edges reach
        the followers in the code-127 part at the centre of each half of
-       the clock period, both directions in both halves. The figure is the worse data skew between the two
-       follower outputs plus the worse strobe skew (sampler F's clock
-       against sampler R's, less half a period), as magnitudes.
+       the clock period, both directions in both halves. The reference
+       is the ladder at the code that the logic trains at the corner,
+       loaded by the byte's nine reference dividers (R3-1). The data
+       part is the difference of the two halves' eye centres, each the
+       mean of its four crossings, and the worst single-edge difference
+       is printed beside it (R3-2). The figure adds the data part to the
+       worse strobe skew (sampler F's clock against sampler R's, less
+       half a period), as magnitudes.
    * - ``delay``
      - DR-1, DR-9
      - The strobe path with byte_load and the lane's two stubs, all 128
        codes in one transient. Unit c is switched a quarter period away
-       from its own stage's transitions, and the two transitions that
+       from the transitions of the node it loads (the stage's inner
+       nodes for codes 1 to 16, 33 to 48, 65 to 80 and 97 to 112, its
+       outputs otherwise), and the two transitions that
        pass that stage next are followed to sampler R's and F's clock
        pins, so each measured edge saw exactly one code. The 128 delays
        of both clocks go to ``delays.txt`` in the run folder.
