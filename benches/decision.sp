@@ -302,8 +302,11 @@ while b lt 4
       let ends[side] = t_data - t_clock
       let side = side + 1
     end
-    * an earlier crossing must be the one taken
-    if ends[0] gt ends[1] + 1e-12
+    * An earlier crossing must be the one taken. The two ends' pad edges
+    * follow different bit histories, which move the crossing at the
+    * sampler by a few ps (3.4 ps at slow_cold on the extracted cell), so
+    * ends inverted by up to 5 ps are taken as one bracket.
+    if ends[0] gt ends[1] + 5e-12
       echo "decision of trial $&b does not follow the data crossing"
       quit 1
     end

@@ -902,7 +902,21 @@ sampler now runs to the end at fast_wcs. The trim step misses DR-10's
 both ends: the step must shrink by 14 % for fast_hot_low, and the range
 at slow_cold (68.5 mV) allows only 12 %. A trim that tracks the
 corner, or a finer magnitude, is needed, and the case is listed in the
-open items (``crossed_trim_step``). The delay bench was not run at
+open items (``crossed_trim_step``).
+
+The trim-transfer bench was then rebuilt on the real splitter (R3-3,
+Section 9) and run at two crossings with the capture cell still
+schematic (commit f37d051). The largest step is 4.65 mV at fast_hot_low
+(sampler F, ranges +116.8 and −119.2 mV) and 4.525 mV at slow_bcs
+(sampler R, ranges +112.4 and −112.5 mV), with 0 reversals. At
+fast_hot_low the front end's gain from pad to sampler input is 1.17
+against 1.35 at typ, and the trim's own step at the sampler grows by 12
+to 18 % from code 1 to code 31, with 4 to 8 % compression at the top
+codes. At slow_bcs the miss is one code's threshold read about 0.6 mV
+high, and the smoother half reads 4.04 mV. A sixth magnitude bit at half
+the unit would about halve the systematic step and keep the range. It
+is not designed yet. fast_wcs and the extracted cell were not run at
+the crossings. The delay bench was not run at
 these corners, because each run costs about 15 CPU minutes; the
 fast_cold and slow_hot runs bound its range and steps.
 

@@ -2,7 +2,9 @@
 
 Hardix is the PHY data slice of a stacked-memory bus in the style of HBM, built in IHP SG13G2 1.2 V CMOS. It carries 16 DQ in two bytes at 1.2 Gb/s per pin across a 3 mm silicon interposer wire, from a transmitter on the memory die to a receiver on the compute die. Each byte has one DBI wire and a forwarded 600 MHz DDR strobe. Capture is half rate: one input stage drives two matched source-follower branches, the strobe reaches both StrongARM samplers through one trunk with equal stubs, and the rising-edge half retimes through a master-slave flip-flop while the falling-edge half retimes through a master-slave-master flip-flop, so both bits leave on the same clock edge.
 
-This release adds the slice logic and the model, and runs every block at every corner. At each corner the model bench simulates the blocks on transistors, builds the peak-distortion model and the lane tables from them, and trains the real logic (SystemVerilog under Verilator) on those tables. The lane bench then runs the transistor lane with exactly the swap, strobe, reference and trim codes that the logic found, with no transistor-level search, and compares the model's eye with the transistors'.
+The slice logic and the model train the lane at every corner. At each corner the model bench simulates the blocks on transistors, builds the peak-distortion model and the lane tables from them, and trains the real logic (SystemVerilog under Verilator) on those tables. The lane bench then runs the transistor lane with exactly the swap, strobe, reference and trim codes that the logic found, with no transistor-level search, and compares the model's eye with the transistors', at the RX pad and at both sampler inputs.
+
+This release draws the capture cell, from the input amplifier's outputs to the retimed bits, in Magic Tcl. It passes the kit's DRC deck and LVS, and its capacitance-only extraction replaces the schematic in every bench that holds it: the lane, sampler, skew, trim-transfer and decision benches. The skew bench now slices at the ladder's trained code and takes the data skew from the two halves' eye centres, the trim-transfer bench is driven through the real splitter, and a decision bench measures how long each StrongARM takes after its clock.
 
 ## 1 Block diagram
 
@@ -62,7 +64,28 @@ Figure 2 shows the eye at the RX pad from the release-1 run at typ.
 
 The review items and the runs that cover them are listed in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
-## 3 Runs and their cost
+## 3 Capture cell layout
+
+The capture cell is drawn by `layout/capture.tcl`, a Magic script that draws each leaf from its own script (`layout/capture_<leaf>.tcl`), places the instances and draws every wire by explicit coordinates. It holds both followers, the two stub buffers, both StrongARMs with their SR latches and the five latches of the retiming flip-flops (346 devices). The input amplifier with its dividers stays a schematic block ahead of it, in `spice/capture.spice`.
+
+![Capture cell layout](doc/capture_layout.png)
+
+The plan is mirror-symmetric about the vertical axis between the two halves (Figure 3). Both followers sit side by side at the axis in matched wells, and the amplifier's outputs enter from the bottom edge on Metal4. Sampler R and sampler F above them are mirror images, each StrongARM itself symmetric about its clock axis with its trim capacitors in compact arrays beside its integrating nodes. Each half's stub buffer sits over its sampler's clock pin, with the SR latch and the retiming latches toward the axis. The strobe trunk (clk on Metal5, clkb on Metal4) enters at the axis from the top edge and runs at right angles to the Metal3 data wires to both buffers at equal distance. The two follower wires of each half have equal length and four vias each, the sampler stubs are equal, and every latch stub has a twin of equal length in the other half, with open branches on the R half as long as those to the F half's third latch.
+
+The cell measures 166.2 by 57.2 um (9480 um² by LVS) and carries 751 fF of wiring in its capacitance-only extraction. `make layout` builds it, and `signoff run signoff/capture.toml` checks it: zero DRC errors in the kit's KLayout deck, 346 devices and 31 ports matched by LVS. The table gives the extracted wiring capacitance of the critical nets (ground and coupling, leaves' own wiring included), from the sign-off run named in Section 2.
+
+| Net | Wiring capacitance |
+|---|---|
+| Follower outputs of the R half, sp_r and sn_r | 11.21 fF, 11.41 fF |
+| Follower outputs of the F half, sp_f and sn_f | 11.21 fF, 11.41 fF |
+| StrongARM integrating nodes, di_p and di_n of R and of F | 17.84 fF, 17.76 fF, 17.85 fF, 17.76 fF |
+| Sampler R's clock and its latches' clocks, ck_r and ckb_r | 23.66 fF, 19.38 fF |
+| Sampler F's clock and its latches' clocks, ckb_f and ck_f | 26.46 fF, 22.35 fF |
+| Trunk inside the cell, clk and clkb | 10.80 fF, 11.61 fF |
+
+The five retiming latches are clocked from these four stub nets. The skew bench's row on the capture cell's own configuration cannot pass in the sign-off tool, because a row of kind analog is judged only when every block of its bench is drawn, and the skew bench must feed the cell from the strobe path, pads and input amplifier, which are not. The same figure is held on the extracted cell at every corner by `half_skew` in the lane's configuration (Section 2), and the capture row stands in `signoff/pending` with a `tool:` reason.
+
+## 4 Runs and their cost
 
 Each bench's runs in the sign-off run of commit 736eca1 are listed below with the wall time of one run on the 8-core machine while eight runs shared it. The lane and model benches also print the CPU time of each simulation they make. A fault reruns its row's bench at every corner.
 
@@ -84,7 +107,7 @@ The whole of `.ci/run` took 309 CPU minutes of user time (50.1 minutes on 8 core
 
 Longer runs are make targets outside CI: `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
-## 4 Set-up and use
+## 5 Set-up and use
 
 On a fresh machine of the project's kind, the first command installs the packages and runs the main job (every netlist built from its schematic, the logic and its harness built, then the lane at typ); the second runs the unit tests and the whole sign-off:
 
@@ -95,7 +118,7 @@ make test
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ.
 
-## 5 Contents
+## 6 Contents
 
 | Path | Contents |
 |---|---|
