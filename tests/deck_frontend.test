@@ -121,11 +121,20 @@ proc expected {settings errors} {
     }
     set largest 0.0
     set ranges {}
+    set reversals 0
     foreach sign {0 1} {
         foreach {from to} {0 1 15 16 30 31} {
             set step [expr {[threshold $values [expr {32 * $sign + $to}]]
                 - [threshold $values [expr {32 * $sign + $from}]]}]
             set largest [expr {max($largest, abs($step))}]
+        }
+        set magnitudes {0 1 15 16 30 31}
+        for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+            set step [expr {[threshold $values [expr {32 * $sign + [lindex $magnitudes $i]}]]
+                - [threshold $values [expr {32 * $sign + [lindex $magnitudes $i-1]}]]}]
+            if {(2 * $sign - 1) * $step <= 0} {
+                incr reversals
+            }
         }
         lappend ranges [expr {abs([threshold $values [expr {32 * $sign + 31}]]
             - [threshold $values [expr {32 * $sign}]])}]
@@ -139,6 +148,7 @@ proc expected {settings errors} {
             gain          [expr {$amp_gain * $fol_gain}] \
             trim_step_mv  $largest \
             trim_range_mv [tcl::mathfunc::min {*}$ranges] \
+            trim_reversals $reversals \
             power_uw      [expr {1e6 * $vdd * $vdd / $amp_load}]
     }
 }
@@ -147,7 +157,7 @@ proc expected {settings errors} {
 # 0.15 mV and a step or range within 0.3 mV.
 set tolerances {
     errors 0  bits 0  swing_mv 0.01  cm_v 1e-4  gain 1e-3
-    trim_step_mv 0.3  trim_range_mv 0.3  power_uw 0.01
+    trim_step_mv 0.3  trim_range_mv 0.3  trim_reversals 0  power_uw 0.01
 }
 
 proc mismatches {result settings errors} {
@@ -187,6 +197,21 @@ test frontend-2 {seven flipped bits counted, larger step and range on the loweri
         sa_flip_to   [expr {$clock_delay + ($last + 0.5) * $ui}]]
     mismatches [case_run flipped $settings] $settings [expr {$last - $first + 1}]
 } -result {}
+
+# A threshold that falls back by 20 mV at the sampler from magnitude 16
+# on, as swapped bank wires would give, reverses the step from 15 to 16
+# on that sign only.
+test frontend-6 {a reversed step on the raising sign is counted, not hidden} -body {
+    set settings {sa_raise_jump -20m sa_raise_jump_at 16}
+    set result [case_run raise_reversed $settings]
+    list [deck::figure $result trim_reversals] [mismatches $result $settings 0]
+} -result {1 {}}
+
+test frontend-7 {reversed steps on both signs add up} -body {
+    set settings {sa_raise_jump -20m sa_raise_jump_at 16 sa_lower_jump -20m sa_lower_jump_at 16}
+    set result [case_run both_reversed $settings]
+    list [deck::figure $result trim_reversals] [mismatches $result $settings 0]
+} -result {2 {}}
 
 # ------------------------------------------------------------------
 # Missing or stuck inputs
