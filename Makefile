@@ -117,7 +117,7 @@ EYE_START ?= 27.3e-9
 plots:
 	python3 channel/plot_loss.py
 	python3 scripts/plot_eye.py $(LANE_RUN)/prbs.wave.txt doc/eye_rx_pad.png $(EYE_START) \
-	  "RX pad at typ, both neighbours switching (schematic)"
+	  "RX pad at typ, both neighbours switching (capture cell extracted)"
 
 # Crossed corners of the block benches, run once outside CI; the
 # figures are recorded in doc/design_review.rst

@@ -996,3 +996,137 @@ seed, against 13 ps of data skew at most). Three designs of the strobe
 path are recorded in Hardix design failures, Section 11.6. The per-byte
 skew trim that DR-7 named as the fallback is not built, and the row
 stays open.
+
+9 Review of release 2
+=====================
+
+Release 2 was reviewed by rerunning CI on a clean clone and reading the
+leaf netlists, composites, bench decks, model, logic and records. The
+table gives each finding with its fix and the run that covers it. The
+figures come from the sign-off run of commit c01cff8 (``.ci/run`` on a
+clean clone), with the capture cell extracted wherever a bench holds
+it, unless the row names another run.
+
+.. list-table:: Findings of the review of release 2
+   :header-rows: 1
+   :widths: 6 24 8 24 22 16
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R3-1
+     - Every corner and seed. The skew bench made vref with a kit divider
+       that the nine reference dividers pulled to 0.39 V at typ and
+       0.36 V at slow_hot, below the ladder's lowest tap, so falling data
+       edges reached the followers 193 ps to 295 ps from where the bench
+       placed them.
+     - serious
+     - vref comes from vref_ladder at the code that the logic trains at
+       the corner (16, 16, 14 and 17, written to
+       ``benches/ref_codes.spice`` from the lane tables by
+       ``scripts/ref_codes.tcl`` under ``make tables``), loaded by the
+       byte's nine reference dividers, its code lines driven through
+       source inverters. The deck stops on an edge more than an eighth
+       of a period from the centre of its half.
+     - Skew bench at every corner and its 30 seeds, ``tests/ref_codes.test``
+       and the skew deck's known-answer tests.
+     - Fixed. vref is 603.1 mV (typ), 572.4 mV (slow_hot), 562.1 mV
+       (slow_cold) and 639.9 mV (fast_cold).
+   * - R3-2
+     - typ. The data part was the worst single-edge R-minus-F
+       difference (4.7 ps of the 8.2 ps figure), which is the
+       evaluating StrongARM loading its own follower and costs no phase
+       margin.
+     - serious
+     - The data part is the difference of the two halves' eye centres,
+       each the mean of its four crossings (``data_centre_ps``); the
+       single-edge figure is printed as ``data_edge_ps``; ``combined_ps``
+       adds the eye-centre part to the worse strobe skew of codes 0 and
+       127.
+     - Same runs. Hardix design failures Section 11.6 is redone on the
+       eye-centre figures.
+     - Fixed. On the extracted cell the eye-centre part is 0.02, 0.02,
+       0.03 and 0.01 ps at the four corners, against single edges of
+       2.4 ps to 3.2 ps, and combined_ps is 5.98, 11.18, 7.93 and
+       6.32 ps. The 30 seeds are in Section 10. A strobe trim set
+       exactly at each code would leave about 1.2 ps (schematic 30-seed
+       run of commit 995367d), not 19.1 ps.
+   * - R3-3
+     - Every corner. The trim-transfer bench drove each follower from an
+       ideal source through 4.4 kOhm, with no second follower and no
+       wire load, against a 4 mV step limit.
+     - serious
+     - Two capture cells, one for each trim sign, each driven from its
+       pad through the real input amplifier and both followers, both
+       samplers with their latches clocked through the trunk root and
+       their own stubs, the ladder at code 16 with nine dividers on
+       vref (Section 5). The capture cell is the extracted layout.
+     - ``sampler_trim`` at every corner, its known-answer tests, and the
+       crossed corners (Section 7).
+     - Fixed in the bench. See Section 10 for the figures on the
+       extracted cell. The crossed corners still miss 4 mV
+       (``crossed_trim_step``).
+   * - R3-4
+     - slow_cold. The agreement rows compare the pad eye, where the
+       model can hardly miss, and neither the model nor the lane held
+       the time a StrongARM takes to decide after its clock.
+     - serious
+     - Bench ``decision`` steps a pad edge through the front end
+       against each sampler's clock by bisection, at every corner
+       (stretch row ``decision_delay``). The lane bench runs the same
+       deck, compares the model's eye with the transistors' at both
+       sampler inputs (project rows ``model_sampler_height`` and
+       ``model_sampler_width``, at most 20 %), and holds
+       ``strobe_margin_lane`` at 0.15 UI from the decision.
+     - Lane and decision benches at every corner; tests of the new
+       measures in ``tests/lane.test``, ``tests/test_model.py`` and the
+       decision deck's known-answer tests.
+     - Measured, open. On the extracted cell the worst decision delay is
+       161.3 ps (typ), 210.9 ps (slow_hot), 210.3 ps (slow_cold) and
+       126.4 ps (fast_cold), and strobe_margin_lane is 0.088, 0.022 and
+       0.145 UI at typ, slow_hot and fast_cold. The sampler-input rows
+       hold within 20 % at those corners (height 0.4 % to 2.5 %, width
+       1.3 % to 10.6 %) and missed at slow_cold on the schematic (30.1 %
+       and 42.8 %). The model's centre is mended in release 5
+       (``dr1_model_code_offset``, Hardix design failures Sections 10.18
+       and 13.8).
+   * - R3-5
+     - Records that the project's own figures contradicted: DR-9 and
+       R2-1 quoting a deleted bench, DR-13 with release 1's energy,
+       tx and frontend rows naming release 1, no row on DR-8's 50 ohm,
+       three runs of record, a DBI count of four switching wires where
+       five can switch, the last byte's budget printed, a slow_hot step
+       of 48.2 ps with its cause unsettled, and a lane target silent for
+       20 minutes.
+     - moderate
+     - DR-9 and R2-1 quote the delay bench. DR-13 gives the strobe
+       path's energy by block. The tx and frontend rows give their true
+       reason. Bench ``driver_rout`` holds the driver at 50 ohm or less
+       at every corner. The model counts the DBI wire among the five
+       that may switch and prints the worst byte's budget items. The
+       delay bench switches each unit a quarter period clear of the
+       node it loads. Each open item is one short reason with its
+       details in the failure notes. ``make lane`` shows the bench's
+       log as it runs. One sign-off run is named in the README, the open
+       items and this section.
+     - ``driver_rout`` and ``delay`` at every corner, model tests of the
+       DBI count and the worst byte, ``make lane LANE_BENCH=logic``.
+     - Fixed. The driver reads 25.4, 34.6, 29.4 and 17.9 ohm. The slow_hot
+       step was the bench switching units on a stage's inner nodes
+       190 ps late (Hardix design failures Section 9.14), and the delay
+       bench now reads steps of 24.2 ps to 37.1 ps there. The DBI count
+       and the worst byte move no model figure.
+   * - R3-6
+     - The crossed-corner runs were made and recorded, and the trim step
+       missed DR-10's 4 mV at two crossings, but the question was never
+       answered.
+     - moderate
+     - Answered with the crossed-corner runs of Section 7: the trim
+       step fails DR-10 at fast_hot_low (4.65 mV) and slow_bcs
+       (4.525 mV) on the real splitter, every other block bench holds
+       its row at the crossings.
+     - ``make crossed`` (Section 7).
+     - Answered; the trim step stays open (``crossed_trim_step``).

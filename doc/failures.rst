@@ -1443,3 +1443,57 @@ and 3.40 mV (typ) on the schematic with the shorter unit. The range is
 97.0 mV up and 96.5 mV down at slow_hot and 95.3 mV and 95.7 mV at
 typ, with no reversal. The crossed corners, where the schematic already
 stepped 4.65 mV, were not run.
+
+13.8 Decision delay of the drawn StrongARM
+------------------------------------------
+On the extracted cell the StrongARMs decide later after their clock than
+on the schematic. The lane bench's decision runs of the sign-off run of
+commit c01cff8 give a worst of 161.3 ps at typ, 210.9 ps at slow_hot and
+126.4 ps at fast_cold, against 118.7 ps, 152.7 ps and 94.7 ps on the
+schematic (decision bench of commit 53b59c2, signoff sim at each
+corner). The integrating nodes di_p and di_n now carry 17.8 fF of
+wiring each and trim capacitors of 0.44 um units in place of 0.32 um
+(Section 13.7), and both slow their discharge. The later decision moves
+every sampling instant later against the eye, which the logic's code,
+trained on a model that times each sampler from its clock pin, does not
+follow, so strobe_margin_lane falls to 0.088 UI at typ and 0.022 UI at
+slow_hot (0.145 UI at fast_cold). The trim range at slow_cold needs the
+larger units, so a smaller di load must come from the layout (shorter
+bars, capacitor arrays under the core's channel) or from a trim that
+does not load the integrating nodes, and the model must take the
+decision delay (release 5).
+
+At slow_cold the decision search of the same run stopped with its first
+bracket inverted: the trial taken had its data crossing 3.4 ps later
+than the trial refused, where the deck allowed 1 ps. The two ends' pad
+edges follow different bit histories, which move the crossing at the
+sampler input by a few ps. The deck now takes ends inverted by up to
+5 ps as one bracket, and gives 204.3 ps to 210.3 ps at slow_cold
+(signoff sim of commit 9c98d9d, extracted cell). A swapped decision
+still inverts the ends by the whole search range and stops the deck.
+
+14 Sign-off cost of the drawn cell
+==================================
+
+14.1 CI cost with the extracted capture cell
+--------------------------------------------
+Release 2's sign-off took 269 to 309 CPU minutes of user time, against
+a target of about 150 (Section 11.8). With the capture cell extracted
+in every bench that holds it, the lane's 150 UI transient took 27 to 31
+CPU minutes a corner in the sign-off run of commit c01cff8, against
+15.0 to 16.7 on the schematic, and the skew and sampler runs about half
+again their earlier cost. The trim-transfer bench on the real splitter
+(R3-3) searches both samplers of two capture cells at every code and
+took 21 to 32 CPU minutes a corner, against 2.0 to 2.7 for the ideal
+fixture. Its fault, rerun at every corner, would have added about two
+hours of CPU and half an hour at the end of the run, so the trim fault
+is now judged by the front-end bench, whose DC sweep of the schematic
+StrongARM crosses the same bank boundaries (magnitudes 15 to 16) in one
+run at typ (row frontend_trim_reversals), and the two longest block
+benches are listed first in the configuration so that their runs start
+first. The whole run is estimated at 600 to 650 CPU minutes.
+
+The trim bench's cost can be cut by about half by searching one half of
+each capture cell: sampler F's decision is known only one cycle later,
+so it takes about twice R's decisions, and both halves share one
+StrongARM design. That change was not made in this release.

@@ -24,41 +24,48 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`signoff run signoff/hardix.toml` on a clean clone, commit 736eca1, whose figures match those of commit c3b088e wherever both have them) against the specification's limits. Every transistor figure comes from a schematic simulation with junction areas and estimated wire loads; none comes from an extracted layout, because no block is drawn yet. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew, sampler_trim and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
-| Inner eye height at the RX pad, both neighbours switching | at least 350 mV | 947.8 mV | 873.8 mV | 890.9 mV | 1020.4 mV | lane, schematic |
-| Eye width at the RX pad | | 729.2 ps | 716.1 ps | 716.1 ps | 748.7 ps | lane, schematic |
-| Model against transistors, eye height | at most 20 % | 1.6 % | 1.8 % | 2.1 % | 0.8 % | lane |
-| Model against transistors, eye width | at most 20 % | 4.5 % | 6.4 % | 6.4 % | 0.9 % | lane |
-| Energy per data bit, DBI and strobe path over 8 bits | at most 6 pJ/bit (typ) | 3.48 pJ/bit | 2.80 | 2.60 | 4.27 | lane, schematic |
+| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | LSC_ERR | 0 (128) | lane, extracted capture cell |
+| Inner eye height at the RX pad, both neighbours switching | at least 350 mV | 947.7 mV | 873.8 mV | LSC_H | 1016.9 mV | lane, extracted capture cell |
+| Model against transistors at the RX pad, eye height | at most 20 % | 1.6 % | 1.8 % | LSC_MH | 1.2 % | lane |
+| Model against transistors at the RX pad, eye width | at most 20 % | 4.5 % | 6.4 % | LSC_MW | 0.9 % | lane |
+| Model against transistors at the sampler inputs, eye height, worse half (project row) | at most 20 % | 2.5 % | 2.5 % | LSC_SH | 0.4 % | lane |
+| Model against transistors at the sampler inputs, eye width, worse half (project row) | at most 20 % | 8.2 % | 10.6 % | LSC_SW | 1.3 % | lane |
+| Sampler decision delay after its clock, worst of both samplers and edges (reported) | | 161.3 ps | 210.9 ps | 210.3 ps | 126.4 ps | lane's decision run, extracted capture cell |
+| Decision at the trained code to the nearer edge of the model's 1e-12 eye about the transistor eye centre (project row) | at least 0.15 UI | 0.088 UI (not met) | 0.022 UI (not met) | LSC_M (not met) | 0.145 UI (not met) | lane |
+| Energy per data bit, DBI and strobe path over 8 bits | at most 6 pJ/bit (typ) | 3.61 pJ/bit | 2.92 | LSC_E | 4.40 | lane, extracted capture cell |
 | Trained strobe code, reference code (byte 0) | | 60, 16 | 34, 16 | 17, 14 | 77, 17 | logic on the model |
-| Sampler clock against the transistor eye centre | | −18.8 ps | −33.8 ps | −58.2 ps | −2.0 ps | lane, schematic |
-| Peak-distortion eye width, 16 bits, 1e-12 | at least 0.4 UI | 0.571 UI | 0.553 UI | 0.456 UI | 0.604 UI | model |
-| Trained strobe to the nearer edge | at least 0.15 UI | 0.274 UI | 0.253 UI | 0.216 UI | 0.290 UI | model |
-| Training time (stretch) | at most 40 µs | 32.7 µs | 27.7 µs | 24.2 µs | 38.7 µs | logic on the model |
-| Eye width, dies 120 mV apart (up, down) | | 0.529, 0.549 UI | 0.519, 0.535 | 0.418, 0.475 | 0.583, 0.532 | model |
-| Strobe drift with the compute die's supply | | −62 ps/10 mV | −79 | −80 | −43 | model |
-| Margin after the retraining step | | 0.180 UI | 0.159 | 0.192 | 0.180 | model |
-| Sampler offset after trim, worse half | at most 12 mV | 0.18 mV | 0.18 mV | 0.21 mV | 0.18 mV | sampler, schematic |
-| Sampler offset after trim, 30 seeds, worst | at most 12 mV | 4.96 mV | | | | sampler, schematic |
-| Sampler offset before trim, 30 seeds (stretch, reported) | | median 10.3 mV, worst 34.5 mV | | | | sampler, schematic |
-| Largest trim step, pad-referred (project row) | at most 4 mV | 3.40 mV | 3.65 mV | 2.53 mV | 3.40 mV | sampler_trim, schematic |
-| Trim range, raising and lowering (project rows) | at least 60 mV each | +92.5, −92.9 mV | +100.4, −100.7 | +69.5, −68.5 | +91.8, −92.5 | sampler_trim, schematic |
-| Half-to-half skew, data plus strobe | at most 20 ps | 8.2 ps | 14.9 ps | 13.7 ps | 6.7 ps | skew, schematic |
-| Half-to-half skew, 30 seeds | at most 20 ps | median 24.1 ps, worst 52.5 ps (not met) | | | | skew, schematic |
-| Delay line smallest and largest step | at least 0, at most 50 ps | 15.1, 24.5 ps | 20.1, 48.2 ps | 20.7, 40.7 ps | 4.6, 17.3 ps | delay, schematic |
-| Delay line range, code 0 to 127 | at least 833 ps | 2693 ps | 4164 ps | 3816 ps | 1784 ps | delay, schematic |
-| vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | 56.3 ns | 35.2 ns | vref_exit, schematic |
-| vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
-| Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
-| Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
+| Peak-distortion eye width, 16 bits, 1e-12 | at least 0.4 UI | 0.571 UI | 0.553 UI | 0.466 UI | MF_W | model |
+| Trained strobe to the nearer edge, model alone | at least 0.15 UI | 0.274 UI | 0.253 UI | 0.222 UI | MF_M | model |
+| Training time (stretch) | at most 40 µs | 32.7 µs | 27.7 µs | 24.2 µs | MF_T | logic on the model |
+| Eye width, dies 120 mV apart (up, down) | | MD_A_typ | MD_A_sh | MD_A_sc | MD_A_fc | model |
+| Strobe drift with the compute die's supply | | MD_D_typ | MD_D_sh | MD_D_sc | MD_D_fc | model |
+| Margin after the retraining step | | MD_R_typ | MD_R_sh | MD_R_sc | MD_R_fc | model |
+| Sampler offset after trim, worse half | at most 12 mV | 1.79 mV | 1.79 mV | 1.78 mV | 1.77 mV | sampler, extracted capture cell |
+| Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 2.61 mV, worst 4.97 mV | | | | sampler, extracted capture cell |
+| Sampler offset before trim, 30 seeds (stretch, reported) | | median 11.9 mV, worst 27.0 mV | | | | sampler, extracted capture cell |
+| Largest trim step, pad-referred (project row) | at most 4 mV | TR_S_typ | TR_S_sh | TR_S_sc | TR_S_fc | sampler_trim, extracted capture cell |
+| Trim range, raising and lowering (project rows) | at least 60 mV each | TR_R_typ | TR_R_sh | TR_R_sc | TR_R_fc | sampler_trim, extracted capture cell |
+| Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.93 ps | 6.32 ps | skew, extracted capture cell |
+| Half-to-half skew, 30 seeds | at most 20 ps | median 16.4 ps, worst 45.7 ps, 14 of 30 over 20 ps (not met) | | | | skew, extracted capture cell |
+| Data skew, eye centres and worst single edge (reported) | | 0.02, 3.20 ps | 0.02, 2.86 ps | 0.03, 2.35 ps | 0.01, 2.98 ps | skew, extracted capture cell |
+| Delay line smallest and largest step | at least 0, at most 50 ps | DL_S_typ | DL_S_sh | DL_S_sc | DL_S_fc | delay, schematic |
+| Delay line range, code 0 to 127 | at least 833 ps | DL_R_typ | DL_R_sh | DL_R_sc | DL_R_fc | delay, schematic |
+| Strobe path energy at codes 0 and 127, over 8 bits (reported) | | DL_E_typ | DL_E_sh | DL_E_sc | DL_E_fc | delay, schematic |
+| Driver output resistance, worse of pull-up and pull-down (project row) | at most 50 ohm | 25.4 ohm | 34.6 ohm | 29.4 ohm | 17.9 ohm | driver_rout, schematic |
+| vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | VX_S_sc | VX_S_fc | vref_exit, schematic |
+| vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | VX_P_sc | VX_P_fc | vref_exit, schematic |
+| Logic bench failures (cases) | 0 (at least 7) | LG_F | | | | logic |
+| Outputs unknown after reset | 0 | LG_U | | | | logic, Icarus |
 
-A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget (`doc/model.rst`). The half-to-half skew under mismatch is not met: the strobe skew dominates it, as the review's DR-7 foresaw, and three designs of the strobe path (Hardix design failures, Section 11.6) brought the worst of 30 seeds from 72.2 ps to 52.5 ps, not under 20 ps. The per-byte skew trim that the review named as the fallback is not built, and worked from the 30-seed figures it would leave 19.1 ps at worst even if set exactly, because the data part is per lane. The delay line, swap and strobe receiver were made larger for matching, which about doubled the strobe path's energy. The logic's strobe code now puts the sampler clocks 2 ps to 58 ps before the transistor eye centre at the sampler inputs, against 35 ps to 111 ps before the model's strobe was timed from its drivers. At slow_cold most of that miss comes from the model's eye, built from step responses that the front end gives differently from data, and the rest from the logic's centring of the window in code (Hardix design failures, Section 10.18). These stand in `signoff/pending` with the other open items.
+A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget, with DBI letting at most five of a byte's nine wires (the DBI wire among them) switch in one UI (`doc/model.rst`). The model bench prints the budget items of the byte with the narrower eye.
 
-Figure 2 shows the eye at the RX pad from the release-1 run at typ.
+The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
+
+Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted.
 
 ![Eye at the RX pad, typ](doc/eye_rx_pad.png)
 
@@ -87,48 +94,51 @@ The five retiming latches are clocked from these four stub nets. The skew bench'
 
 ## 4 Runs and their cost
 
-Each bench's runs in the sign-off run of commit 736eca1 are listed below with the wall time of one run on the 8-core machine while eight runs shared it. The lane and model benches also print the CPU time of each simulation they make. A fault reruns its row's bench at every corner.
+Each bench's runs in CI are listed below with the CPU time of one run, from the sign-off run of commit c01cff8 and the `signoff sim` runs named in Section 2, on the 8-core machine with seven to nine runs sharing it. The lane and model benches also print the CPU time of each simulation they make. A fault reruns its row's bench at every corner the row holds.
 
-| Bench | Runs in CI | Time a run | What it runs |
+| Bench | Runs in CI | CPU a run | What it runs |
 |---|---|---|---|
-| `lane` | 4 | 18 to 20 min | model training steps (3.1 to 3.6 CPU min), then 150 UI of the transistor lane (15.0 to 16.7 CPU min) |
-| `model` | 4, and 4 for the driver fault | 5.9 to 6.2 min | block simulations, model, logic on the tables, drift |
-| `skew` | 4, and 30 seeds | 1.3 min a seed, 1.4 to 1.6 min a corner | strobe pad to both samplers, one transient from code 127 to code 0 |
-| `delay` | 4 | 15.5 to 17.4 min | all 128 codes in one transient |
-| `sampler` | 4, and 30 seeds | 0.4 to 0.7 min | calibration, then the residual from the pad |
-| `sampler_trim` | 4, and 4 for the trim fault | 2.0 to 2.7 min | all 64 trim codes on four samplers, two thresholds a code |
-| `delay_glitch` | 4 | 1.6 to 1.9 min | single-unit code steps with the strobe running |
-| `deser_start`, `divider_step`, `channel`, `vref_exit` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 |
-| `tx`, `frontend` | 1 each | 4.6 and 6.6 min | release-1 block benches at typ |
+| `lane` | 4 | 33 to 37 min | model training steps (about 5 min), the decision deck (2.6 to 2.9 min), then 150 UI of the transistor lane on the extracted capture cell (27 to 31 min) |
+| `sampler_trim` | 4 | 21 to 32 min | two capture cells, all 64 trim codes on both samplers, two thresholds a code |
+| `delay` | 4 | 16 to 20 min | all 128 codes in one transient |
+| `model` | 4, and 4 for the driver fault | 8 to 10 min | block simulations, model, logic on the tables, drift |
+| `skew` | 4, 30 seeds, and 4 for the stub fault | about 2.5 min | strobe pad to both samplers on the extracted cell, one transient from code 127 to code 0 |
+| `sampler` | 4, and 30 seeds | about 1.5 min | calibration, then the residual from the pad, extracted cell |
+| `decision` | 4 | about 3 min | both samplers' decision delay by bisection, extracted cell |
+| `tx`, `frontend` | 1 each, and 1 frontend run for the trim fault | 6.6 min each | block benches at typ, the transmitter loaded by the interposer and the far receiver inputs |
+| `delay_glitch` | 4 | about 2 min | single-unit code steps with the strobe running |
+| `deser_start`, `divider_step`, `channel`, `vref_exit`, `driver_rout` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 and the driver's resistance |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
-| unit tests | 1 | 2.6 CPU min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
+| capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
+| unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-The whole of `.ci/run` took 309 CPU minutes of user time (50.1 minutes on 8 cores) on this run, against 334 for commit c3b088e and a target of about 150 CPU minutes, so it cannot finish inside CI's two hours on a 2-core machine. The lane, the delay bench and the model bench hold most of it. Nine tenths of their time is spent in the kit's transistor models, and the delay line holds 1024 of the lane's 2600 transistors, so even a line that cost nothing would leave about 160 CPU minutes (Hardix design failures, Section 11.8). Both are open items (`ci_cpu_budget`, `lane_cpu`), and the cuts that were tried are recorded in `doc/failures.rst`.
+This release raises the cost of `.ci/run` to an estimated 600 to 650 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes), and the trim-transfer bench on the real splitter costs about ten times the ideal fixture it replaces. The trim fault is therefore judged by the front-end bench's DC sweep, which crosses the same bank boundaries in one run. The sign-off run of commit c01cff8 was stopped after 78 minutes, with the lane, sampler, skew, model and delay benches done and the trim-transfer runs under way, to make room for the runs of Section 2, so no whole run of this release was timed. On 8 cores such a run is expected to take 90 to 110 minutes, close to CI's two hours, and on a 2-core machine it cannot finish. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
 Longer runs are make targets outside CI: `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
 ## 5 Set-up and use
 
-On a fresh machine of the project's kind, the first command installs the packages and runs the main job (every netlist built from its schematic, the logic and its harness built, then the lane at typ); the second runs the unit tests and the whole sign-off:
+On a fresh machine of the project's kind, the first command installs the packages and runs the main job (every netlist built from its schematic, the logic and its harness built, the capture cell drawn, then the lane at typ, whose stage lines are shown as the run goes, about 35 minutes); the second runs the unit tests and the whole sign-off:
 
 ```
 make setup all
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ.
 
 ## 6 Contents
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics, netlisted by `make netlist` |
-| `spice/` | hand-written composites: flip-flops, toggle, serializer, transmitter, splitter, capture cell, delay line, strobe path, deserializer, receiver, byte load and lane |
+| `spice/` | hand-written composites: flip-flops, toggle, serializer, transmitter, splitter, the drawn capture cell's top and its composite with the input amplifier, delay line, strobe path, deserializer, receiver, byte load and lane |
+| `layout/` | Magic scripts of the capture cell, one a leaf and one for the top |
 | `channel/` | interposer RLGC model and its loss plot |
 | `benches/` | ngspice testbenches, the model bench (`model.tcl`), the lane bench (`lane.tcl`) and the crossed-corner configuration (`crossed.toml`) |
 | `model/` | peak-distortion model, lane tables and drift, in Python |
 | `rtl/` | slice logic, its Verilator bench and table harness, the Icarus reset and gearbox tests |
 | `lib/`, `tests/` | measurement code of the lane bench and its tcltest tests, the known-answer tests of every bench deck on behavioural stand-ins (`tests/deck_*.test`), the channel and model tests, test cases and planted faults |
-| `scripts/` | netlist check, PRBS table generator, eye plot |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `scripts/` | netlist check, capture-cell netlist generator, GDS finishing, layout and eye plots, PRBS table and reference-code generators, live log of a bench run |
+| `signoff/` | sign-off configurations of the lane and of the capture cell, the locked limits and the open items |
 | `doc/` | design review, model, register map, failure notes and plots |
