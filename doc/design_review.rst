@@ -1026,7 +1026,7 @@ it, unless the row names another run.
      - serious
      - vref comes from vref_ladder at the code that the logic trains at
        the corner (16, 16, 14 and 17, written to
-       ``benches/ref_codes.spice`` from the lane tables by
+       ``benches/ref_codes.spice`` from the committed lane tables by
        ``scripts/ref_codes.tcl`` under ``make tables``), loaded by the
        byte's nine reference dividers, its code lines driven through
        source inverters. The deck stops on an edge more than an eighth
@@ -1086,13 +1086,15 @@ it, unless the row names another run.
        decision deck's known-answer tests.
      - Measured, open. On the extracted cell the worst decision delay is
        161.3 ps (typ), 210.9 ps (slow_hot), 210.3 ps (slow_cold) and
-       126.4 ps (fast_cold), and strobe_margin_lane is 0.088, 0.022 and
-       0.145 UI at typ, slow_hot and fast_cold. The sampler-input rows
-       hold within 20 % at those corners (height 0.4 % to 2.5 %, width
-       1.3 % to 10.6 %) and missed at slow_cold on the schematic (30.1 %
-       and 42.8 %). The model's centre is mended in release 5
-       (``dr1_model_code_offset``, Hardix design failures Sections 10.18
-       and 13.8).
+       126.4 ps (fast_cold), against 118.7 ps, 152.7 ps, 151.2 ps and
+       94.7 ps on the schematic, and strobe_margin_lane is 0.088, 0.022,
+       0.012 and 0.145 UI. The sampler-input rows hold within 20 % at
+       typ, slow_hot and fast_cold (height 0.4 % to 2.5 %, width 1.3 % to
+       10.6 %) and miss at slow_cold (29.2 % and 40.4 %). The slow_cold
+       figures come from ``signoff sim`` of commit 9c98d9d, whose decision
+       deck allows for the pad's bit history (Hardix design failures
+       Section 13.8). The model's centre is mended in release 5
+       (``dr1_model_code_offset``, Sections 10.18 and 13.8).
    * - R3-5
      - Records that the project's own figures contradicted: DR-9 and
        R2-1 quoting a deleted bench, DR-13 with release 1's energy,

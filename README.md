@@ -28,22 +28,22 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | LSC_ERR | 0 (128) | lane, extracted capture cell |
-| Inner eye height at the RX pad, both neighbours switching | at least 350 mV | 947.7 mV | 873.8 mV | LSC_H | 1016.9 mV | lane, extracted capture cell |
-| Model against transistors at the RX pad, eye height | at most 20 % | 1.6 % | 1.8 % | LSC_MH | 1.2 % | lane |
-| Model against transistors at the RX pad, eye width | at most 20 % | 4.5 % | 6.4 % | LSC_MW | 0.9 % | lane |
-| Model against transistors at the sampler inputs, eye height, worse half (project row) | at most 20 % | 2.5 % | 2.5 % | LSC_SH | 0.4 % | lane |
-| Model against transistors at the sampler inputs, eye width, worse half (project row) | at most 20 % | 8.2 % | 10.6 % | LSC_SW | 1.3 % | lane |
+| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | 0 (128) | lane, extracted capture cell |
+| Inner eye height at the RX pad, both neighbours switching | at least 350 mV | 947.7 mV | 873.8 mV | 890.9 mV | 1016.9 mV | lane, extracted capture cell |
+| Model against transistors at the RX pad, eye height | at most 20 % | 1.6 % | 1.8 % | 2.1 % | 1.2 % | lane |
+| Model against transistors at the RX pad, eye width | at most 20 % | 4.5 % | 6.4 % | 6.4 % | 0.9 % | lane |
+| Model against transistors at the sampler inputs, eye height, worse half (project row) | at most 20 % | 2.5 % | 2.5 % | 29.2 % (not met) | 0.4 % | lane |
+| Model against transistors at the sampler inputs, eye width, worse half (project row) | at most 20 % | 8.2 % | 10.6 % | 40.4 % (not met) | 1.3 % | lane |
 | Sampler decision delay after its clock, worst of both samplers and edges (reported) | | 161.3 ps | 210.9 ps | 210.3 ps | 126.4 ps | lane's decision run, extracted capture cell |
-| Decision at the trained code to the nearer edge of the model's 1e-12 eye about the transistor eye centre (project row) | at least 0.15 UI | 0.088 UI (not met) | 0.022 UI (not met) | LSC_M (not met) | 0.145 UI (not met) | lane |
-| Energy per data bit, DBI and strobe path over 8 bits | at most 6 pJ/bit (typ) | 3.61 pJ/bit | 2.92 | LSC_E | 4.40 | lane, extracted capture cell |
-| Trained strobe code, reference code (byte 0) | | 60, 16 | 34, 16 | 17, 14 | 77, 17 | logic on the model |
-| Peak-distortion eye width, 16 bits, 1e-12 | at least 0.4 UI | 0.571 UI | 0.553 UI | 0.466 UI | MF_W | model |
-| Trained strobe to the nearer edge, model alone | at least 0.15 UI | 0.274 UI | 0.253 UI | 0.222 UI | MF_M | model |
-| Training time (stretch) | at most 40 µs | 32.7 µs | 27.7 µs | 24.2 µs | MF_T | logic on the model |
-| Eye width, dies 120 mV apart (up, down) | | MD_A_typ | MD_A_sh | MD_A_sc | MD_A_fc | model |
-| Strobe drift with the compute die's supply | | MD_D_typ | MD_D_sh | MD_D_sc | MD_D_fc | model |
-| Margin after the retraining step | | MD_R_typ | MD_R_sh | MD_R_sc | MD_R_fc | model |
+| Decision at the trained code to the nearer edge of the model's 1e-12 eye about the transistor eye centre (project row) | at least 0.15 UI | 0.088 UI (not met) | 0.022 UI (not met) | 0.012 UI (not met) | 0.145 UI (not met) | lane |
+| Energy per data bit, DBI and strobe path over 8 bits | at most 6 pJ/bit (typ) | 3.61 pJ/bit | 2.92 | 2.71 | 4.40 | lane, extracted capture cell |
+| Trained strobe code, reference code (byte 0) | | 60, 16 | 34, 16 | 17, 13 | 77, 17 | logic on the model |
+| Peak-distortion eye width, 16 bits, 1e-12 | at least 0.4 UI | 0.571 UI | 0.553 UI | 0.466 UI | 0.604 UI | model |
+| Trained strobe to the nearer edge, model alone | at least 0.15 UI | 0.274 UI | 0.253 UI | 0.222 UI | 0.290 UI | model |
+| Training time (stretch) | at most 40 µs | 32.7 µs | 27.7 µs | 24.2 µs | 38.7 µs | logic on the model |
+| Eye width, dies 120 mV apart (up, down) | | 0.529, 0.549 UI | 0.518, 0.535 UI | 0.417, 0.475 UI | 0.583, 0.525 UI | model |
+| Strobe drift with the compute die's supply | | −62 ps/10 mV | −79 ps/10 mV | −80 ps/10 mV | −43 ps/10 mV | model |
+| Margin after the retraining step | | 0.180 UI | 0.159 UI | 0.186 UI | 0.179 UI | model |
 | Sampler offset after trim, worse half | at most 12 mV | 1.79 mV | 1.79 mV | 1.78 mV | 1.77 mV | sampler, extracted capture cell |
 | Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 2.61 mV, worst 4.97 mV | | | | sampler, extracted capture cell |
 | Sampler offset before trim, 30 seeds (stretch, reported) | | median 11.9 mV, worst 27.0 mV | | | | sampler, extracted capture cell |
@@ -52,14 +52,14 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.93 ps | 6.32 ps | skew, extracted capture cell |
 | Half-to-half skew, 30 seeds | at most 20 ps | median 16.4 ps, worst 45.7 ps, 14 of 30 over 20 ps (not met) | | | | skew, extracted capture cell |
 | Data skew, eye centres and worst single edge (reported) | | 0.02, 3.20 ps | 0.02, 2.86 ps | 0.03, 2.35 ps | 0.01, 2.98 ps | skew, extracted capture cell |
-| Delay line smallest and largest step | at least 0, at most 50 ps | DL_S_typ | DL_S_sh | DL_S_sc | DL_S_fc | delay, schematic |
-| Delay line range, code 0 to 127 | at least 833 ps | DL_R_typ | DL_R_sh | DL_R_sc | DL_R_fc | delay, schematic |
-| Strobe path energy at codes 0 and 127, over 8 bits (reported) | | DL_E_typ | DL_E_sh | DL_E_sc | DL_E_fc | delay, schematic |
+| Delay line smallest and largest step | at least 0, at most 50 ps | 15.0, 24.5 ps | 24.2, 37.1 ps | 20.8, 34.8 ps | 4.4, 17.8 ps | delay, schematic |
+| Delay line range, code 0 to 127 | at least 833 ps | 2693 ps | 4163 ps | 3818 ps | 1783 ps | delay, schematic |
+| Strobe path energy at codes 0 and 127, over 8 bits (reported) | | 0.99, 1.90 pJ/bit | 0.87, 1.76 pJ/bit | 0.84, 1.71 pJ/bit | 1.14, 2.08 pJ/bit | delay, schematic |
 | Driver output resistance, worse of pull-up and pull-down (project row) | at most 50 ohm | 25.4 ohm | 34.6 ohm | 29.4 ohm | 17.9 ohm | driver_rout, schematic |
-| vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | VX_S_sc | VX_S_fc | vref_exit, schematic |
-| vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | VX_P_sc | VX_P_fc | vref_exit, schematic |
-| Logic bench failures (cases) | 0 (at least 7) | LG_F | | | | logic |
-| Outputs unknown after reset | 0 | LG_U | | | | logic, Icarus |
+| vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | 56.3 ns | 35.2 ns | vref_exit, schematic |
+| vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
+| Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
+| Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
 
 A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget, with DBI letting at most five of a byte's nine wires (the DBI wire among them) switch in one UI (`doc/model.rst`). The model bench prints the budget items of the byte with the narrower eye.
 
@@ -79,7 +79,7 @@ The capture cell is drawn by `layout/capture.tcl`, a Magic script that draws eac
 
 The plan is mirror-symmetric about the vertical axis between the two halves (Figure 3). Both followers sit side by side at the axis in matched wells, and the amplifier's outputs enter from the bottom edge on Metal4. Sampler R and sampler F above them are mirror images, each StrongARM itself symmetric about its clock axis with its trim capacitors in compact arrays beside its integrating nodes. Each half's stub buffer sits over its sampler's clock pin, with the SR latch and the retiming latches toward the axis. The strobe trunk (clk on Metal5, clkb on Metal4) enters at the axis from the top edge and runs at right angles to the Metal3 data wires to both buffers at equal distance. The two follower wires of each half have equal length and four vias each, the sampler stubs are equal, and every latch stub has a twin of equal length in the other half, with open branches on the R half as long as those to the F half's third latch.
 
-The cell measures 166.2 by 57.2 um (9480 um² by LVS) and carries 751 fF of wiring in its capacitance-only extraction. `make layout` builds it, and `signoff run signoff/capture.toml` checks it: zero DRC errors in the kit's KLayout deck, 346 devices and 31 ports matched by LVS. The table gives the extracted wiring capacitance of the critical nets (ground and coupling, leaves' own wiring included), from the sign-off run named in Section 2.
+The cell measures 165.2 by 57.4 um (9480 um², the sign-off figure `capture_cell.area_um2`) and carries 751 fF of wiring in its capacitance-only extraction. `make layout` builds it, and `signoff run signoff/capture.toml` checks it: zero DRC errors in the kit's KLayout deck, 346 devices and 31 ports matched by LVS. The table gives the extracted wiring capacitance of the critical nets (ground and coupling, leaves' own wiring included), from the sign-off run named in Section 2.
 
 | Net | Wiring capacitance |
 |---|---|
