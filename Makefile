@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # leaves of the drawn capture cell, in the order the cell is built
 CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
 
-.PHONY: all setup netlist logic lane plots crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
+.PHONY: all setup netlist logic lane plots trim crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
 .PHONY: layout layout-leaves layout-plot trim-build
 
 # ------------------------------------------------------------------
@@ -118,6 +118,13 @@ plots:
 	python3 channel/plot_loss.py
 	python3 scripts/plot_eye.py $(LANE_RUN)/prbs.wave.txt doc/eye_rx_pad.png $(EYE_START) \
 	  "RX pad at typ, both neighbours switching (capture cell extracted)"
+
+# Trim transfer through two extracted capture cells at the sign-off
+# corners, about 70 CPU minutes a corner, outside CI; the figures are
+# recorded in doc/design_review.rst
+trim: netlist layout
+	signoff sim benches/trim.toml sampler_trim --corner typ,slow_hot,slow_cold,fast_cold \
+	  -j 4 --samples 0 --out build/trim
 
 # Crossed corners of the block benches, run once outside CI; the
 # figures are recorded in doc/design_review.rst

@@ -156,7 +156,8 @@ otherwise, and its figures are those of the run named in Section 3.
        transfer sweep.
      - Run: sampler bench at every corner and its 30-sample run, and the
        trim-transfer bench ``sampler_trim`` (Section 5), whose largest
-       step is 2.53 mV to 3.65 mV over the four corners.
+       step was 2.53 mV to 3.65 mV over the four corners on the release-2
+       fixture. On the real splitter it runs outside CI (R3-3, Section 9).
    * - DR-11
      - Tying both amplifier inputs to the halved reference hides the
        dividers' ratio mismatch, about 6 mV sigma.
@@ -1051,7 +1052,9 @@ it, unless the row names another run.
      - Fixed. On the extracted cell the eye-centre part is 0.02, 0.02,
        0.03 and 0.01 ps at the four corners, against single edges of
        2.4 ps to 3.2 ps, and combined_ps is 5.98, 11.18, 7.93 and
-       6.32 ps. The 30 seeds are in Section 10. A strobe trim set
+       6.32 ps. Over the 30 seeds combined_ps has a median of 16.4 ps
+       and a worst of 45.7 ps, 14 over 20 ps, with an eye-centre part of
+       0.71 ps at most (``half_skew_mismatch`` open). A strobe trim set
        exactly at each code would leave about 1.2 ps (schematic 30-seed
        run of commit 995367d), not 19.1 ps.
    * - R3-3
@@ -1064,10 +1067,17 @@ it, unless the row names another run.
        samplers with their latches clocked through the trunk root and
        their own stubs, the ladder at code 16 with nine dividers on
        vref (Section 5). The capture cell is the extracted layout.
-     - ``sampler_trim`` at every corner, its known-answer tests, and the
-       crossed corners (Section 7).
-     - Fixed in the bench. See Section 10 for the figures on the
-       extracted cell. The crossed corners still miss 4 mV
+     - ``sampler_trim`` by ``make trim`` at every corner
+       (``benches/trim.toml``), its known-answer tests, and the crossed
+       corners (Section 7). In CI the front-end bench's DC sweep holds
+       the trim's direction across the bank boundaries at typ (row
+       ``frontend_trim_reversals``) and catches the trim fault.
+     - Fixed in the bench, rows open. On the schematic capture cell the
+       bench gives 3.44 mV, +91.9 and −91.9 mV and no reversal at typ
+       (commit f37d051). On the extracted cell it takes about 70 CPU
+       minutes a corner, too long for CI, and its runs of commit 574eb47
+       had not finished when this was written (Hardix design failures,
+       Section 14.1). The crossed corners still miss 4 mV
        (``crossed_trim_step``).
    * - R3-4
      - slow_cold. The agreement rows compare the pad eye, where the
@@ -1132,3 +1142,19 @@ it, unless the row names another run.
        its row at the crossings.
      - ``make crossed`` (Section 7).
      - Answered; the trim step stays open (``crossed_trim_step``).
+
+The capture cell itself is checked by ``signoff run signoff/capture.toml``
+in the same sign-off run: zero DRC errors in the kit's KLayout deck,
+346 devices and 31 ports matched by LVS, 751.2 fF of wiring in the
+capacitance-only extraction, 9480 µm². Its one row, the skew bench's
+combined_ps on the extracted cell, cannot be judged there, because the
+tool judges a row of kind analog only when every block of its bench is
+drawn, and the skew bench feeds the cell from the undrawn strobe path,
+pads and input amplifier. It stands open with a ``tool:`` reason, and
+``half_skew`` in the lane's configuration holds the same figure on the
+extracted cell at every corner (5.98 ps to 11.18 ps). The planted uneven
+stub (``tests/faults/uneven_stub.patch``, a Metal1 meander on sampler
+F's stub) still matches by LVS and raises combined_ps at typ to
+25.98 ps (skew bench on the patched copy, layout of commit 126d9ea,
+single-edge data figure of that deck). The lane carries the extracted
+cell at every corner with 0 errors in 128 bits.

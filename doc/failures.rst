@@ -1482,18 +1482,28 @@ a target of about 150 (Section 11.8). With the capture cell extracted
 in every bench that holds it, the lane's 150 UI transient took 27 to 31
 CPU minutes a corner in the sign-off run of commit c01cff8, against
 15.0 to 16.7 on the schematic, and the skew and sampler runs about half
-again their earlier cost. The trim-transfer bench on the real splitter
-(R3-3) searches both samplers of two capture cells at every code and
-took 21 to 32 CPU minutes a corner, against 2.0 to 2.7 for the ideal
-fixture. Its fault, rerun at every corner, would have added about two
-hours of CPU and half an hour at the end of the run, so the trim fault
-is now judged by the front-end bench, whose DC sweep of the schematic
-StrongARM crosses the same bank boundaries (magnitudes 15 to 16) in one
-run at typ (row frontend_trim_reversals), and the two longest block
-benches are listed first in the configuration so that their runs start
-first. The whole run is estimated at 600 to 650 CPU minutes.
+again their earlier cost.
+
+The trim-transfer bench on the real splitter (R3-3) searches both
+samplers of two capture cells at every code. It took 21 to 32 CPU
+minutes a corner on the schematic cell, against 2.0 to 2.7 for the ideal
+fixture, and on the extracted cell it resolves about two thresholds a
+minute, about 70 minutes a corner (``signoff sim`` of commit 574eb47 at
+the four corners, with eight runs sharing the machine). Its four runs
+and the four of the trim fault would have taken the sign-off past CI's
+two hours, and a run over its 60-minute limit fails. The bench was
+therefore moved to ``benches/trim.toml``, run by ``make trim``, and its
+four rows stand open in the lane's configuration. The trim fault is now
+judged by the front-end bench, whose DC sweep of the schematic StrongARM
+crosses the same bank boundaries (magnitudes 15 to 16) in one run at typ
+(row frontend_trim_reversals: 0 on the clean design, 2 with the fault,
+``signoff sim`` of commit 574eb47). The two longest block benches left
+in CI are listed first so that their runs start first. The whole run is
+estimated at about 500 CPU minutes.
 
 The trim bench's cost can be cut by about half by searching one half of
-each capture cell: sampler F's decision is known only one cycle later,
-so it takes about twice R's decisions, and both halves share one
-StrongARM design. That change was not made in this release.
+each capture cell, because sampler F's decision is known only one cycle
+later and takes about twice R's decisions, and both halves share one
+StrongARM design. A schematic StrongARM with the drawn cell's wire load
+on its integrating nodes would let the cheaper schematic cell stand in
+for most corners. Neither change was made in this release.

@@ -24,7 +24,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew, sampler_trim and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -47,8 +47,9 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | Sampler offset after trim, worse half | at most 12 mV | 1.79 mV | 1.79 mV | 1.78 mV | 1.77 mV | sampler, extracted capture cell |
 | Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 2.61 mV, worst 4.97 mV | | | | sampler, extracted capture cell |
 | Sampler offset before trim, 30 seeds (stretch, reported) | | median 11.9 mV, worst 27.0 mV | | | | sampler, extracted capture cell |
-| Largest trim step, pad-referred (project row) | at most 4 mV | TR_S_typ | TR_S_sh | TR_S_sc | TR_S_fc | sampler_trim, extracted capture cell |
-| Trim range, raising and lowering (project rows) | at least 60 mV each | TR_R_typ | TR_R_sh | TR_R_sc | TR_R_fc | sampler_trim, extracted capture cell |
+| Largest trim step, pad-referred (project row) | at most 4 mV | open, not run in CI | open | open | open | sampler_trim by `make trim`, extracted capture cell |
+| Trim range, raising and lowering (project rows) | at least 60 mV each | open, not run in CI | open | open | open | sampler_trim by `make trim`, extracted capture cell |
+| Trim steps of the wrong sign across the bank boundaries (project row) | 0 | 0 | | | | frontend, schematic StrongARM at DC |
 | Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.93 ps | 6.32 ps | skew, extracted capture cell |
 | Half-to-half skew, 30 seeds | at most 20 ps | median 16.4 ps, worst 45.7 ps, 14 of 30 over 20 ps (not met) | | | | skew, extracted capture cell |
 | Data skew, eye centres and worst single edge (reported) | | 0.02, 3.20 ps | 0.02, 2.86 ps | 0.03, 2.35 ps | 0.01, 2.98 ps | skew, extracted capture cell |
@@ -63,7 +64,9 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 
 A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget, with DBI letting at most five of a byte's nine wires (the DBI wire among them) switch in one UI (`doc/model.rst`). The model bench prints the budget items of the byte with the narrower eye.
 
-The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
+The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release.
+
+The trim-transfer rows are open. The bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers, and on the extracted cell it resolves about two thresholds a minute, so a corner takes about 70 CPU minutes. It runs by `make trim` outside CI, and its four corners, started on commit 574eb47, had not finished when this release was recorded (13 to 16 of 128 thresholds at each corner after 15 minutes). On the schematic capture cell it gave a largest step of 3.44 mV and ranges of +91.9 and −91.9 mV at typ (commit f37d051). The extracted StrongARM in the release-2 fixture gave 3.65 mV at typ and slow_hot with ranges of 95 mV to 97 mV, and 68 mV to 70 mV at slow_cold from a search that did not finish (Hardix design failures, Section 13.7). In CI the front-end bench holds the trim's direction across the bank boundaries at typ, and carries the trim fault. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
 
 Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted.
 
@@ -99,7 +102,6 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | Bench | Runs in CI | CPU a run | What it runs |
 |---|---|---|---|
 | `lane` | 4 | 33 to 37 min | model training steps (about 5 min), the decision deck (2.6 to 2.9 min), then 150 UI of the transistor lane on the extracted capture cell (27 to 31 min) |
-| `sampler_trim` | 4 | 21 to 32 min | two capture cells, all 64 trim codes on both samplers, two thresholds a code |
 | `delay` | 4 | 16 to 20 min | all 128 codes in one transient |
 | `model` | 4, and 4 for the driver fault | 8 to 10 min | block simulations, model, logic on the tables, drift |
 | `skew` | 4, 30 seeds, and 4 for the stub fault | about 2.5 min | strobe pad to both samplers on the extracted cell, one transient from code 127 to code 0 |
@@ -109,12 +111,13 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | `delay_glitch` | 4 | about 2 min | single-unit code steps with the strobe running |
 | `deser_start`, `divider_step`, `channel`, `vref_exit`, `driver_rout` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 and the driver's resistance |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
+| `sampler_trim` | none (`make trim`) | about 70 min on the extracted cell | two capture cells, all 64 trim codes on both samplers, two thresholds a code |
 | capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
 | unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-This release raises the cost of `.ci/run` to an estimated 600 to 650 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes), and the trim-transfer bench on the real splitter costs about ten times the ideal fixture it replaces. The trim fault is therefore judged by the front-end bench's DC sweep, which crosses the same bank boundaries in one run. The sign-off run of commit c01cff8 was stopped after 78 minutes, with the lane, sampler, skew, model and delay benches done and the trim-transfer runs under way, to make room for the runs of Section 2, so no whole run of this release was timed. On 8 cores such a run is expected to take 90 to 110 minutes, close to CI's two hours, and on a 2-core machine it cannot finish. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
+This release raises the cost of `.ci/run` to an estimated 500 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench on the real splitter costs about 70 CPU minutes a corner on the extracted cell, so it runs outside CI, and the trim fault is judged by the front-end bench's DC sweep, which crosses the same bank boundaries in one run. The sign-off run of commit c01cff8 was stopped after 78 minutes, with the lane, sampler, skew, model and delay benches done and the trim-transfer runs under way, so no whole run of this release was timed. On 8 cores such a run is expected to take about 80 minutes, and on a 2-core machine it cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
-Longer runs are make targets outside CI: `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
+Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
 ## 5 Set-up and use
 
