@@ -1154,7 +1154,9 @@ pads and input amplifier. It stands open with a ``tool:`` reason, and
 ``half_skew`` in the lane's configuration holds the same figure on the
 extracted cell at every corner (5.98 ps to 11.18 ps). The planted uneven
 stub (``tests/faults/uneven_stub.patch``, a Metal1 meander on sampler
-F's stub) still matches by LVS and raises combined_ps at typ to
-25.98 ps (skew bench on the patched copy, layout of commit 126d9ea,
-single-edge data figure of that deck). The lane carries the extracted
-cell at every corner with 0 errors in 128 bits.
+F's stub) still matches by LVS and raises the strobe skew at typ from
+5.96 ps to 20.48 ps and combined_ps to 20.52 ps (``signoff sim`` of the
+skew bench on a patched copy of commit a5ea067). It is caught at typ by
+only 0.5 ps, and the slow corners, where the stub's delay grows, were
+not run on it. The lane carries the extracted cell at every corner with
+0 errors in 128 bits.
