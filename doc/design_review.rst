@@ -1005,8 +1005,10 @@ Release 2 was reviewed by rerunning CI on a clean clone and reading the
 leaf netlists, composites, bench decks, model, logic and records. The
 table gives each finding with its fix and the run that covers it. The
 figures come from the sign-off run of commit c01cff8 (``.ci/run`` on a
-clean clone), with the capture cell extracted wherever a bench holds
-it, unless the row names another run.
+clean clone, stopped after its lane, sampler, skew, model, delay and
+block benches had run), with the capture cell extracted wherever a
+bench holds it, unless the row names another run. The later commits
+were checked by the ``signoff sim`` runs that the rows name.
 
 .. list-table:: Findings of the review of release 2
    :header-rows: 1

@@ -24,7 +24,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). The commits after c01cff8 loosen that check, judge the trim fault by the front-end bench, take the trim-transfer bench out of CI and change records. They were checked by the `signoff sim` runs named in this README and in the design review, not by a whole sign-off run. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
