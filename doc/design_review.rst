@@ -1078,8 +1078,9 @@ were checked by the ``signoff sim`` runs that the rows name.
        bench gives 3.44 mV, +91.9 and −91.9 mV and no reversal at typ
        (commit f37d051). On the extracted cell it takes about 70 CPU
        minutes a corner, too long for CI, and its runs of commit 574eb47
-       had not finished when this was written (Hardix design failures,
-       Section 14.1). The crossed corners still miss 4 mV
+       were stopped after 22 to 25 of 128 thresholds, with steps of 2.5 mV
+       to 3.0 mV at typ and 1.9 mV to 2.4 mV at slow_cold over the first
+       codes (Hardix design failures, Section 14.1). The crossed corners still miss 4 mV
        (``crossed_trim_step``).
    * - R3-4
      - slow_cold. The agreement rows compare the pad eye, where the

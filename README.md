@@ -66,7 +66,7 @@ A run of 128 bits shows that the lane works at each corner. It proves no error r
 
 The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release.
 
-The trim-transfer rows are open. The bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers, and on the extracted cell it resolves about two thresholds a minute, so a corner takes about 70 CPU minutes. It runs by `make trim` outside CI, and its four corners, started on commit 574eb47, had not finished when this release was recorded (13 to 16 of 128 thresholds at each corner after 15 minutes). On the schematic capture cell it gave a largest step of 3.44 mV and ranges of +91.9 and −91.9 mV at typ (commit f37d051). The extracted StrongARM in the release-2 fixture gave 3.65 mV at typ and slow_hot with ranges of 95 mV to 97 mV, and 68 mV to 70 mV at slow_cold from a search that did not finish (Hardix design failures, Section 13.7). In CI the front-end bench holds the trim's direction across the bank boundaries at typ, and carries the trim fault. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
+The trim-transfer rows are open. The bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers, and on the extracted cell it resolves about two thresholds a minute, so a corner takes about 70 CPU minutes. It runs by `make trim` outside CI, and its four corners, started on commit 574eb47, were stopped unfinished when this release was recorded, after 22 to 25 of 128 thresholds at each corner. In them the first codes of each sign step 2.5 mV to 3.0 mV at typ and 1.9 mV to 2.4 mV at slow_cold, pad-referred. On the schematic capture cell it gave a largest step of 3.44 mV and ranges of +91.9 and −91.9 mV at typ (commit f37d051). The extracted StrongARM in the release-2 fixture gave 3.65 mV at typ and slow_hot with ranges of 95 mV to 97 mV, and 68 mV to 70 mV at slow_cold from a search that did not finish (Hardix design failures, Section 13.7). In CI the front-end bench holds the trim's direction across the bank boundaries at typ, and carries the trim fault. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
 
 Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted.
 
