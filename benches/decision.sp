@@ -8,6 +8,7 @@ sampler decision delay against the clock
 .include spice/capture.spice
 .include channel/interposer.spice
 .include benches/sources.spice
+.include benches/ref_codes.spice
 
 .param period = 1.6667n
 .csparam supply_level = {vdd}
@@ -19,8 +20,22 @@ vdd   vdd 0 {vdd}
 vlo   lo  0 0
 vhi   hi  0 {vdd}
 
-* ladder at its middle code (16)
-xref  hi lo lo lo lo vref vdd 0 vref_ladder
+* reference ladder at the trained code
+* Register outputs drive the five code lines, each source holding the
+* complement of its line. The control section sets the code that the
+* logic trains at this corner (benches/ref_codes.spice) before the
+* operating point, as the skew bench does.
+vbit4 bit4_src 0 0
+vbit3 bit3_src 0 0
+vbit2 bit2_src 0 0
+vbit1 bit1_src 0 0
+vbit0 bit0_src 0 0
+xbit4 bit4_src code4 vdd 0 source_inverter
+xbit3 bit3_src code3 vdd 0 source_inverter
+xbit2 bit2_src code2 vdd 0 source_inverter
+xbit1 bit1_src code1 vdd 0 source_inverter
+xbit0 bit0_src code0 vdd 0 source_inverter
+xref  code4 code3 code2 code1 code0 vref vdd 0 vref_ladder
 
 * calibration and trim lines, each through a register-sized inverter
 * Each source holds the complement of its line. The samplers stay in
@@ -106,6 +121,47 @@ cw_f f 0 4f
 set num_threads=1
 set supply_text = "$&supply_level"
 let first_threshold = supply_level / 2
+
+* ==================================================================
+* Reference code of this corner
+* ==================================================================
+* The corner is known by its supply and temperature, and its code is
+* the one the logic trains on that corner's lane table. The crossed
+* corners have no tables and take the code of the corner with their
+* supply and temperature (slow_hot's or fast_cold's).
+if $?temp
+  let deck_temp = $temp
+else
+  echo "no circuit temperature"
+  quit 1
+end
+let ref_supply = supply_level
+let ref_code = -1
+let corner = 1
+while corner le ref_corners
+  let corner_supply = ref_supply_$&corner
+  let corner_temp = ref_temp_$&corner
+  if abs(corner_supply - ref_supply) lt 1e-3 and abs(corner_temp - deck_temp) lt 0.5
+    let ref_code = ref_code_$&corner
+  end
+  let corner = corner + 1
+end
+if ref_code lt 0 or ref_code gt 31
+  echo "no trained reference code for $supply_text V and $temp C"
+  quit 1
+end
+let bit = 0
+let bit_weight = 1
+while bit lt 5
+  if floor(ref_code / bit_weight) % 2 eq 1
+    alter vbit$&bit dc = 0
+  else
+    alter vbit$&bit dc = $&ref_supply
+  end
+  let bit = bit + 1
+  let bit_weight = 2 * bit_weight
+end
+echo "ref_code = $&ref_code"
 
 * Each sampler's data edge is stepped against its own clock, by a
 * count of bisection steps, until its decision flips. Both samplers

@@ -176,8 +176,14 @@ vt65src t65_src 0 {vdd}
 * ------------------------------------------------------------------
 * Strobe drivers and 3 mm wires
 * ------------------------------------------------------------------
-vclkp  clkp_src 0 pulse(0 {vdd} 0.3n 50p 50p {period/2-50p} {period})
-vclkn  clkn_src 0 pulse({vdd} 0 0.3n 50p 50p {period/2-50p} {period})
+* The strobe sources are B sources, the same trapezoid as pulse(0 vdd
+* 0.3n 50p 50p period/2-50p period). A V source's pulse sets a
+* breakpoint at each corner, where the step restarts at a tenth of its
+* limit.
+.func strobe_phase(t) {t - 0.3n - period * floor((t - 0.3n) / period)}
+.func strobe_level(x) {max(0, min(1, min(x / 50p, 1 - (x - period / 2) / 50p)))}
+bclkp  clkp_src 0 v = {vdd} * strobe_level(strobe_phase(time))
+bclkn  clkn_src 0 v = {vdd} * (1 - strobe_level(strobe_phase(time)))
 xdrvp  clkp_src drvp vdd_stb 0 driver
 xdrvn  clkn_src drvn vdd_stb 0 driver
 

@@ -19,7 +19,7 @@
 * slow_cold
 .csparam ref_supply_3   = 1.14
 .csparam ref_temp_3     = -40
-.csparam ref_code_3     = 14
+.csparam ref_code_3     = 13
 
 * fast_cold
 .csparam ref_supply_4   = 1.26

@@ -64,8 +64,14 @@ xesd    pad vdd 0 pad_esd
 * ==================================================================
 * Strobe trunk: clock pair through local buffers and the trunk root
 * ==================================================================
-vck    ck_src  0 pulse(0 {vdd} 0.1n 50p 50p {period/2-50p} {period})
-vckb   ckb_src 0 pulse({vdd} 0 0.1n 50p 50p {period/2-50p} {period})
+* The strobe sources are B sources, the same trapezoid as pulse(0 vdd
+* 0.1n 50p 50p period/2-50p period). A V source's pulse sets a
+* breakpoint at each corner, where the step restarts at a tenth of its
+* limit.
+.func strobe_phase(t) {t - 0.1n - period * floor((t - 0.1n) / period)}
+.func strobe_level(x) {max(0, min(1, min(x / 50p, 1 - (x - period / 2) / 50p)))}
+bck    ck_src  0 v = {vdd} * strobe_level(strobe_phase(time))
+bckb   ckb_src 0 v = {vdd} * (1 - strobe_level(strobe_phase(time)))
 xsck   ck_src  ck_in  vdd 0 source_clock
 xsckb  ckb_src ckb_in vdd 0 source_clock
 xroot  ck_in ckb_in clk clkb vdd 0 clock_buffer

@@ -8,10 +8,12 @@ sampler trim transfer through the capture cell, pad-referred, every code
 .include spice/capture.spice
 .include channel/interposer.spice
 .include benches/sources.spice
+.include benches/ref_codes.spice
 
 .param period = 1.6667n
 .param level  = 0.6
 .csparam supply_level = {vdd}
+.csparam pad_source_level = {level}
 
 * ==================================================================
 * Supplies, reference and static controls
@@ -21,8 +23,22 @@ vlo   lo  0 0
 vhi   hi  0 {vdd}
 vrst  rst 0 0
 
-* ladder at code 16, the code trained at typ and slow_hot
-xref  hi lo lo lo lo vref vdd 0 vref_ladder
+* reference ladder at the trained code
+* Register outputs drive the five code lines, each source holding the
+* complement of its line. The control section sets the code that the
+* logic trains at this corner (benches/ref_codes.spice) before the
+* operating point, as the skew bench does.
+vbit4 bit4_src 0 0
+vbit3 bit3_src 0 0
+vbit2 bit2_src 0 0
+vbit1 bit1_src 0 0
+vbit0 bit0_src 0 0
+xbit4 bit4_src code4 vdd 0 source_inverter
+xbit3 bit3_src code3 vdd 0 source_inverter
+xbit2 bit2_src code2 vdd 0 source_inverter
+xbit1 bit1_src code1 vdd 0 source_inverter
+xbit0 bit0_src code0 vdd 0 source_inverter
+xref  code4 code3 code2 code1 code0 vref vdd 0 vref_ladder
 
 * reference side of the byte's other seven receivers
 * Their pads are held low, so only the reference-side divider loads
@@ -45,11 +61,24 @@ xcal1  cal_src cal1 vdd 0 source_inverter
 * Pads: far-end driver impedance, microbump plate and kit ESD
 * ==================================================================
 * The driver's 50 ohm output as a kit silicide resistor (7 squares).
-vpad0   pad_src0 0 {level}
+* Each pad source is a level and one move: a raised cosine of step_N
+* volts over pad_move that starts at at_N (in ns). The control section
+* folds each finished move into the level before it starts the next,
+* so the source never jumps. A level set by alter jumps, and each jump
+* cost the transient a run of short steps.
+.param pad_move = 100p
+.func raised_cosine(x) {0.5 - 0.5 * cos(3.14159265 * min(max(x, 0), 1))}
+vpad0   lvl0 0 {level}
+vstep0  step0 0 0
+vat0    at0 0 0
+bpad0   pad_src0 0 v = v(lvl0) + v(step0) * raised_cosine((time - 1n * v(at0)) / {pad_move})
 xrdrv0  pad_src0 pad0 0 rsil w=2u l=14u m=1 b=0
 xplate0 pad0 pad_plate
 xesd0   pad0 vdd 0 pad_esd
-vpad1   pad_src1 0 {level}
+vpad1   lvl1 0 {level}
+vstep1  step1 0 0
+vat1    at1 0 0
+bpad1   pad_src1 0 v = v(lvl1) + v(step1) * raised_cosine((time - 1n * v(at1)) / {pad_move})
 xrdrv1  pad_src1 pad1 0 rsil w=2u l=14u m=1 b=0
 xplate1 pad1 pad_plate
 xesd1   pad1 vdd 0 pad_esd
@@ -57,8 +86,19 @@ xesd1   pad1 vdd 0 pad_esd
 * ==================================================================
 * Strobe trunk, with the stubs of the byte's other seven lanes
 * ==================================================================
-vck    ck_src  0 pulse(0 {vdd} 0.1n 50p 50p {period/2-50p} {period})
-vckb   ckb_src 0 pulse({vdd} 0 0.1n 50p 50p {period/2-50p} {period})
+* The clock pair as raised-cosine edges of 68 ps (40 ps from 10 to 90 %,
+* as the 50 ps ramps of a pulse source), from 0.1 ns on. A pulse
+* source's four corners a period are breakpoints, and each cut the
+* step to about a picosecond.
+.param clock_edge = 68p
+.func clock_phase(t) {t - 0.1n - {period} * floor((t - 0.1n) / {period})}
+bck    ck_src  0 v = {vdd} * (raised_cosine(clock_phase(time) / {clock_edge})
++                  - raised_cosine((clock_phase(time) - {period} / 2) / {clock_edge}))
+bckb   ckb_src 0 v = {vdd} - v(ck_src)
+
+* time in ns as a node, for the control section's stops: a stop on a
+* node's level sets no breakpoint, where one on time does
+bns    time_ns 0 v = 1e9 * time
 xsck   ck_src  ck_in  vdd 0 source_clock
 xsckb  ckb_src ckb_in vdd 0 source_clock
 xroot  ck_in ckb_in clk clkb vdd 0 clock_buffer
@@ -144,20 +184,72 @@ xt1f0 t1f0_src t1f0 vdd 0 source_inverter
 * Truncation tolerance raised from 7, as in the sampler bench
 .option trtol=15
 
+* KLU in place of Sparse 1.3 solves the same Newton steps (the same
+* iteration count to the last time point) in about two thirds of the
+* CPU time on two extracted cells, and device bypass skips a device
+* whose terminal voltages have not moved beyond the convergence
+* tolerance, about a seventh of the CPU time at the same iteration count
+.option klu
+.option bypass=1
+
 .control
 set num_threads=1
 set supply_text = "$&supply_level"
+let supply = supply_level
+
+* ==================================================================
+* Reference code of this corner
+* ==================================================================
+* The corner is known by its supply and temperature, and its code is
+* the one the logic trains on that corner's lane table. The crossed
+* corners have no tables and take the code of the corner with their
+* supply and temperature (slow_hot's or fast_cold's).
+if $?temp
+  let deck_temp = $temp
+else
+  echo "no circuit temperature"
+  quit 1
+end
+let ref_code = -1
+let corner = 1
+while corner le ref_corners
+  let corner_supply = ref_supply_$&corner
+  let corner_temp = ref_temp_$&corner
+  if abs(corner_supply - supply) lt 1e-3 and abs(corner_temp - deck_temp) lt 0.5
+    let ref_code = ref_code_$&corner
+  end
+  let corner = corner + 1
+end
+if ref_code lt 0 or ref_code gt 31
+  echo "no trained reference code for $supply_text V and $temp C"
+  quit 1
+end
+let bit = 0
+let bit_weight = 1
+while bit lt 5
+  if floor(ref_code / bit_weight) % 2 eq 1
+    alter vbit$&bit dc = 0
+  else
+    alter vbit$&bit dc = $&supply
+  end
+  let bit = bit + 1
+  let bit_weight = 2 * bit_weight
+end
+echo "ref_code = $&ref_code"
 
 * ==================================================================
 * Pad against its source, DC
 * ==================================================================
 * The search sets each pad through its driver resistor, which carries
 * the pad-side divider's current, so the source level for a pad level
-* is taken from this sweep, a straight line through its ends.
-op
-let sweep_low = v(pad_src0) - 0.32
-let sweep_high = v(pad_src0) + 0.32
-dc vpad0 $&sweep_low $&sweep_high 20m
+* is taken from this sweep, a straight line through its ends, with the
+* points between no more than 20 uV off that line. Each analysis starts
+* from an operating point of its own, about 250 Newton iterations by
+* gmin stepping on two extracted cells, so the sweep takes five points
+* and no separate operating point.
+let sweep_low = pad_source_level - 0.32
+let sweep_high = pad_source_level + 0.32
+dc vpad0 $&sweep_low $&sweep_high 0.16
 let sweep_src = v(pad_src0)
 let sweep_pad = v(pad0) - v(vref)
 let points = length(sweep_pad)
@@ -179,15 +271,14 @@ end
 set slope_text = "$&slope"
 set intercept_text = "$&intercept"
 let start_src = -intercept / slope
+set start_text = "$&start_src"
 alter vpad0 dc = $&start_src
 alter vpad1 dc = $&start_src
 
 * ==================================================================
-* Threshold search, one code after another on each cell
+* Threshold search, every sampler on its own codes
 * ==================================================================
 * Decisions are read from the SR latches, the four nets named here.
-* The retimed outputs come too late for the next pad level: R's bit
-* leaves about 1.2 ns after its edge at typ, F's a period later still.
 set hold_r0 = xdut0.hold_r
 set hold_f0 = xdut0.hold_f
 set hold_r1 = xdut1.hold_r
@@ -196,13 +287,14 @@ set hold_f1 = xdut1.hold_f
 * The byte's other stubs, built and loaded like the cell's own, time
 * the samplers' clocks.
 let first_threshold = supply_level / 2
-save time v(stub_p) v(stub_n) v($hold_r0) v($hold_f0) v($hold_r1) v($hold_f1)
+save time v(time_ns) v(stub_p) v(stub_n) v($hold_r0) v($hold_f0) v($hold_r1) v($hold_f1)
 stop when v(stub_p) > $&first_threshold
 tran 10p 3000n 0 50p
 delete all
 let supply = $supply_text
 let slope = $slope_text
 let intercept = $intercept_text
+let start_src = $start_text
 let period = 1.6667e-9
 let threshold = supply / 2
 let t_r0 = -1
@@ -212,13 +304,29 @@ if t_r0 lt 0
   quit 1
 end
 
-* Sampler F fires about half a period after R, on the same pad level.
-* The pad moves 1.2 ns after R's edge, once R's decision is in its SR
-* latch and F is 0.3 ns past its edge; F's decision of the cycle before
-* is read from its latch just ahead of its own edge. R's decision is
-* therefore known when the next pad level is chosen, and F's one cycle
-* later.
-let aperture = 1.2e-9
+* F's clock edge, once, before the first stop of the search
+let t_next = 1e9 * (t_r0 + 0.6 * period)
+stop when v(time_ns) > $&t_next
+resume
+delete all
+let t_f0 = -1
+meas tran t_f0 when v(stub_n)=$&threshold rise=1 td=$&t_r0
+if t_f0 lt t_r0 + 0.3 * period or t_f0 gt t_r0 + 0.6 * period
+  echo "F clock edge at $&t_f0, not near half a period after $&t_r0"
+  quit 1
+end
+
+* Each pad serves its cell's two samplers in turn, as data does: the
+* pad moves to F's next probe once R has taken its decision, and to R's
+* once F has taken its. Each move starts settle_after past the edge of
+* the sampler that has just sampled, later than its latest data
+* crossing still taken (decision bench: 126 to 213 ps on the extracted
+* cell), and leaves the next sampler about 0.48 ns from the middle of
+* the move to its edge, as the single pad level of each cycle left R
+* before. Each decision read was taken about 1.1 ns earlier, so it
+* sits in its SR latch, and the threshold that the next probe tests
+* (below) is known when that probe is chosen.
+let settle_after = 0.3e-9
 
 * pad-referred search settings
 let resolution     = 0.25e-3
@@ -229,6 +337,7 @@ let max_decisions  = 64
 let band_tolerance = 0.6e-3
 let probe_limit    = 0.3
 let max_cycles     = 1500
+let warm           = 3
 
 * The sampler's threshold depends on its last decision: after a 1 it
 * lies lower at the pad than after a 0, mostly through kickback that the
@@ -244,17 +353,6 @@ let bracketed = 0 * vector(128)
 let band      = 0 * vector(128)
 
 * sampler s is half s % 2 of cell floor(s / 2), and cell c holds sign c
-let weight = 0 * vector(20)
-let known  = 0 * vector(20)
-let s = 0
-while s lt 4
-  let k = 0
-  while k lt 5
-    let weight[5 * s + k] = (2 * floor(s / 2) - 1) * nominal * 2 ^ k
-    let k = k + 1
-  end
-  let s = s + 1
-end
 
 * search state by sampler
 let predicted  = 0 * vector(4)
@@ -279,80 +377,69 @@ let good       = 0 * vector(4)
 let value      = 0 * vector(4)
 let width      = 0 * vector(4)
 let retried    = 0 * vector(4)
+let magnitude  = 0 * vector(4)
+let finished   = 0 * vector(4)
+let epoch      = 0 * vector(4)
+let reads      = 0 * vector(4)
+let probe      = 0 * vector(4)
+let probe_epoch = 0 * vector(4) - 1
 
-* search state by cell
-let magnitude    = 0 * vector(2)
-let finished     = 0 * vector(2)
-let epoch        = 0 * vector(2)
-let probe_now    = 0 * vector(2)
-let probe_before = 0 * vector(2)
-let epoch_now    = 0 * vector(2)
-let epoch_before = 0 * vector(2)
+* source level of each pad once its move is over
+let pad_level = 0 * vector(2) + start_src
 
 let out_of_range = 0
 let unresolved = 0
-let early = 0
 let abandoned = 0
 let cycle = 0
+let turn = 1
 let running = 1
 while running eq 1
-  let t_next = t_r0 + cycle * period + aperture
+  * turn 2n + 1 follows F's edge n and serves R, turn 2n + 2 follows
+  * R's edge n + 1 and serves F
+  let h = 1 - turn % 2
+  let cycle = floor((turn + 1) / 2)
+  if h eq 0
+    let t_next = t_f0 + (cycle - 1) * period + settle_after
+  else
+    let t_next = t_r0 + cycle * period + settle_after
+  end
+  let t_next_ns = 1e9 * t_next
   delete all
-  stop when time = $&t_next
+  stop when v(time_ns) > $&t_next_ns
   resume
   let last = length(time) - 1
-
-  * F's clock edge, once
-  if cycle eq 0
-    let t_f0 = -1
-    meas tran t_f0 when v(stub_n)=$&threshold rise=1 td=$&t_r0
-    if t_f0 lt t_r0 + 0.3 * period or t_f0 gt t_r0 + 0.7 * period
-      echo "F clock edge at $&t_f0, not near half a period after $&t_r0"
-      quit 1
-    end
-    let f_read = t_f0 - t_r0 - 0.1e-9
-  end
-  let t_f = t_next - aperture + f_read
-  let last_f = last
-  while last_f gt 0 and time[last_f] gt t_f
-    let last_f = last_f - 1
-  end
+  let now_ns = 1e9 * time[last]
 
   let c = 0
   while c lt 2
-    let h = 0
-    while h lt 2
-      let s = 2 * c + h
-
-      * R's decision on this cycle's pad, F's on the last cycle's
+    let s = 2 * c + h
+    if finished[s] eq 0
+      * decision on the probe set for this sampler a turn pair ago
       if s eq 0
         let level = v($hold_r0)[last]
       end
       if s eq 1
-        let level = v($hold_f0)[last_f]
+        let level = v($hold_f0)[last]
       end
       if s eq 2
         let level = v($hold_r1)[last]
       end
       if s eq 3
-        let level = v($hold_f1)[last_f]
+        let level = v($hold_f1)[last]
       end
       let q = level gt threshold
-      let p = probe_now[c]
-      let seen = epoch_now[c]
-      if h eq 1
-        let p = probe_before[c]
-        let seen = epoch_before[c]
-      end
+      let p = probe[s]
 
-      * Decisions count from the fourth cycle on: the first ones follow
-      * the operating point, where the samplers have not yet settled to
-      * their running state. A decision taken on the code before counts
-      * only as the history of the next.
+      * Decisions count from each sampler's fourth on: the first ones
+      * follow the operating point, where the samplers have not yet
+      * settled to their running state. Only a probe set on this code
+      * counts; the last decision on the code before is the history of
+      * the first on this one.
       let counted = 1
-      if cycle lt 3 + h or finished[c] eq 1 or done[s] eq 1 or seen ne epoch[c]
+      if reads[s] lt warm or probe_epoch[s] ne epoch[s]
         let counted = 0
       end
+      let reads[s] = reads[s] + 1
 
       * A latch still between logic levels leaves both this decision and
       * the history of the next one unknown, so neither is used.
@@ -426,7 +513,7 @@ while running eq 1
             let lower_widen[s] = resolution
             let shown_band = 1000 * (upper - lower)
             let shown_last = 1000 * hysteresis[s]
-            let code = 32 * c + magnitude[c]
+            let code = 32 * c + magnitude[s]
             echo "cell $&c half $&h, code $&code: band $&shown_band mV after $&shown_last mV, searched again"
           end
         end
@@ -440,16 +527,11 @@ while running eq 1
         end
       end
       let last_q[s] = q
-      let h = h + 1
-    end
 
-    * ---------------- code finished on both halves -------------------
-    if finished[c] eq 0 and done[2 * c] eq 1 and done[2 * c + 1] eq 1
-      let m = magnitude[c]
-      let code = 32 * c + m
-      let h = 0
-      while h lt 2
-        let s = 2 * c + h
+      * ---------------- code finished --------------------------------
+      if done[s] eq 1
+        let m = magnitude[s]
+        let code = 32 * c + m
         let shown = 1000 * value[s]
         let shown_band = 1000 * width[s]
         let shown_count = decisions[s]
@@ -457,42 +539,32 @@ while running eq 1
         let found[64 * h + code] = value[s]
         let bracketed[64 * h + code] = good[s]
         let band[64 * h + code] = width[s]
-        if good[s]
+        * The band of the next code is predicted from the last ones: each
+        * is bracketed to a resolution at both ends, so one band alone can
+        * be half a resolution off.
+        if good[s] and has_previous[s]
+          let hysteresis[s] = (hysteresis[s] + width[s]) / 2
+        end
+        if good[s] and has_previous[s] eq 0
           let hysteresis[s] = width[s]
         end
 
-        * The step into magnitude m sets bit k, the lowest zero bit of
-        * m - 1, and clears the bits below it.
-        if has_previous[s] and good[s]
-          let k = 0
-          let below = 0
-          while floor((m - 1) / 2 ^ k) % 2 eq 1
-            let below = below + weight[5 * s + k]
-            let k = k + 1
-          end
-          let weight[5 * s + k] = value[s] - previous[s] + below
-          let known[5 * s + k] = 1
-
-          * bits not yet seen are taken at twice the bit below
-          let k = k + 1
-          while k lt 5
-            if known[5 * s + k] eq 0
-              let weight[5 * s + k] = 2 * weight[5 * s + k - 1]
-            end
-            let k = k + 1
-          end
-        end
+        * The next code is predicted a step on from this one, the step
+        * being the mean over up to the last eight codes of this sampler.
+        * Each threshold found lies up to an eighth of a millivolt off,
+        * and a step learnt from one pair of codes, or bit weights learnt
+        * from single steps, carried that into every prediction and took
+        * about a fifth more decisions on the extracted cell.
         let previous[s] = value[s]
         let has_previous[s] = good[s]
-
-        if m lt 31
-          let k = 0
-          let below = 0
-          while floor(m / 2 ^ k) % 2 eq 1
-            let below = below + weight[5 * s + k]
-            let k = k + 1
+        let predicted[s] = value[s] + (2 * c - 1) * nominal
+        if m gt 0
+          let back = m
+          if back gt 8
+            let back = 8
           end
-          let predicted[s] = value[s] + weight[5 * s + k] - below
+          let earlier = found[64 * h + code - back]
+          let predicted[s] = value[s] + (value[s] - earlier) / back
         end
         let has_upper_low[s] = 0
         let has_upper_high[s] = 0
@@ -503,29 +575,25 @@ while running eq 1
         let decisions[s] = 0
         let retried[s] = 0
         let done[s] = 0
-        let h = h + 1
-      end
-      let magnitude[c] = m + 1
-      let epoch[c] = epoch[c] + 1
+        let magnitude[s] = m + 1
+        let epoch[s] = epoch[s] + 1
 
-      * a code left unbracketed voids the run, so the search stops
-      if good[2 * c] eq 0 or good[2 * c + 1] eq 0
-        let abandoned = 1
-      end
+        * a code left unbracketed voids the run, so the search stops
+        if good[s] eq 0
+          let abandoned = 1
+        end
 
-      if m eq 31
-        let finished[c] = 1
-      else
-        * trim lines of both halves, each source holding the complement
-        let n = code + 1
-        let b5 = supply * (1 - floor(n / 32))
-        let b4 = supply * (1 - (floor(n / 16) - 2 * floor(n / 32)))
-        let b3 = supply * (1 - (floor(n / 8) - 2 * floor(n / 16)))
-        let b2 = supply * (1 - (floor(n / 4) - 2 * floor(n / 8)))
-        let b1 = supply * (1 - (floor(n / 2) - 2 * floor(n / 4)))
-        let b0 = supply * (1 - (n - 2 * floor(n / 2)))
-        let h = 0
-        while h lt 2
+        if m eq 31
+          let finished[s] = 1
+        else
+          * trim lines of this sampler, each source holding the complement
+          let n = code + 1
+          let b5 = supply * (1 - floor(n / 32))
+          let b4 = supply * (1 - (floor(n / 16) - 2 * floor(n / 32)))
+          let b3 = supply * (1 - (floor(n / 8) - 2 * floor(n / 16)))
+          let b2 = supply * (1 - (floor(n / 4) - 2 * floor(n / 8)))
+          let b1 = supply * (1 - (floor(n / 2) - 2 * floor(n / 4)))
+          let b0 = supply * (1 - (n - 2 * floor(n / 2)))
           let line = 100 + 20 * c + 10 * h
           alter vtrim$&line dc = $&b0
           let line = line + 1
@@ -538,111 +606,92 @@ while running eq 1
           alter vtrim$&line dc = $&b4
           let line = line + 1
           alter vtrim$&line dc = $&b5
-          let h = h + 1
         end
       end
     end
 
-    * ---------------- next pad level of this cell --------------------
-    * The pad serves R and F in turn while both are open, R alone while
-    * F's decision on this cycle's pad is not known, and F once R is
-    * done. F's next decision follows the one it is taking now, on this
-    * cycle's pad. That one is known where F's latch has already turned
-    * from F's last decision, and is otherwise taken from where this pad lies
-    * against the bracket that F's last decision selects, else from R's
-    * decision on the same pad at the same code. A wrong guess only
-    * wastes the level: every decision is bracketed on its real history.
-    let p = probe_now[c]
-    if finished[c] eq 0
-      let pending = v($hold_f0)[last]
-      if c eq 1
-        let pending = v($hold_f1)[last]
+    * ---------------- next probe of this sampler ---------------------
+    * After a 0 the next decision tests the upper threshold, after a 1
+    * the lower. Each is first probed a quarter resolution inside its
+    * prediction, on the side that keeps the decision (below the upper,
+    * above the lower), then searched outward from there in doubling steps and
+    * bisected once bracketed. A threshold with no end yet is predicted
+    * from the other one where that has one, a band away. Once the one
+    * selected is bracketed, a probe just beyond it turns the decision
+    * over so that the other one can be tested.
+    if finished[s] eq 0
+      let q = last_q[s]
+      let band_now = hysteresis[s]
+      let other = predicted[s] - band_now / 2
+      let has_other = 0
+      if q eq 0
+        let low = upper_low[s]
+        let high = upper_high[s]
+        let has_low = has_upper_low[s]
+        let has_high = has_upper_high[s]
+        let widen = upper_widen[s]
+        if has_lower_low[s] and has_lower_high[s]
+          let other = (lower_low[s] + lower_high[s]) / 2
+          let has_other = 1
+        end
+        if has_lower_low[s] and has_lower_high[s] eq 0
+          let other = lower_low[s] + resolution / 2
+          let has_other = 1
+        end
+        if has_lower_low[s] eq 0 and has_lower_high[s]
+          let other = lower_high[s] - resolution / 2
+          let has_other = 1
+        end
+        let p = predicted[s] + band_now / 2
+        if has_other
+          let p = other + band_now
+        end
+        let p = p - resolution / 4
+      else
+        let low = lower_low[s]
+        let high = lower_high[s]
+        let has_low = has_lower_low[s]
+        let has_high = has_lower_high[s]
+        let widen = lower_widen[s]
+        if has_upper_low[s] and has_upper_high[s]
+          let other = (upper_low[s] + upper_high[s]) / 2
+          let has_other = 1
+        end
+        if has_upper_low[s] and has_upper_high[s] eq 0
+          let other = upper_low[s] + resolution / 2
+          let has_other = 1
+        end
+        if has_upper_low[s] eq 0 and has_upper_high[s]
+          let other = upper_high[s] - resolution / 2
+          let has_other = 1
+        end
+        let p = predicted[s] - band_now / 2
+        if has_other
+          let p = other - band_now
+        end
+        let p = p + resolution / 4
       end
-      let turned = abs(pending - threshold) ge 0.4 * supply and last_sure[2 * c + 1] eq 1 and (pending gt threshold) ne last_q[2 * c + 1]
-      let owner = -1
-      if done[2 * c + 1] eq 0
-        let owner = 1
+      if has_low and has_high eq 0
+        let p = low + widen
+        let widen = 2 * widen
       end
-      if done[2 * c] eq 0 and last_sure[2 * c] eq 1 and (owner eq -1 or turned eq 0 or cycle % 2 eq 0)
-        let owner = 0
+      if has_low eq 0 and has_high
+        let p = high - widen
+        let widen = 2 * widen
       end
-      if owner ge 0
-        let s = 2 * c + owner
-        let q = last_q[s]
-        if owner eq 1
-          let side = last_q[s]
-          let low = upper_low[s]
-          let high = upper_high[s]
-          let has_low = has_upper_low[s]
-          let has_high = has_upper_high[s]
-          if side eq 1
-            let low = lower_low[s]
-            let high = lower_high[s]
-            let has_low = has_lower_low[s]
-            let has_high = has_lower_high[s]
-          end
-          let q = last_q[2 * c]
-          if last_sure[2 * c] eq 0
-            let q = probe_now[c] gt predicted[s] + (0.5 - side) * hysteresis[s]
-          end
-          if has_low and probe_now[c] le low
-            let q = 0
-          end
-          if has_high and probe_now[c] ge high
-            let q = 1
-          end
-
-          * A latch that has turned since F's last decision holds the
-          * new one; one that has not may still be waiting for it.
-          if turned
-            let q = pending gt threshold
-            let early = early + 1
+      if has_low and has_high
+        let p = (low + high) / 2
+        if high - low le 1.01 * resolution
+          let p = high + resolution
+          if q eq 1
+            let p = low - resolution
           end
         end
-
-        * After a 0 the next decision tests the upper threshold, after a
-        * 1 the lower. Each is first probed at its prediction, then
-        * searched outward from there in doubling steps and bisected
-        * once bracketed. Once the one selected is bracketed, a probe
-        * just beyond it turns the decision over so that the other one
-        * can be tested.
-        if q eq 0
-          let low = upper_low[s]
-          let high = upper_high[s]
-          let has_low = has_upper_low[s]
-          let has_high = has_upper_high[s]
-          let p = predicted[s] + hysteresis[s] / 2
-          let widen = upper_widen[s]
-        else
-          let low = lower_low[s]
-          let high = lower_high[s]
-          let has_low = has_lower_low[s]
-          let has_high = has_lower_high[s]
-          let p = predicted[s] - hysteresis[s] / 2
-          let widen = lower_widen[s]
-        end
-        if has_low and has_high eq 0
-          let p = low + widen
-          let widen = 2 * widen
-        end
-        if has_low eq 0 and has_high
-          let p = high - widen
-          let widen = 2 * widen
-        end
-        if has_low and has_high
-          let p = (low + high) / 2
-          if high - low le 1.01 * resolution
-            let p = high + resolution
-            if q eq 1
-              let p = low - resolution
-            end
-          end
-        end
-        if q eq 0
-          let upper_widen[s] = widen
-        else
-          let lower_widen[s] = widen
-        end
+      end
+      if q eq 0
+        let upper_widen[s] = widen
+      else
+        let lower_widen[s] = widen
       end
       if abs(p) gt probe_limit
         let out_of_range = out_of_range + 1
@@ -652,17 +701,22 @@ while running eq 1
           let p = -probe_limit
         end
       end
+
+      * the pad's last move is long over, so its end becomes the level
       let source = (p - intercept) / slope
-      alter vpad$&c dc = $&source
+      let move_from = pad_level[c]
+      let move_by = source - move_from
+      alter vpad$&c dc = $&move_from
+      alter vstep$&c dc = $&move_by
+      alter vat$&c dc = $&now_ns
+      let pad_level[c] = source
+      let probe[s] = p
+      let probe_epoch[s] = epoch[s]
     end
-    let probe_before[c] = probe_now[c]
-    let probe_now[c] = p
-    let epoch_before[c] = epoch_now[c]
-    let epoch_now[c] = epoch[c]
     let c = c + 1
   end
 
-  let cycle = cycle + 1
+  let turn = turn + 1
   if mean(finished) eq 1 or abandoned eq 1
     let running = 0
   end
@@ -673,7 +727,6 @@ while running eq 1
 end
 echo "trim search cycles: $&cycle"
 echo "decisions read between logic levels and skipped: $&unresolved"
-echo "F decisions known from a turned latch at the pad's move: $&early"
 if out_of_range gt 0
   echo "$&out_of_range probes beyond the pad's search range"
 end

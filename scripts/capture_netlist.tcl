@@ -42,10 +42,16 @@ foreach path $leaves {
     set text [read_file $path]
     set found 0
     set kept {}
+    set dropping 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*cw_} $line]} {
+            set dropping 1
             continue
         }
+        if {$dropping && [regexp {^\s*\+} $line]} {
+            continue
+        }
+        set dropping 0
         if {[regexp -nocase "^\\.subckt\\s+$leaf\\s" $line]} {
             regsub -nocase "^\\.subckt\\s+$leaf" $line ".subckt capture_$leaf" line
             incr found

@@ -39,7 +39,7 @@ proc case_run {name settings} {
     case_deck $name $settings benches/sampler.sp
 }
 
-proc case_deck {name settings deck} {
+proc case_deck {name settings deck args} {
     global results defaults stand_ins
     if {![dict exists $results $name]} {
         set stubs ""
@@ -49,7 +49,7 @@ proc case_deck {name settings deck} {
         append stubs [read_text [file join $stand_ins leaves.spice]]
         append stubs [read_text [file join $stand_ins capture.spice]]
         dict set results $name [deck::run [file rootname [file tail $deck]]_$name $deck $stubs \
-            -keep {benches/sources.spice}]
+            -keep {benches/sources.spice benches/ref_codes.spice} {*}$args]
     }
     dict get $results $name
 }
@@ -156,8 +156,8 @@ test sampler-4 {a stopped F clock stops the deck} -body {
 # ------------------------------------------------------------------
 
 # The decision bench runs the same stand-ins at trim code 0.
-proc decision_run {name settings} {
-    case_deck $name $settings benches/decision.sp
+proc decision_run {name settings args} {
+    case_deck $name $settings benches/decision.sp {*}$args
 }
 
 # The stand-in decides on its input at the end of a window that closes
@@ -226,5 +226,39 @@ test sampler-9 {a stopped F clock stops the decision deck} -body {
     set result [decision_run stopped_f_decision [dict merge $small_residuals {cap_stopped_f 1}]]
     list [deck::failed $result] [dict exists [dict get $result figures] decision_delay_ps]
 } -result {1 0}
+
+# The decision deck sets the ladder at the code that the logic trains at
+# the corner of its supply and temperature (benches/ref_codes.spice),
+# which differs between typ and slow_cold. The stand-ins compare against vref, so the
+# delays stay those of sampler-5.
+# trained code of a corner as the committed file gives it
+proc committed_code {supply temp} {
+    set handle [open [file join $::deck::root benches ref_codes.spice]]
+    set text [read $handle]
+    close $handle
+    foreach {- index value} [regexp -all -inline -line {^\.csparam\s+ref_supply_(\d+)\s*=\s*(\S+)} $text] {
+        if {$value == $supply && [regexp -line "^\\.csparam\\s+ref_temp_${index}\\s*=\\s*(\\S+)" $text -> found]
+                && $found == $temp && [regexp -line "^\\.csparam\\s+ref_code_${index}\\s*=\\s*(\\S+)" $text -> code]} {
+            return $code
+        }
+    }
+    error "no trained code for $supply V and $temp C in ref_codes.spice"
+}
+
+test sampler-10 {the decision deck takes the trained reference code of its corner} -body {
+    set lags [dict create cap_lag_rise_r 5p cap_lag_fall_r 30p cap_lag_rise_f 20p cap_lag_fall_f 40p]
+    set settings [dict merge $small_residuals $lags]
+    set typ [decision_run r_rise_latest $settings]
+    set cold [decision_run slow_cold_code $settings -vdd 1.14 -temp -40]
+    list [deck::figure $typ ref_code] [deck::figure $cold ref_code] \
+        [delay_mismatches $cold [dict create r_rise 5 r_fall 30 f_rise 20 f_fall 40]]
+} -result [list [committed_code 1.20 25] [committed_code 1.14 -40] {}]
+
+test sampler-11 {a corner without a trained reference code stops the decision deck} -body {
+    set result [decision_run no_code $small_residuals -vdd 1.30 -temp 25]
+    list [expr {[dict get $result status] != 0}] \
+        [dict exists [dict get $result figures] decision_delay_ps] \
+        [regexp -line {^no trained reference code} [dict get $result log]]
+} -result {1 0 1}
 
 cleanupTests

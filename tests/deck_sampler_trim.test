@@ -39,7 +39,7 @@ set defaults {
 }
 
 set results [dict create]
-proc case_run {name settings} {
+proc case_run {name settings args} {
     global results defaults leaves capture
     if {![dict exists $results $name]} {
         set stubs ""
@@ -49,7 +49,8 @@ proc case_run {name settings} {
         append stubs [read_text $leaves]
         append stubs [read_text $capture]
         dict set results $name [deck::run sampler_trim_$name benches/sampler_trim.sp $stubs \
-            -keep {benches/sources.spice spice/splitter.spice spice/ff_ms.spice spice/ff_msm.spice}]
+            -keep {benches/sources.spice benches/ref_codes.spice spice/splitter.spice spice/ff_ms.spice spice/ff_msm.spice} \
+            {*}$args]
     }
     dict get $results $name
 }
@@ -323,6 +324,38 @@ test sampler_trim-10 {a pad that does not follow its source stops the deck} -bod
     list [expr {[dict get $result status] != 0}] \
         [dict exists [dict get $result figures] trim_step_max_mv] \
         [regexp -line {^pad does not follow its source} [dict get $result log]]
+} -result {1 0 1}
+
+# The ladder sits at the code that the logic trains at the corner of the
+# deck's supply and temperature (benches/ref_codes.spice), which differs
+# between typ and slow_cold. The stand-ins' thresholds are taken against vref, so the
+# figures stay those of a uniform trim.
+# trained code of a corner as the committed file gives it
+proc committed_code {supply temp} {
+    set handle [open [file join $::deck::root benches ref_codes.spice]]
+    set text [read $handle]
+    close $handle
+    foreach {- index value} [regexp -all -inline -line {^\.csparam\s+ref_supply_(\d+)\s*=\s*(\S+)} $text] {
+        if {$value == $supply && [regexp -line "^\\.csparam\\s+ref_temp_${index}\\s*=\\s*(\\S+)" $text -> found]
+                && $found == $temp && [regexp -line "^\\.csparam\\s+ref_code_${index}\\s*=\\s*(\\S+)" $text -> code]} {
+            return $code
+        }
+    }
+    error "no trained code for $supply V and $temp C in ref_codes.spice"
+}
+
+test sampler_trim-11 {the deck takes the trained reference code of its corner} -body {
+    set settings {sa_sign_zero 3.1m}
+    set typ [case_run uniform $settings]
+    set cold [case_run slow_cold_code $settings -vdd 1.14 -temp -40]
+    list [deck::figure $typ ref_code] [deck::figure $cold ref_code] [mismatches $cold $settings]
+} -result [list [committed_code 1.20 25] [committed_code 1.14 -40] {}]
+
+test sampler_trim-12 {a corner without a trained reference code stops the deck} -body {
+    set result [case_run no_code {} -vdd 1.30 -temp 25]
+    list [expr {[dict get $result status] != 0}] \
+        [dict exists [dict get $result figures] trim_step_max_mv] \
+        [regexp -line {^no trained reference code} [dict get $result log]]
 } -result {1 0 1}
 
 cleanupTests

@@ -12,6 +12,15 @@
 + trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0
 + r f vdd vss
 
+* The deck's clock edges are smooth and its stops set no breakpoints,
+* so nothing would hold the transient's step short at the edges where
+* the behavioural samplers take their 35 ps windows. A pulse source on
+* the deck's clock timing (edges at 0.1 ns and every half period of
+* 1.6667 ns) sets breakpoints there instead, as the deck's pulse
+* sources did before.
+vedges edges vss pulse(0 1 0.1n 50p 50p 783.35p 1.6667n)
+redges edges vss 1meg
+
 * splitter and stubs, F's input held low when its clock is stopped
 rload  pad vss {sa_pad_load}
 xsplit pad vref cal sp_r sn_r sp_f sn_f vdd vss splitter
