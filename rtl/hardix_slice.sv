@@ -23,6 +23,7 @@ module hardix_slice (
   input  logic [1:0][8:0][3:0]        rx_q,           // lane 8 is DBI
   output logic [1:0]                  rx_byte_reset,  // toggle, gearbox, FIFO
   output logic [1:0][6:0]             strobe_code,
+  output logic [1:0][126:0]           strobe_units,   // delay line's unit switches
   output logic [1:0]                  swap,
   output logic [1:0][4:0]             vref_code,
   output logic [1:0][8:0][1:0][5:0]   trim,           // [byte][lane][rise, fall]
@@ -240,6 +241,13 @@ module hardix_slice (
       .word_valid  (word_valid[b]),
       .code        (strobe_code[b]),
       .byte_reset  (eye_reset)
+    );
+
+    hardix_strobe_decoder strobe_decoder (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .code  (strobe_code[b]),
+      .units (strobe_units[b])
     );
 
     hardix_vref_train vref_train (

@@ -21,6 +21,7 @@ module hardix_bench_top (
   input  logic [1:0][8:0][3:0]        rx_q,
   output logic [1:0]                  rx_byte_reset,
   output logic [1:0][6:0]             strobe_code,
+  output logic [1:0][126:0]           strobe_units,
   output logic [1:0]                  swap,
   output logic [1:0][4:0]             vref_code,
   output logic [1:0][8:0][1:0][5:0]   trim,

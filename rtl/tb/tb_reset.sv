@@ -25,6 +25,7 @@ module tb_reset;
   logic [1:0][8:0][3:0]       rx_q = '0;
   logic [1:0]                 rx_byte_reset;
   logic [1:0][6:0]            strobe_code;
+  logic [1:0][126:0]          strobe_units;
   logic [1:0]                 swap;
   logic [1:0][4:0]            vref_code;
   logic [1:0][8:0][1:0][5:0]  trim;
@@ -62,6 +63,7 @@ module tb_reset;
     if ((^irq)           === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: irq"); end
     if ((^rx_byte_reset) === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: rx_byte_reset"); end
     if ((^strobe_code)   === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: strobe_code"); end
+    if ((^strobe_units)  === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: strobe_units"); end
     if ((^swap)          === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: swap"); end
     if ((^vref_code)     === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: vref_code"); end
     if ((^trim)          === 1'bx) begin unknown_outputs++; if (report) $display("unknown after reset: trim"); end
