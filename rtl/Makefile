@@ -11,7 +11,7 @@ TABLES    ?= ../tests/cases/tables
 
 MODULES   := hardix_prbs hardix_dbi hardix_rx_gearbox hardix_tx_gearbox \
              hardix_offset_cal hardix_eye_train hardix_vref_train \
-             hardix_sequencer hardix_regs hardix_slice
+             hardix_sequencer hardix_regs hardix_strobe_decoder hardix_slice
 SOURCES   := $(MODULES:%=%.sv)
 GEARBOXES := hardix_prbs.sv hardix_rx_gearbox.sv hardix_tx_gearbox.sv
 
@@ -33,9 +33,9 @@ VINCLUDE   = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 HARNESS_SOURCES := bench/lane_table.cpp bench/slice_run.cpp
 HEADERS   := bench/lane_table.h bench/slice_run.h
 
-.PHONY: test sim synth bench bench-build harness reset clean
+.PHONY: test sim decoder synth bench bench-build harness reset c-test c-test-build c-test-report clean
 
-test: sim synth
+test: sim decoder synth
 
 # ------------------------------------------------------------------
 # Gearbox loop test
@@ -47,6 +47,17 @@ sim: $(BUILD)/tb_gearbox.vvp
 
 $(BUILD)/tb_gearbox.vvp: $(GEARBOXES) tb/tb_gearbox.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $(GEARBOXES) tb/tb_gearbox.sv
+
+# ------------------------------------------------------------------
+# Strobe decoder over every code
+# ------------------------------------------------------------------
+decoder: $(BUILD)/tb_strobe_decoder.vvp
+	$(VVP) -n $< > $(BUILD)/tb_strobe_decoder.log; status=$$?; \
+	  cat $(BUILD)/tb_strobe_decoder.log; \
+	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(BUILD)/tb_strobe_decoder.log
+
+$(BUILD)/tb_strobe_decoder.vvp: hardix_strobe_decoder.sv tb/tb_strobe_decoder.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ hardix_strobe_decoder.sv tb/tb_strobe_decoder.sv
 
 # ------------------------------------------------------------------
 # Reset test in the event-driven simulator
@@ -83,6 +94,33 @@ bench-build: $(BUILD)/bench $(BUILD)/tb_reset.vvp
 
 bench: bench-build reset
 	$(BUILD)/bench --tables $(TABLES)
+
+# ------------------------------------------------------------------
+# C training library on the Verilated slice
+# ------------------------------------------------------------------
+CC        := gcc
+LIBRARY   := ../c
+CFLAGS    := -std=c99 -O1 -Wall -Wextra -Werror -pedantic
+
+$(BUILD)/hardix.o: $(LIBRARY)/hardix.c $(LIBRARY)/hardix.h | $(BUILD)
+	$(CC) $(CFLAGS) -c -o $@ $<
+
+$(BUILD)/c_test.o: bench/c_test.cpp $(HEADERS) $(LIBRARY)/hardix.h $(MODEL)/Vhardix_bench_top__ALL.a
+	$(CXX) $(CXXFLAGS) -Wall -Wextra -Werror -I$(LIBRARY) -isystem $(MODEL) -isystem $(VINCLUDE) \
+	  -isystem $(VINCLUDE)/vltstd -c -o $@ $<
+
+$(BUILD)/c_test: $(BUILD)/c_test.o $(BUILD)/hardix.o $(HARNESS_SOURCES:bench/%.cpp=$(BUILD)/%.o)
+	$(CXX) -o $@ $^ $(MODEL)/Vhardix_bench_top__ALL.a $(MODEL)/libverilated.a -pthread
+
+c-test-build: $(BUILD)/c_test
+
+c-test: c-test-build
+	$(BUILD)/c_test --tables $(TABLES)
+
+# For the sign-off bench: exit 1 means every case ran and the failures
+# are printed for the row to judge; a crash or any other status fails.
+c-test-report: c-test-build
+	$(BUILD)/c_test --tables $(TABLES) || test $$? -eq 1
 
 # ------------------------------------------------------------------
 # Synthesis
