@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # leaves of the drawn capture cell, in the order the cell is built
 CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
 
-.PHONY: all setup netlist logic lane plots trim crossed test unit rtl-test channel-test model-test tcl-test signoff pending clean
+.PHONY: all setup netlist logic lane flow plots trim crossed test unit rtl-test c-test channel-test model-test tcl-test signoff pending clean
 .PHONY: layout layout-leaves layout-plot trim-build
 
 # ------------------------------------------------------------------
@@ -107,6 +107,11 @@ LANE_CORNER ?= typ
 lane: netlist logic layout
 	@scripts/follow_sim.sh signoff/hardix.toml $(LANE_BENCH) $(LANE_CORNER)
 
+# Slice logic through the stock OpenROAD flow at the slow and fast
+# corners; the flow's own files go to build/flow
+flow:
+	tclsh flow/run.tcl
+
 include model/tables.mk
 
 # Plots for the documents, from the last lane run at typ; they need
@@ -120,7 +125,7 @@ plots:
 	  "RX pad at typ, both neighbours switching (capture cell extracted)"
 
 # Trim transfer through two extracted capture cells at the sign-off
-# corners, about 70 CPU minutes a corner, outside CI; the figures are
+# corners, 29 to 41 CPU minutes a corner, outside CI; the figures are
 # recorded in doc/design_review.rst
 trim: netlist layout
 	signoff sim benches/trim.toml sampler_trim --corner typ,slow_hot,slow_cold,fast_cold \
@@ -151,6 +156,10 @@ tcl-test:
 
 rtl-test:
 	$(MAKE) -C rtl test
+
+# C training library on the Verilated slice, at every lane table
+c-test:
+	$(MAKE) -C rtl c-test
 
 channel-test:
 	python3 tests/test_channel.py

@@ -1,0 +1,3 @@
+create_clock -name clk -period 6.6667 [get_ports {clk}]
+set_timing_derate -early 1.0500
+set_timing_derate -late 0.9500
