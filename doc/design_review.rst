@@ -157,7 +157,8 @@ otherwise, and its figures are those of the run named in Section 3.
      - Run: sampler bench at every corner and its 30-sample run, and the
        trim-transfer bench ``sampler_trim`` (Section 5), whose largest
        step was 2.53 mV to 3.65 mV over the four corners on the release-2
-       fixture. On the real splitter it runs outside CI (R3-3, Section 9).
+       fixture. On the real splitter and the extracted cell it runs by
+       ``make trim`` outside CI at every corner (R3-3, Section 9).
    * - DR-11
      - Tying both amplifier inputs to the halved reference hides the
        dividers' ratio mismatch, about 6 mV sigma.
@@ -529,11 +530,14 @@ sample is named. The table gives what each bench does.
        both samplers with their SR latches and retiming), one for each
        trim sign, each fed from its own pad through 50 ohm with its plate
        and ESD and clocked through the trunk root and its own stubs. The
-       reference is the ladder at code 16 with nine reference dividers
-       on it. Both samplers of a cell hold the same code and are searched
-       together over all 32 codes of their sign. At each code the
-       thresholds after a 0 and after a 1 are bracketed and the code's
-       threshold is their middle. Figures are the worse half's largest
+       reference is the ladder at the code that the logic trains at the
+       corner (``benches/ref_codes.spice``) with nine reference dividers
+       on it. Each sampler is searched over all 32 codes of its sign on
+       its own pad turns: the pad moves to F's probe after R's edge and
+       to R's after F's, as data does, so each probe is chosen knowing
+       the decision it follows. At each code the thresholds after a 0 and
+       after a 1 are bracketed to 0.25 mV and the code's threshold is
+       their middle. Figures are the worse half's largest
        step between adjacent codes, its smaller shift at the top code of
        each sign and the count of steps of the wrong sign. Before
        release 3 the bench fed each follower from an ideal source
@@ -1067,20 +1071,19 @@ were checked by the ``signoff sim`` runs that the rows name.
      - Two capture cells, one for each trim sign, each driven from its
        pad through the real input amplifier and both followers, both
        samplers with their latches clocked through the trunk root and
-       their own stubs, the ladder at code 16 with nine dividers on
-       vref (Section 5). The capture cell is the extracted layout.
-     - ``sampler_trim`` by ``make trim`` at every corner
-       (``benches/trim.toml``), its known-answer tests, and the crossed
-       corners (Section 7). In CI the front-end bench's DC sweep holds
-       the trim's direction across the bank boundaries at typ (row
-       ``frontend_trim_reversals``) and catches the trim fault.
-     - Fixed in the bench, rows open. On the schematic capture cell the
-       bench gives 3.44 mV, +91.9 and −91.9 mV and no reversal at typ
-       (commit f37d051). On the extracted cell it takes about 70 CPU
-       minutes a corner, too long for CI, and its runs of commit 574eb47
-       were stopped after 22 to 25 of 128 thresholds, with steps of 2.5 mV
-       to 3.0 mV at typ and 1.9 mV to 2.4 mV at slow_cold over the first
-       codes (Hardix design failures, Section 14.1). The crossed corners still miss 4 mV
+       their own stubs, the ladder at the corner's trained code with
+       nine dividers on vref (Section 5). The capture cell is the
+       extracted layout.
+     - ``sampler_trim`` by ``make trim`` at every corner, its known-answer tests,
+       and the crossed corners (Section 7). The front-end bench's DC
+       sweep across the bank boundaries at typ (row
+       ``frontend_trim_reversals``) catches the trim fault.
+     - Fixed in the bench, rows open outside CI. On the extracted cell
+       (``signoff sim`` of commit 6055518) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot), 3.27 mV (slow_cold), 3.91 mV (fast_cold),
+       the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.8 and −67.9 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; slow_hot misses 4 mV (``trim_step`` open), at 29 to 41 CPU minutes
+       a corner, too long for CI (Hardix design failures, Section 14.3). On the schematic
+       capture cell the bench gave 3.44 mV, +91.9 and −91.9 mV at typ
+       (commit f37d051). The crossed corners still miss 4 mV
        (``crossed_trim_step``).
    * - R3-4
      - slow_cold. The agreement rows compare the pad eye, where the
@@ -1107,7 +1110,10 @@ were checked by the ``signoff sim`` runs that the rows name.
        figures come from ``signoff sim`` of commit 9c98d9d, whose decision
        deck allows for the pad's bit history (Hardix design failures
        Section 13.8). The model's centre is mended in release 5
-       (``dr1_model_code_offset``, Sections 10.18 and 13.8).
+       (``dr1_model_code_offset``, Sections 10.18 and 13.8). With the
+       ladder at the trained code in place of code 16 (commit 5d1b4a5,
+       ``signoff sim`` of the decision bench) the worst is 161.26 ps at
+       typ (code 16, as before) and 212.53 ps at slow_cold (code 14).
    * - R3-5
      - Records that the project's own figures contradicted: DR-9 and
        R2-1 quoting a deleted bench, DR-13 with release 1's energy,
@@ -1157,9 +1163,49 @@ pads and input amplifier. It stands open with a ``tool:`` reason, and
 ``half_skew`` in the lane's configuration holds the same figure on the
 extracted cell at every corner (5.98 ps to 11.18 ps). The planted uneven
 stub (``tests/faults/uneven_stub.patch``, a Metal1 meander on sampler
-F's stub) still matches by LVS and raises the strobe skew at typ from
-5.96 ps to 20.48 ps and combined_ps to 20.52 ps (``signoff sim`` of the
-skew bench on a patched copy of commit a5ea067). It is caught at typ by
-only 0.5 ps, and the slow corners, where the stub's delay grows, were
-not run on it. The lane carries the extracted cell at every corner with
-0 errors in 128 bits.
+F's stub) still matches by LVS and raises combined_ps from 5.98 ps to
+20.52 ps at typ, from 11.18 ps to 32.37 ps at slow_hot and from 7.93 ps
+to 26.97 ps at slow_cold, so it is caught at three corners. At
+fast_cold it reads 16.55 ps, under the limit (``signoff sim`` of the
+skew bench on patched copies of commits a5ea067 and 32b4fff). The lane
+carries the extracted cell at every corner with 0 errors in 128 bits.
+
+The datasheet's pin table showed that the logic put out the strobe code
+only in binary, while the plan has the logic decode it into the delay
+line's 127 thermometer wires. A registered decoder per byte
+(``hardix_strobe_decoder``) now gives ``strobe_units``, so a one-unit
+code step changes one wire on one word-clock edge. Its Icarus test walks
+every code up and down and checks the reset value and the clock edge
+(639 checks, ``make -C rtl test``), the reset test counts the new
+outputs among those that must be known after reset, and the lane bench
+drives the same wires from the trained code.
+
+10 Runs of the C library
+========================
+
+The C library's test (``make c-test``, commit eff8945) gave 41 cases and
+no failure. The table gives the cases that cover review items.
+
+.. list-table:: C library cases
+   :header-rows: 1
+   :widths: 12 34 54
+
+   * - Item
+     - Case
+     - Result
+   * - R2-2
+     - ``corner_TABLE``, ``corner_TABLE_quiet``
+     - At all twelve lane tables the library's run ends with the flags,
+       phase, strobe, ladder, swap and rotation codes of the sequencer
+       alone and three requests served. Without vote noise every trim
+       code is equal, and with it at most three of 36 lie one step away
+       (``c_library_trim_match`` open).
+   * - DR-17
+     - ``margin_and_retrain``, ``retrain_steps``
+     - The margin check passes after training and fails after a drift of
+       three codes, as on the sequencer alone. Retraining follows, and a
+       step beyond the model's retrains at once.
+   * - R2-2
+     - failing cases, ``access_failures``
+     - Each flag returns its own code. A failed access at twelve counts
+       leaves the slice in reset and the next training succeeds.

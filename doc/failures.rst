@@ -1444,6 +1444,51 @@ and 3.40 mV (typ) on the schematic with the shorter unit. The range is
 typ, with no reversal. The crossed corners, where the schematic already
 stepped 4.65 mV, were not run.
 
+The schematic StrongARM has the longer unit but not the drawn wiring,
+so the model's block runs and the front-end bench see a faster sampler
+with coarser trim steps than the drawn one. A trial netlist gave it the
+extracted wiring as estimated wire loads (14.4 fF from each integrating
+node to ground and 3.4 fF between them, 3.0 fF from each output to
+ground and 2.4 fF between them). The table gives the figures with and
+without them, from ``signoff sim`` runs of the front-end and model
+benches on commit 32b4fff and on the trial netlist.
+
+.. list-table:: Schematic StrongARM with and without estimated wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Without
+     - With
+   * - Front-end bench at typ, largest step across the bank boundaries
+     - 4.39 mV
+     - 3.22 mV
+   * - Front-end bench at typ, smaller trim range
+     - 116.0 mV
+     - 94.3 mV
+   * - Model bench, mean trim transfer at the pad (typ, slow_hot,
+       slow_cold, fast_cold)
+     - 3.80, 4.24, 2.86, 3.68 mV a code
+     - 3.06, 3.46, 2.33, 2.98 mV a code
+   * - Trained ladder code of byte 0 at slow_cold
+     - 13
+     - 14
+   * - Lane at slow_cold on those codes, extracted capture cell
+     - 0 errors in 128 bits
+     - 1 error in 128 bits, 0.007 UI from sampler F's decision to the
+       model's eye edge
+
+With the loads the schematic's transfer at slow_cold lies within 6 % of
+the extracted cell's, against 27 % to 30 % above it without them. The
+logic, trained on that model, moves the slow_cold ladder one code up,
+and the transistor lane then reads an isolated one as zero. The lane
+holds no schematic StrongARM, so only its codes changed. The error shows
+how thin the slow_cold sampling point is (Section 13.8): the decision
+lags its clock by about 210 ps there and the logic's code, trained on a
+model that times the sampler from its clock pin, sits 0.2 UI late of the
+eye centre. The loads are therefore held back until the model's
+sampling point is mended, and the tables and reference codes are made
+on the schematic without them (``strongarm_schematic_wire_load``).
+
 13.8 Decision delay of the drawn StrongARM
 ------------------------------------------
 On the extracted cell the StrongARMs decide later after their clock than
@@ -1507,3 +1552,195 @@ later and takes about twice R's decisions, and both halves share one
 StrongARM design. A schematic StrongARM with the drawn cell's wire load
 on its integrating nodes would let the cheaper schematic cell stand in
 for most corners. Neither change was made in this release.
+
+14.2 Breakpoints and step limits of the block benches
+-----------------------------------------------------
+The delay and skew runs step 14 ps to 16 ps on average against their
+20 ps limit, and close to 90 % of their CPU time goes to the device
+models' evaluation, with the sparse solver's factor and solve steps at
+8 % to 9 % (ngspice's own counts, delay deck's first 12 codes and skew
+deck at typ). The delay deck took 4.1 Newton iterations a time point,
+and a vntol of 100 µV or an abstol of 100 pA changed that count by
+under 1 %. The skew deck's operating point took 27 s of its 160 s.
+
+A pulse source sets a breakpoint at each of its corners, where the step
+restarts at a tenth of its limit. The clocks of the sampler and
+delay-glitch benches are therefore B sources with the same trapezoid.
+The following table gives their runs before and after (``signoff sim``
+of commit 32b4fff and of the change, user time of the whole command,
+extracted capture cell in the sampler bench, seven to nine runs sharing
+the machine, so the times carry about 10 % of noise).
+
+.. list-table:: Pulse against B-source clocks
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU before
+     - CPU after
+     - Figures before and after
+   * - sampler, typ
+     - 1.76 min
+     - 1.57 min
+     - offsets 1.786 and 1.586 mV, then 1.780 and 1.581 mV
+   * - sampler, slow_cold
+     - 1.76 min
+     - 1.61 min
+     - offsets 1.783 and 1.670 mV, then 1.784 and 1.670 mV
+   * - delay_glitch, typ
+     - 2.67 min
+     - 2.30 min
+     - 0 extra edges in 12 cycles, both
+
+Five other changes were tried and dropped, because they moved a figure
+by more than the stated tolerance (0.3 ps for a delay step, 0.2 ps for
+a skew) or changed a trained code. The skew runs hold the extracted
+capture cell, and the delay and model runs the schematic blocks.
+
+* B sources in the delay bench removed 10 % of the time points and
+  7.5 % of the Newton iterations over its first 12 codes, and the runs
+  took 21.6 and 19.5 CPU minutes against 22.3 and 21.2 at typ and
+  slow_cold. The last step moved by 0.5 ps at slow_cold (33.9 ps to
+  34.4 ps) and the smallest by 0.27 ps, and the code-by-code delays by
+  −0.7 ps to +2.6 ps at both corners. That scatter comes with any
+  change of the time grid at a 20 ps limit, so a single step carries
+  about 1 ps of numerical error in either version.
+* A reltol of 2e-3 on top of them took the delay bench at typ to 18.8
+  CPU minutes, and moved the smallest step from 14.98 ps to 13.78 ps.
+* The same B sources in the skew bench cut its run at typ from 3.45 to
+  3.07 CPU minutes but moved the strobe skew at code 0 from 5.96 ps to
+  5.35 ps. A run at a 5 ps step limit gave 6.33 ps, so the pulse
+  version is the nearer one.
+* Source stepping in place of gmin stepping for the skew deck's
+  operating point took 21.4 s of analysis against 28.1 s at typ, with
+  the operating points at most 0.67 mV apart. The figures stayed within
+  0.02 ps at typ, slow_cold and slow_hot, but at fast_cold the strobe
+  skew at code 0 moved from 6.31 ps to 5.94 ps (``signoff sim`` of the
+  change, against its own decks run by ngspice with gmin stepping).
+* B sources for the clock and data sources of the model bench's strobe
+  and data runs took 7 % off the strobe run, but moved byte 0's trained
+  reference code at typ from 16 to 15, with the strobe range moved by
+  only 1.3 ps of 2693 ps. The reference training sits on a tie there.
+
+The lane's transistor run is held by its step limit (6961 time points
+in 139 ns in the stopped sign-off run of commit c01cff8, typ), and its
+reltol is already 2e-3, so it was left as it is. The changes kept save
+about 7 CPU minutes of CI's estimated 500, and the 150-minute target
+needs fewer runs rather than cheaper ones (``ci_cpu_budget`` stays
+open).
+
+14.3 Cost of the trim-transfer bench
+------------------------------------
+A profile of the bench of commit 32b4fff at typ on the extracted cell
+(``signoff sim``, capped at the first codes of each sign) put its cost
+in the number of decision cycles, not in any one part of a cycle:
+
+- Circuit: each extracted capture cell holds 1038 transistors (248 of
+  them the trim banks' MOS capacitors), 1254 capacitors and 175 nets,
+  so the two cells carry about 2080 of the deck's 2570 devices. The
+  rest is the ladder (142 transistors, 35 resistors), nine input
+  amplifiers of 23 devices, 31 register-sized source inverters and the
+  clock path, where the fourteen other stub buffers are one instance of
+  18 devices (m=14). Loading the devices takes 92 % of ngspice's
+  analysis time (190.8 of 208.4 s in a profile of the new deck),
+  factoring and solving 5 % with KLU, and the control loop's stops,
+  resumes and searches fit in the rest.
+- A cycle (1.667 ns) took 55 accepted and 6 rejected time points and
+  about 245 Newton iterations, about 9 s of CPU with eight runs sharing
+  the machine. Under the 50 ps step limit 33 points would do; the other
+  22 were runs of short steps after breakpoints. The stop at each cycle
+  (``stop when time = ...``) and each corner of the two pulse sources
+  set one, four a cycle besides the stop, and after each the step fell
+  to about 1 ps and doubled back over 6 to 10 points. The pad sources'
+  level steps after ``alter`` added no accepted points: a run that
+  stepped both pads by 2 mV every cycle took the same 55 a cycle as one
+  whose alters had failed.
+- The start took three operating points by gmin stepping, about 250
+  Newton iterations each (the separate ``op``, the DC sweep of 33 points
+  and the transient's own), about 40 s.
+- Searches: code 0 of each sign took 24 cycles (13 decisions of R, 20
+  of F), and the later codes 15 to 32 cycles each. One pad level a cycle
+  served both samplers, aimed at R while R was open, and F's decision on
+  it was known only a cycle later, so F took 14 to 30 decisions a code
+  against R's 4 to 16. The capped run of the first 8 codes of each sign
+  took 165 cycles.
+
+The deck now gives each sampler its own pad turn, as data does: the pad
+moves to F's next probe 0.3 ns after R's edge and to R's 0.3 ns after
+F's, so each decision is read about 1.1 ns after it is taken and the
+threshold that the next probe tests is known when it is chosen. The
+pad and clock sources are raised cosines (no breakpoints), the stops
+are on a node that carries time, the trim codes of each sampler move
+on as soon as its code is bracketed, each code is predicted a mean step
+on from the last eight (bit weights learnt from single steps carried
+each threshold's eighth-of-a-millivolt quantisation into every
+prediction), the first probes sit a quarter resolution inside the
+prediction, the band is predicted from the mean of the last ones, the
+DC sweep takes five points and no separate operating point, KLU solves
+the matrix and unmoved devices are bypassed. A cycle now takes about 35 points and 180 to 195
+iterations. On the same first 8
+codes of each sign at typ (old search capped there, commit 32b4fff)
+the new search without device bypass (commit 5d1b4a5) agrees within
+0.21 mV on every threshold, 0.05 mV on the largest step (3.150 against
+3.198 mV) and 0.25 mV on the shift at magnitude 7; with bypass (commit
+6055518) within 0.27 mV, 0.14 mV (3.010 mV) and 0.29 mV. Each
+threshold is the middle of two brackets of 0.25 mV, so two searches
+that take different probes may differ by 0.25 mV on a threshold and
+0.5 mV on a shift.
+
+Tried and not taken, on the first 24 pad turns at typ against 2303
+Newton iterations at the 50 ps limit: a 100 ps or 200 ps limit (2716
+and 2769 iterations), 35 ps and 25 ps (2711 and 3395), the gear method
+(3271), abstol 1e-10 with vntol 1e-5 (2254). reltol=2e-3 saved 11 % of
+the iterations but was not checked against the old search, so it is not
+in the deck. Device bypass (``.option bypass=1``) took 14 % less CPU
+over the same 24 turns at the same iteration count and is in the deck,
+though the whole runs, on a machine shared with other sessions, do not
+show the saving clearly. One input amplifier at m=7 in place
+of the seven others gives the same vref to 1 nV but draws 1.2 mA less
+from vdd than the seven, so the multiplier does not reach all of the
+amplifier's devices, and the seven stay.
+
+The bench still misses the cost set for it. At the four corners
+(``signoff sim`` of commit 6055518, two at a time on the 8-core machine
+with other sessions' runs sharing it) it took 29.9 CPU minutes (typ, 282 cycles, 30 minutes of wall time), 40.5 CPU minutes (slow_hot, 489 cycles, 41 minutes of wall time), 39.2 CPU minutes (slow_cold, 397 cycles, 40 minutes of wall time), 29.2 CPU minutes (fast_cold, 269 cycles, 29 minutes of wall time). A code took 4
+to 20 decisions, 5.9 on average over the first 95 at typ, and more at
+slow_cold, where the band varied from 0.8 to 3.2 mV between codes and
+79 decisions were still between logic levels when read about 1.1 ns
+after their edge; each of those costs the next decision too. The
+largest steps at the top codes (3.91 mV at typ, against 3.44 mV on the
+schematic cell) come where the band also varies most (0.16 to 1.78 mV
+at typ), so part of them is the search's own scatter. Fewer decisions
+a code need a quieter threshold or a search that bears its scatter,
+and fewer iterations a cycle fewer devices, four fifths of which are
+the two extracted cells. The open item is ``trim_bench_cost``.
+
+15 Stock flow of the logic
+==========================
+
+15.1 Congestion after timing repair
+-----------------------------------
+The slice logic goes through the kit's stock OpenROAD flow by
+``flow/run.tcl`` (``make flow``) at the slow and fast library corners
+with a 5 % derate, clk at 150 MHz and the three clk300 clocks at
+300 MHz. The ``signoff sim`` run of the flow bench on commit 8b4c63f, on
+two threads, placed 50,356 cells with 6,051 flops at 51.9 % of a
+1,506,756 µm² die and then stopped in global routing with congestion
+(GRT-0116) in the incremental reroute after timing repair. The first
+global route had 24 % usage and no overflow. When repair ended, setup
+was −0.66 ns at the slow corner (176 violating endpoints, the worst on
+the TX DBI encoder's ``last_sent``) and hold +0.070 ns. The run took
+48 minutes and about 80 CPU minutes to its stop, 20 of them in the clock
+tree's timing repair and 54 in global routing.
+
+Two causes stand out. The DBI encoder decides eight beats in a chain
+that starts at the synchronised, quasi-static DBI enable and must settle
+in one clk300 period, which it misses by about 2.2 ns on the synthesised
+netlist without the word-rate multicycle that the SDC now gives it.
+The reference trainer's tables (about 1,400 flops) make the logic
+register-heavy, which sets the cell count and the flow's run time. The
+next steps are the word-rate relation for the enable's synchroniser, a
+shorter clock tree (a larger CTS_BUF_DISTANCE), a lower layer adjustment
+or utilisation for the congestion, and smaller trainer tables in the
+RTL. Until the flow closes, its bench stays out of CI, because it would
+add over 80 CPU minutes to a run that is already over its budget, and
+its three rows stand open.

@@ -4,7 +4,7 @@ Hardix is the PHY data slice of a stacked-memory bus in the style of HBM, built 
 
 The slice logic and the model train the lane at every corner. At each corner the model bench simulates the blocks on transistors, builds the peak-distortion model and the lane tables from them, and trains the real logic (SystemVerilog under Verilator) on those tables. The lane bench then runs the transistor lane with exactly the swap, strobe, reference and trim codes that the logic found, with no transistor-level search, and compares the model's eye with the transistors', at the RX pad and at both sampler inputs.
 
-This release draws the capture cell, from the input amplifier's outputs to the retimed bits, in Magic Tcl. It passes the kit's DRC deck and LVS, and its capacitance-only extraction replaces the schematic in every bench that holds it: the lane, sampler, skew, trim-transfer and decision benches. The skew bench now slices at the ladder's trained code and takes the data skew from the two halves' eye centres, the trim-transfer bench is driven through the real splitter, and a decision bench measures how long each StrongARM takes after its clock.
+This release completes the drawn capture cell and adds the slice's firmware side. The capture cell, from the input amplifier's outputs to the retimed bits, is drawn in Magic Tcl, passes the kit's DRC deck and LVS, and its capacitance-only extraction replaces the schematic in every bench that holds it: the lane, sampler, skew, trim-transfer and decision benches. The skew bench slices at the ladder's trained code and takes the data skew from the two halves' eye centres, the trim-transfer bench is driven through the real splitter, and a decision bench measures how long each StrongARM takes after its clock. The logic now decodes the strobe code into the delay line's 127 unit wires, a C training library (`c/`) drives the sequencer from firmware and is tested through the Verilated slice on every lane table, one script takes the logic through the stock OpenROAD flow (it does not yet reach a routed design), and a datasheet (`doc/datasheet.rst`) gathers the slice's pins, registers, figures and training sequence.
 
 ## 1 Block diagram
 
@@ -24,7 +24,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit c01cff8, CI=true, empty HOME) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The lane and decision figures at slow_cold come from `signoff sim` runs of commit 9c98d9d, because that sign-off run stopped its decision search there on a bracket check that was too tight (Hardix design failures, Section 13.8). The commits after c01cff8 loosen that check, judge the trim fault by the front-end bench, take the trim-transfer bench out of CI and change records. They were checked by the `signoff sim` runs named in this README and in the design review, not by a whole sign-off run. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ.
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit 5b3e0dd, CI=true, empty HOME, on the 8-core machine) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The trim-transfer figures come from `signoff sim` runs of commit 6055518 by `make trim`, and the flow's from the `signoff sim` run of commit 8b4c63f, both outside CI. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ. Every row of the table held in that run as before, and the run ended SIGNOFF FAIL only on the C library's fault, mended afterwards (Section 4).
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -34,23 +34,23 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | Model against transistors at the RX pad, eye width | at most 20 % | 4.5 % | 6.4 % | 6.4 % | 0.9 % | lane |
 | Model against transistors at the sampler inputs, eye height, worse half (project row) | at most 20 % | 2.5 % | 2.5 % | 29.2 % (not met) | 0.4 % | lane |
 | Model against transistors at the sampler inputs, eye width, worse half (project row) | at most 20 % | 8.2 % | 10.6 % | 40.4 % (not met) | 1.3 % | lane |
-| Sampler decision delay after its clock, worst of both samplers and edges (reported) | | 161.3 ps | 210.9 ps | 210.3 ps | 126.4 ps | lane's decision run, extracted capture cell |
-| Decision at the trained code to the nearer edge of the model's 1e-12 eye about the transistor eye centre (project row) | at least 0.15 UI | 0.088 UI (not met) | 0.022 UI (not met) | 0.012 UI (not met) | 0.145 UI (not met) | lane |
+| Sampler decision delay after its clock, worst of both samplers and edges (reported) | | 161.3 ps | 210.9 ps | 211.8 ps | 127.1 ps | lane's decision run, extracted capture cell |
+| Decision at the trained code to the nearer edge of the model's 1e-12 eye about the transistor eye centre (project row) | at least 0.15 UI | 0.088 UI (not met) | 0.022 UI (not met) | 0.010 UI (not met) | 0.142 UI (not met) | lane |
 | Energy per data bit, DBI and strobe path over 8 bits | at most 6 pJ/bit (typ) | 3.61 pJ/bit | 2.92 | 2.71 | 4.40 | lane, extracted capture cell |
-| Trained strobe code, reference code (byte 0) | | 60, 16 | 34, 16 | 17, 13 | 77, 17 | logic on the model |
+| Trained strobe code, reference code (byte 0) | | 60, 16 | 34, 16 | 17, 13 | 77, 17 | logic on the model, lane bench |
 | Peak-distortion eye width, 16 bits, 1e-12 | at least 0.4 UI | 0.571 UI | 0.553 UI | 0.466 UI | 0.604 UI | model |
 | Trained strobe to the nearer edge, model alone | at least 0.15 UI | 0.274 UI | 0.253 UI | 0.222 UI | 0.290 UI | model |
 | Training time (stretch) | at most 40 µs | 32.7 µs | 27.7 µs | 24.2 µs | 38.7 µs | logic on the model |
 | Eye width, dies 120 mV apart (up, down) | | 0.529, 0.549 UI | 0.518, 0.535 UI | 0.417, 0.475 UI | 0.583, 0.525 UI | model |
 | Strobe drift with the compute die's supply | | −62 ps/10 mV | −79 ps/10 mV | −80 ps/10 mV | −43 ps/10 mV | model |
 | Margin after the retraining step | | 0.180 UI | 0.159 UI | 0.186 UI | 0.179 UI | model |
-| Sampler offset after trim, worse half | at most 12 mV | 1.79 mV | 1.79 mV | 1.78 mV | 1.77 mV | sampler, extracted capture cell |
-| Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 2.61 mV, worst 4.97 mV | | | | sampler, extracted capture cell |
+| Sampler offset after trim, worse half | at most 12 mV | 1.78 mV | 2.57 mV | 1.78 mV | 1.78 mV | sampler, extracted capture cell |
+| Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 3.02 mV, worst 4.96 mV | | | | sampler, extracted capture cell |
 | Sampler offset before trim, 30 seeds (stretch, reported) | | median 11.9 mV, worst 27.0 mV | | | | sampler, extracted capture cell |
-| Largest trim step, pad-referred (project row) | at most 4 mV | open, not run in CI | open | open | open | sampler_trim by `make trim`, extracted capture cell |
-| Trim range, raising and lowering (project rows) | at least 60 mV each | open, not run in CI | open | open | open | sampler_trim by `make trim`, extracted capture cell |
+| Largest trim step, pad-referred (project row) | at most 4 mV | 3.91 mV | 4.52 mV (not met) | 3.27 mV | 3.91 mV | sampler_trim by `make trim`, extracted capture cell |
+| Trim range, raising and lowering (project rows) | at least 60 mV each | +93.9, −93.6 mV | +95.5, −95.3 mV | +68.8, −67.9 mV | +94.7, −95.0 mV | sampler_trim by `make trim`, extracted capture cell |
 | Trim steps of the wrong sign across the bank boundaries (project row) | 0 | 0 | | | | frontend, schematic StrongARM at DC |
-| Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.93 ps | 6.32 ps | skew, extracted capture cell |
+| Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.55 ps | 6.32 ps | skew, extracted capture cell |
 | Half-to-half skew, 30 seeds | at most 20 ps | median 16.4 ps, worst 45.7 ps, 14 of 30 over 20 ps (not met) | | | | skew, extracted capture cell |
 | Data skew, eye centres and worst single edge (reported) | | 0.02, 3.20 ps | 0.02, 2.86 ps | 0.03, 2.35 ps | 0.01, 2.98 ps | skew, extracted capture cell |
 | Delay line smallest and largest step | at least 0, at most 50 ps | 15.0, 24.5 ps | 24.2, 37.1 ps | 20.8, 34.8 ps | 4.4, 17.8 ps | delay, schematic |
@@ -60,15 +60,18 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | 56.3 ns | 35.2 ns | vref_exit, schematic |
 | vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
 | Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
+| C library failures (cases) (project rows) | 0 (at least 41) | 0 (41) | | | | c_library, Verilator on every lane table (commit eff8945) |
+| Flow setup and hold slack, slow and fast, 5 % derate | at least 0 ns | not reached: −0.66 ns and +0.070 ns when repair ended, then congestion in global routing | | | | `make flow`, outside CI (commit 8b4c63f) |
+| Flow violations | 0 | not reached | | | | `make flow`, outside CI |
 | Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
 
 A run of 128 bits shows that the lane works at each corner. It proves no error rate, and ngspice's devices carry no noise in transient. The model's eye at 1e-12 is an estimate that assumes 5 ps rms random jitter on data and strobe, 30 ps peak deterministic jitter on the strobe, ±15 ps of per-bit skew, the 20 ps half-to-half skew limit and the sampler aperture and threshold items of the budget, with DBI letting at most five of a byte's nine wires (the DBI wire among them) switch in one UI (`doc/model.rst`). The model bench prints the budget items of the byte with the narrower eye.
 
 The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release.
 
-The trim-transfer rows are open. The bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers, and on the extracted cell it resolves about two thresholds a minute, so a corner takes about 70 CPU minutes. It runs by `make trim` outside CI, and its four corners, started on commit 574eb47, were stopped unfinished when this release was recorded, after 22 to 25 of 128 thresholds at each corner. In them the first codes of each sign step 2.5 mV to 3.0 mV at typ and 1.9 mV to 2.4 mV at slow_cold, pad-referred. On the schematic capture cell it gave a largest step of 3.44 mV and ranges of +91.9 and −91.9 mV at typ (commit f37d051). The extracted StrongARM in the release-2 fixture gave 3.65 mV at typ and slow_hot with ranges of 95 mV to 97 mV, and 68 mV to 70 mV at slow_cold from a search that did not finish (Hardix design failures, Section 13.7). In CI the front-end bench holds the trim's direction across the bank boundaries at typ, and carries the trim fault. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
+The trim-transfer bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers. It took about 70 CPU minutes a corner on the extracted cell, one pad level a cycle serving both samplers of a cell; each sampler now has its own pad turn, as data does, so every decision is aimed and its history known, and smooth sources, stops that set no breakpoints, a mean-step prediction and KLU cut a corner to 29 to 41 CPU minutes with other runs sharing the machine, still too long for CI, so it runs by `make trim` outside CI and its rows stand open (Hardix design failures, Section 14.3). At the four corners (`signoff sim` of commit 6055518) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot, over the 4 mV limit; `signoff/pending`), 3.27 mV (slow_cold), 3.91 mV (fast_cold), the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.8 and −67.9 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; on the first 8 codes of each sign at typ the old and new searches agree within 0.27 mV on every threshold. The ladder now sits at each corner's trained code in this bench and in the decision bench, whose worst delay is 161.26 ps at typ (code 16) and 212.53 ps at slow_cold (code 14). The front-end bench carries the trim fault, because a fault reruns its bench at every corner the row holds. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
 
-Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted.
+Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted. The run of commit 5b3e0dd gives the same eye height at typ (947.7 mV).
 
 ![Eye at the RX pad, typ](doc/eye_rx_pad.png)
 
@@ -105,17 +108,19 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | `delay` | 4 | 16 to 20 min | all 128 codes in one transient |
 | `model` | 4, and 4 for the driver fault | 8 to 10 min | block simulations, model, logic on the tables, drift |
 | `skew` | 4, 30 seeds, and 4 for the stub fault | about 2.5 min | strobe pad to both samplers on the extracted cell, one transient from code 127 to code 0 |
-| `sampler` | 4, and 30 seeds | about 1.5 min | calibration, then the residual from the pad, extracted cell |
+| `sampler` | 4, and 30 seeds | about 1.6 min | calibration, then the residual from the pad, extracted cell |
 | `decision` | 4 | about 3 min | both samplers' decision delay by bisection, extracted cell |
 | `tx`, `frontend` | 1 each, and 1 frontend run for the trim fault | 6.6 min each | block benches at typ, the transmitter loaded by the interposer and the far receiver inputs |
-| `delay_glitch` | 4 | about 2 min | single-unit code steps with the strobe running |
+| `delay_glitch` | 4 | about 2.3 min | single-unit code steps with the strobe running |
 | `deser_start`, `divider_step`, `channel`, `vref_exit`, `driver_rout` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 and the driver's resistance |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
-| `sampler_trim` | none (`make trim`) | about 70 min on the extracted cell | two capture cells, all 64 trim codes on both samplers, two thresholds a code |
+| `c_library` | 1, and 1 for the access-reset fault | about 10 s (about 60 s with its build) | C training library through the Verilated slice on every lane table, against the sequencer alone |
+| `flow` | none (`make flow`) | about 80 min to its stop in global routing | stock OpenROAD flow of the logic at the slow and fast corners |
+| `sampler_trim` | none (`make trim`) | 29 to 41 min | two extracted capture cells, all 64 trim codes on both samplers, two thresholds a code, each sampler on its own pad turns |
 | capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
 | unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-This release raises the cost of `.ci/run` to an estimated 500 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench on the real splitter costs about 70 CPU minutes a corner on the extracted cell, so it runs outside CI, and the trim fault is judged by the front-end bench's DC sweep, which crosses the same bank boundaries in one run. The sign-off run of commit c01cff8 was stopped after 78 minutes, with the lane, sampler, skew, model and delay benches done and the trim-transfer runs under way, so no whole run of this release was timed. On 8 cores such a run is expected to take about 80 minutes, and on a 2-core machine it cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
+The sign-off run of commit 5b3e0dd (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 111 minutes of wall time and 582 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 9 minutes of CI's two hours. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (29 to 41 CPU minutes a corner) and the stock flow (over 80) run outside CI for the same reason. That run ended SIGNOFF FAIL on one item: the C library's access-reset fault left its row without a value, because the patched test's exit status of 1 became a make error. Commit e87b0f1 lets the bench print its failures for the row to judge, and `signoff sim` of the c_library bench on a clean copy (0 failures, 41 cases) and on a copy with the fault's patch (32 failures, the row missed) checked it. No whole run was made after it. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
 Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
@@ -128,7 +133,7 @@ make setup all
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ. `make c-test` runs the C library's test (about 10 CPU seconds), `make trim` the trim-transfer bench at the four corners (29 to 41 CPU minutes each) and `make flow` the stock OpenROAD flow of the logic (over 80 CPU minutes, on two threads).
 
 ## 6 Contents
 
@@ -137,11 +142,13 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `xschem/` | leaf schematics, netlisted by `make netlist` |
 | `spice/` | hand-written composites: flip-flops, toggle, serializer, transmitter, splitter, the drawn capture cell's top and its composite with the input amplifier, delay line, strobe path, deserializer, receiver, byte load and lane |
 | `layout/` | Magic scripts of the capture cell, one a leaf and one for the top |
+| `c/` | C training library (`hardix.h`, `hardix.c`) |
+| `flow/` | stock OpenROAD flow of the logic: settings, constraints and the script that reads its reports |
 | `channel/` | interposer RLGC model and its loss plot |
 | `benches/` | ngspice testbenches, the model bench (`model.tcl`), the lane bench (`lane.tcl`) and the crossed-corner configuration (`crossed.toml`) |
 | `model/` | peak-distortion model, lane tables and drift, in Python |
-| `rtl/` | slice logic, its Verilator bench and table harness, the Icarus reset and gearbox tests |
+| `rtl/` | slice logic, its Verilator bench, table harness and C library test, the Icarus reset, gearbox and strobe-decoder tests |
 | `lib/`, `tests/` | measurement code of the lane bench and its tcltest tests, the known-answer tests of every bench deck on behavioural stand-ins (`tests/deck_*.test`), the channel and model tests, test cases and planted faults |
 | `scripts/` | netlist check, capture-cell netlist generator, GDS finishing, layout and eye plots, PRBS table and reference-code generators, live log of a bench run |
-| `signoff/` | sign-off configurations of the lane and of the capture cell, the locked limits and the open items |
-| `doc/` | design review, model, register map, failure notes and plots |
+| `signoff/` | sign-off configurations of the lane and of the capture cell, the locked limits and the open items (`benches/trim.toml` holds the trim-transfer run outside CI) |
+| `doc/` | datasheet, design review, model, register map, C library, failure notes and plots |
