@@ -279,7 +279,7 @@ library, bad arguments, the margin check before and after a drift of
 three codes, and the retraining decisions on both sides of each step
 complete the cases.
 
-The results of ``make c-test`` on commit eff8945, with the Verilated
+The results of ``make c-test`` on commit 2b4ca94, with the Verilated
 model already built, are listed in the table. The c_library bench run by
 ``signoff sim`` on the same commit gave the same figures.
 
@@ -294,4 +294,4 @@ model already built, are listed in the table. The c_library bench run by
    * - failures
      - 0
    * - CPU time
-     - 9.6 s and 10.6 s user in two runs, 9.9 s and 21.6 s wall on the shared machine, build excluded
+     - 11.7 s user and 13.9 s wall on the 8-core machine with other runs sharing it, build excluded

@@ -769,9 +769,9 @@ per-byte skew trim is planned for release 5.
 The trim-transfer bench drives two extracted capture cells from their
 pads through the real input amplifiers and followers, with the ladder at
 each corner's trained code, and finds both samplers' thresholds at all
-64 codes to 0.25 mV. It takes 29 to 41 CPU minutes a corner, so it runs
+64 codes to 0.25 mV. It takes 30 to 48 minutes a corner, so it runs
 by ``make trim`` outside CI and its rows stand open in the sign-off. The
-table gives its figures from the ``signoff sim`` runs of commit 6055518.
+table gives its figures from the ``signoff sim`` runs of commit 2b4ca94.
 
 .. list-table:: Trim transfer, extracted capture cell
    :header-rows: 1
@@ -788,21 +788,21 @@ table gives its figures from the ``signoff sim`` runs of commit 6055518.
      - at most 4 mV
      - 3.91 mV
      - 4.52 mV (not met)
-     - 3.27 mV
+     - 3.47 mV
      - 3.91 mV
      - extracted
    * - Trim range, raising sign (project row)
      - at least 60 mV
      - 93.9 mV
      - 95.5 mV
-     - 68.8 mV
+     - 68.4 mV
      - 94.7 mV
      - extracted
    * - Trim range, lowering sign (project row)
      - at least 60 mV
      - 93.6 mV
      - 95.3 mV
-     - 67.9 mV
+     - 67.5 mV
      - 95.0 mV
      - extracted
    * - Trim steps of the wrong sign (project row)
@@ -1127,8 +1127,8 @@ because the sequencer has halted and the registers name the failure.
 
 The library's test runs it through the Verilated slice on every lane
 table and against the sequencer alone (``make c-test``, 41 cases and no
-failure on commit eff8945, about 10 CPU seconds). On the tables as they
-stand, up to three of the 36 trim codes end one step from the
+failure on commit 2b4ca94, about 12 CPU seconds). On the tables as they
+stand, up to six of the 36 trim codes (at slow_cold) end one step from the
 sequencer's own, because the lane draws its vote noise from one stream
 that the library's different access timing shifts. With the noise set to
 zero every code is equal. This stands open in the list of open items.
@@ -1345,23 +1345,23 @@ release that closes it is named where it is planned.
        Section 10.18).
    * - hardix:spec:trim_step
      - Slow_hot: 4.52 mV against 4 mV on the extracted cell (make trim,
-       signoff sim of commit 6055518), partly the search's scatter at the
+       signoff sim of commit 2b4ca94), partly the search's scatter at the
        top codes; the bench is outside CI for its cost (Hardix design
        failures, Section 14.3).
    * - hardix:spec:trim_range_up
-     - Not run in CI: the trim-transfer bench takes 29 to 41 CPU minutes a
+     - Not run in CI: the trim-transfer bench takes 30 to 48 minutes a
        corner on two extracted capture cells and runs by make trim, where
-       it was met at every corner (signoff sim of commit 6055518; Hardix
+       it was met at every corner (signoff sim of commit 2b4ca94; Hardix
        design failures, Section 14.3).
    * - hardix:spec:trim_range_down
-     - Not run in CI: the trim-transfer bench takes 29 to 41 CPU minutes a
+     - Not run in CI: the trim-transfer bench takes 30 to 48 minutes a
        corner on two extracted capture cells and runs by make trim, where
-       it was met at every corner (signoff sim of commit 6055518; Hardix
+       it was met at every corner (signoff sim of commit 2b4ca94; Hardix
        design failures, Section 14.3).
    * - hardix:spec:trim_reversals
-     - Not run in CI: the trim-transfer bench takes 29 to 41 CPU minutes a
+     - Not run in CI: the trim-transfer bench takes 30 to 48 minutes a
        corner on two extracted capture cells and runs by make trim, where
-       it was 0 at every corner (signoff sim of commit 6055518; Hardix
+       it was 0 at every corner (signoff sim of commit 2b4ca94; Hardix
        design failures, Section 14.3).
    * - capture:spec:half_skew
      - Tool: kind analog judges a row only when every block of its bench is
@@ -1378,7 +1378,7 @@ release that closes it is named where it is planned.
    * - release_check
      - Signoff run --release has not been run (release 4).
    * - c_library_trim_match
-     - With the tables' vote noise, up to 3 of 36 trim codes from the C
+     - With the tables' vote noise, up to 6 of 36 trim codes from the C
        library end one step from the sequencer alone's, because the harness
        draws noise from one stream every tick and the library's access
        timing shifts it; equal without noise (Hardix C training library,
@@ -1417,7 +1417,7 @@ release that closes it is named where it is planned.
        128 bits, so they wait for the model's sampling point (release 5;
        Hardix design failures, Section 13.7).
    * - trim_bench_cost
-     - The trim-transfer bench takes 29 to 41 CPU minutes a corner on the
+     - The trim-transfer bench takes 30 to 48 minutes a corner on the
        extracted cell, too long for CI, set by its decisions a code and two
        extracted cells a cycle (Hardix design failures, Section 14.3).
 

@@ -1079,8 +1079,8 @@ were checked by the ``signoff sim`` runs that the rows name.
        sweep across the bank boundaries at typ (row
        ``frontend_trim_reversals``) catches the trim fault.
      - Fixed in the bench, rows open outside CI. On the extracted cell
-       (``signoff sim`` of commit 6055518) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot), 3.27 mV (slow_cold), 3.91 mV (fast_cold),
-       the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.8 and −67.9 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; slow_hot misses 4 mV (``trim_step`` open), at 29 to 41 CPU minutes
+       (``signoff sim`` of commit 2b4ca94) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot), 3.47 mV (slow_cold), 3.91 mV (fast_cold),
+       the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.4 and −67.5 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; slow_hot misses 4 mV (``trim_step`` open), at 30 to 48 minutes
        a corner, too long for CI (Hardix design failures, Section 14.3). On the schematic
        capture cell the bench gave 3.44 mV, +91.9 and −91.9 mV at typ
        (commit f37d051). The crossed corners still miss 4 mV
@@ -1111,9 +1111,9 @@ were checked by the ``signoff sim`` runs that the rows name.
        deck allows for the pad's bit history (Hardix design failures
        Section 13.8). The model's centre is mended in release 5
        (``dr1_model_code_offset``, Sections 10.18 and 13.8). With the
-       ladder at the trained code in place of code 16 (commit 5d1b4a5,
-       ``signoff sim`` of the decision bench) the worst is 161.26 ps at
-       typ (code 16, as before) and 212.53 ps at slow_cold (code 14).
+       ladder at the trained code in place of code 16 (``signoff sim`` of
+       the decision bench on commit 2b4ca94) the worst is 161.26 ps at
+       typ (code 16, as before) and 211.77 ps at slow_cold (code 13).
    * - R3-5
      - Records that the project's own figures contradicted: DR-9 and
        R2-1 quoting a deleted bench, DR-13 with release 1's energy,
@@ -1183,7 +1183,7 @@ drives the same wires from the trained code.
 10 Runs of the C library
 ========================
 
-The C library's test (``make c-test``, commit eff8945) gave 41 cases and
+The C library's test (``make c-test``, commit 2b4ca94) gave 41 cases and
 no failure. The table gives the cases that cover review items.
 
 .. list-table:: C library cases

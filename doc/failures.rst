@@ -1679,10 +1679,11 @@ DC sweep takes five points and no separate operating point, KLU solves
 the matrix and unmoved devices are bypassed. A cycle now takes about 35 points and 180 to 195
 iterations. On the same first 8
 codes of each sign at typ (old search capped there, commit 32b4fff)
-the new search without device bypass (commit 5d1b4a5) agrees within
-0.21 mV on every threshold, 0.05 mV on the largest step (3.150 against
-3.198 mV) and 0.25 mV on the shift at magnitude 7; with bypass (commit
-6055518) within 0.27 mV, 0.14 mV (3.010 mV) and 0.29 mV. Each
+the new search without device bypass (a development version of the
+deck, not kept as a commit) agrees within 0.21 mV on every threshold,
+0.05 mV on the largest step (3.150 against 3.198 mV) and 0.25 mV on the
+shift at magnitude 7; with bypass (the search as committed) within
+0.27 mV, 0.14 mV (3.010 mV) and 0.29 mV. Each
 threshold is the middle of two brackets of 0.25 mV, so two searches
 that take different probes may differ by 0.25 mV on a threshold and
 0.5 mV on a shift.
@@ -1701,11 +1702,16 @@ from vdd than the seven, so the multiplier does not reach all of the
 amplifier's devices, and the seven stay.
 
 The bench still misses the cost set for it. At the four corners
-(``signoff sim`` of commit 6055518, two at a time on the 8-core machine
-with other sessions' runs sharing it) it took 29.9 CPU minutes (typ, 282 cycles, 30 minutes of wall time), 40.5 CPU minutes (slow_hot, 489 cycles, 41 minutes of wall time), 39.2 CPU minutes (slow_cold, 397 cycles, 40 minutes of wall time), 29.2 CPU minutes (fast_cold, 269 cycles, 29 minutes of wall time). A code took 4
+(``signoff sim`` of commit 2b4ca94, all four at once on the 8-core
+machine with about nine jobs runnable) it took 32.5 minutes of wall
+time at typ (282 cycles), 45.3 at slow_hot (489 cycles), 47.7 at
+slow_cold (454 cycles) and 34.7 at fast_cold (269 cycles). An earlier
+run of the same deck, two at a time, reached the same cycle counts and
+figures at typ, slow_hot and fast_cold in 29.9, 40.5 and 29.2 CPU
+minutes. A code took 4
 to 20 decisions, 5.9 on average over the first 95 at typ, and more at
-slow_cold, where the band varied from 0.8 to 3.2 mV between codes and
-79 decisions were still between logic levels when read about 1.1 ns
+slow_cold, where the band varied from 0.7 to 2.7 mV between codes and
+71 decisions were still between logic levels when read about 1.1 ns
 after their edge; each of those costs the next decision too. The
 largest steps at the top codes (3.91 mV at typ, against 3.44 mV on the
 schematic cell) come where the band also varies most (0.16 to 1.78 mV

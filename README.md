@@ -24,7 +24,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit 5b3e0dd, CI=true, empty HOME, on the 8-core machine) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The trim-transfer figures come from `signoff sim` runs of commit 6055518 by `make trim`, and the flow's from the `signoff sim` run of commit 8b4c63f, both outside CI. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ. Every row of the table held in that run as before, and the run ended SIGNOFF FAIL only on the C library's fault, mended afterwards (Section 4).
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit 5b3e0dd, CI=true, empty HOME, on the 8-core machine) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The trim-transfer figures come from `signoff sim` runs of commit 2b4ca94 by `make trim`, and the flow's from the `signoff sim` run of commit 8b4c63f, both outside CI. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ. Every row of the table held in that run as before, and the run ended SIGNOFF FAIL only on the C library's fault, mended afterwards (Section 4).
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | Sampler offset after trim, worse half | at most 12 mV | 1.78 mV | 2.57 mV | 1.78 mV | 1.78 mV | sampler, extracted capture cell |
 | Sampler offset after trim, 30 seeds, worst | at most 12 mV | median 3.02 mV, worst 4.96 mV | | | | sampler, extracted capture cell |
 | Sampler offset before trim, 30 seeds (stretch, reported) | | median 11.9 mV, worst 27.0 mV | | | | sampler, extracted capture cell |
-| Largest trim step, pad-referred (project row) | at most 4 mV | 3.91 mV | 4.52 mV (not met) | 3.27 mV | 3.91 mV | sampler_trim by `make trim`, extracted capture cell |
-| Trim range, raising and lowering (project rows) | at least 60 mV each | +93.9, −93.6 mV | +95.5, −95.3 mV | +68.8, −67.9 mV | +94.7, −95.0 mV | sampler_trim by `make trim`, extracted capture cell |
+| Largest trim step, pad-referred (project row) | at most 4 mV | 3.91 mV | 4.52 mV (not met) | 3.47 mV | 3.91 mV | sampler_trim by `make trim`, extracted capture cell |
+| Trim range, raising and lowering (project rows) | at least 60 mV each | +93.9, −93.6 mV | +95.5, −95.3 mV | +68.4, −67.5 mV | +94.7, −95.0 mV | sampler_trim by `make trim`, extracted capture cell |
 | Trim steps of the wrong sign across the bank boundaries (project row) | 0 | 0 | | | | frontend, schematic StrongARM at DC |
 | Half-to-half skew, eye-centre data plus strobe | at most 20 ps | 5.98 ps | 11.18 ps | 7.55 ps | 6.32 ps | skew, extracted capture cell |
 | Half-to-half skew, 30 seeds | at most 20 ps | median 16.4 ps, worst 45.7 ps, 14 of 30 over 20 ps (not met) | | | | skew, extracted capture cell |
@@ -60,7 +60,7 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | vref back within 1 mV after nine lanes leave calibration (project row) | at most 193 ns | 50.8 ns | 62.1 ns | 56.3 ns | 35.2 ns | vref_exit, schematic |
 | vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
 | Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
-| C library failures (cases) (project rows) | 0 (at least 41) | 0 (41) | | | | c_library, Verilator on every lane table (commit eff8945) |
+| C library failures (cases) (project rows) | 0 (at least 41) | 0 (41) | | | | c_library, Verilator on every lane table (commit 2b4ca94) |
 | Flow setup and hold slack, slow and fast, 5 % derate | at least 0 ns | not reached: −0.66 ns and +0.070 ns when repair ended, then congestion in global routing | | | | `make flow`, outside CI (commit 8b4c63f) |
 | Flow violations | 0 | not reached | | | | `make flow`, outside CI |
 | Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
@@ -69,7 +69,7 @@ A run of 128 bits shows that the lane works at each corner. It proves no error r
 
 The half-to-half skew under mismatch is not met. With the skew bench slicing at the ladder's trained code and the data part taken from the two halves' eye centres, the 30 seeds read a median of 16.4 ps and a worst of 45.7 ps on the extracted cell, nearly all of it strobe skew between the delay line's two chains. A strobe trim set exactly at each code would leave about 1.2 ps (Hardix design failures, Section 11.6), and the per-byte skew trim is the next release's. On the extracted cell the StrongARMs decide 126 ps to 211 ps after their clock's mid-supply crossing, 30 ps to 60 ps later than on the schematic, because the integrating nodes carry the drawn wiring and the larger trim units that the trim range at slow_cold needs (Section 13.8). The logic's code, trained on a model that times each sampler from its clock pin, therefore leaves less than the project row's 0.15 UI between the decision and the nearer edge of the model's eye at every corner. The model's sampling point is mended in the next release.
 
-The trim-transfer bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers. It took about 70 CPU minutes a corner on the extracted cell, one pad level a cycle serving both samplers of a cell; each sampler now has its own pad turn, as data does, so every decision is aimed and its history known, and smooth sources, stops that set no breakpoints, a mean-step prediction and KLU cut a corner to 29 to 41 CPU minutes with other runs sharing the machine, still too long for CI, so it runs by `make trim` outside CI and its rows stand open (Hardix design failures, Section 14.3). At the four corners (`signoff sim` of commit 6055518) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot, over the 4 mV limit; `signoff/pending`), 3.27 mV (slow_cold), 3.91 mV (fast_cold), the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.8 and −67.9 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; on the first 8 codes of each sign at typ the old and new searches agree within 0.27 mV on every threshold. The ladder now sits at each corner's trained code in this bench and in the decision bench, whose worst delay is 161.26 ps at typ (code 16) and 212.53 ps at slow_cold (code 14). The front-end bench carries the trim fault, because a fault reruns its bench at every corner the row holds. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
+The trim-transfer bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers. It took about 70 CPU minutes a corner on the extracted cell, one pad level a cycle serving both samplers of a cell; each sampler now has its own pad turn, as data does, so every decision is aimed and its history known, and smooth sources, stops that set no breakpoints, a mean-step prediction and KLU cut a corner to 30 to 48 minutes with other runs sharing the machine, still too long for CI, so it runs by `make trim` outside CI and its rows stand open (Hardix design failures, Section 14.3). At the four corners (`signoff sim` of commit 2b4ca94) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot, over the 4 mV limit; `signoff/pending`), 3.47 mV (slow_cold), 3.91 mV (fast_cold), the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.4 and −67.5 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; on the first 8 codes of each sign at typ the old and new searches agree within 0.27 mV on every threshold. The ladder now sits at each corner's trained code in this bench and in the decision bench, whose worst delay is 161.26 ps at typ (code 16) and 211.77 ps at slow_cold (code 13, `signoff sim` of commit 2b4ca94). The front-end bench carries the trim fault, because a fault reruns its bench at every corner the row holds. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
 
 Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted. The run of commit 5b3e0dd gives the same eye height at typ (947.7 mV).
 
@@ -120,7 +120,7 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
 | unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-The sign-off run of commit 5b3e0dd (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 111 minutes of wall time and 582 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 9 minutes of CI's two hours. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (29 to 41 CPU minutes a corner) and the stock flow (over 80) run outside CI for the same reason. That run ended SIGNOFF FAIL on one item: the C library's access-reset fault left its row without a value, because the patched test's exit status of 1 became a make error. Commit e87b0f1 lets the bench print its failures for the row to judge, and `signoff sim` of the c_library bench on a clean copy (0 failures, 41 cases) and on a copy with the fault's patch (32 failures, the row missed) checked it. No whole run was made after it. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
+The sign-off run of commit 5b3e0dd (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 111 minutes of wall time and 582 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 9 minutes of CI's two hours. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (30 to 48 minutes a corner) and the stock flow (over 80) run outside CI for the same reason. That run ended SIGNOFF FAIL on one item: the C library's access-reset fault left its row without a value, because the patched test's exit status of 1 became a make error. Commit e87b0f1 lets the bench print its failures for the row to judge, and `signoff sim` of the c_library bench on a clean copy (0 failures, 41 cases) and on a copy with the fault's patch (32 failures, the row missed) checked it. No whole run was made after it. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
 Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
@@ -133,7 +133,7 @@ make setup all
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ. `make c-test` runs the C library's test (about 10 CPU seconds), `make trim` the trim-transfer bench at the four corners (29 to 41 CPU minutes each) and `make flow` the stock OpenROAD flow of the logic (over 80 CPU minutes, on two threads).
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ. `make c-test` runs the C library's test (about 10 CPU seconds), `make trim` the trim-transfer bench at the four corners (30 to 48 minutes each) and `make flow` the stock OpenROAD flow of the logic (over 80 CPU minutes, on two threads).
 
 ## 6 Contents
 
