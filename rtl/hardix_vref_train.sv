@@ -76,13 +76,46 @@ module hardix_vref_train #(
   assign next_start  = 8'(first_high) + 8'd1 + (first_width >> 1);
   assign next_reach  = 8'(first_high) + 8'd1 + first_width;
 
+  // One read port on each table. Every stage reads each table at one
+  // code at most: the middle code when the survey starts, the scanned
+  // code on the plateau, the picked code in the fine range, and the
+  // current ladder code otherwise.
+  logic [4:0] width_at, edge_at;
+  logic [7:0] width_read;
+  logic [6:0] low_read, high_read;
+
   // flat top of the survey, with the code being scanned
   logic       on_top;
-  logic [4:0] top_lowest, top_middle;
+  logic [4:0] top_middle;
 
-  assign on_top     = known[scan] && width[scan] == widest;
-  assign top_lowest = on_top && scan < top_first ? scan : top_first;
-  assign top_middle = 5'((6'(top_lowest) + 6'(on_top ? scan : top_last)) >> 1);
+  always_comb begin
+    case (stage)
+      RESTART: width_at = middle;
+      PLATEAU: width_at = scan;
+      PICK:    width_at = fine_code;
+      default: width_at = vref;
+    endcase
+  end
+
+  // The plateau reads the edges only at its last code, 31, which is never
+  // below top_first, so the lowest code of the flat top is top_first there.
+  always_comb begin
+    case (stage)
+      DOWN:    edge_at = middle;
+      PLATEAU: edge_at = top_first;
+      default: edge_at = vref;
+    endcase
+  end
+
+  assign width_read = width[width_at];
+  assign low_read   = low_edge[edge_at];
+  assign high_read  = high_edge[edge_at];
+
+  assign on_top     = known[scan] && width_read == widest;
+  // middle of the flat top, taken at the plateau's last code, 31, where
+  // the code being scanned can only be the top's new highest
+  assign top_middle = on_top ? 5'((6'(top_first) + 6'd31) >> 1)
+                             : 5'((6'(top_first) + 6'(top_last)) >> 1);
 
   // widest codes of the fine range, with the code being picked
   logic [7:0] widest_next;
@@ -92,11 +125,11 @@ module hardix_vref_train #(
     widest_next = fine_widest;
     first_next  = plateau_first;
     last_next   = plateau_last;
-    if (width[fine_code] > fine_widest) begin
-      widest_next = width[fine_code];
+    if (width_read > fine_widest) begin
+      widest_next = width_read;
       first_next  = fine_code;
       last_next   = fine_code;
-    end else if (width[fine_code] == fine_widest)
+    end else if (width_read == fine_widest)
       last_next = fine_code;
   end
 
@@ -210,7 +243,7 @@ module hardix_vref_train #(
           // Survey from the middle code, first in the window of eye
           // training and again in the next window after a cut
           RESTART:
-            if (width[middle] == '0) begin
+            if (width_read == '0) begin
               stage    <= IDLE;
               done     <= 1'b1;
               no_range <= 1'b1;
@@ -227,7 +260,7 @@ module hardix_vref_train #(
 
           // Survey below the middle, then above it
           DOWN:
-            if (vref == '0 || width[vref] + 8'd2 <= widest) begin
+            if (vref == '0 || width_read + 8'd2 <= widest) begin
               if (middle == 5'd31) begin
                 stage     <= PLATEAU;
                 scan      <= '0;
@@ -235,8 +268,8 @@ module hardix_vref_train #(
                 top_last  <= '0;
               end else begin
                 vref         <= step_from(middle, 1'b1, SURVEY);
-                search_low   <= low_edge[middle];
-                search_high  <= high_edge[middle];
+                search_low   <= low_read;
+                search_high  <= high_read;
                 search_start <= 1'b1;
                 stage        <= MEASURE;
                 after        <= UP;
@@ -250,7 +283,7 @@ module hardix_vref_train #(
             end
 
           UP:
-            if (vref == 5'd31 || width[vref] + 8'd2 <= widest) begin
+            if (vref == 5'd31 || width_read + 8'd2 <= widest) begin
               stage     <= PLATEAU;
               scan      <= '0;
               top_first <= 5'd31;
@@ -271,8 +304,8 @@ module hardix_vref_train #(
             end
             scan <= scan + 1'b1;
             if (scan == 5'd31) begin
-              last_low   <= low_edge[top_lowest];
-              last_high  <= high_edge[top_lowest];
+              last_low   <= low_read;
+              last_high  <= high_read;
               fine_first <= step_from(top_middle, 1'b0, FINE);
               fine_last  <= step_from(top_middle, 1'b1, FINE);
               fine_code  <= step_from(top_middle, 1'b0, FINE);
@@ -336,9 +369,9 @@ module hardix_vref_train #(
           FINAL: begin
             stage     <= IDLE;
             done      <= 1'b1;
-            best_low  <= low_edge[vref];
-            best_high <= high_edge[vref];
-            no_range  <= width[vref] == '0 || vref == 5'd0 || vref == 5'd31;
+            best_low  <= low_read;
+            best_high <= high_read;
+            no_range  <= width_read == '0 || vref == 5'd0 || vref == 5'd31;
           end
 
           default: stage <= IDLE;
