@@ -80,8 +80,15 @@ module hardix_eye_train #(
   assign blank    = state == RESYNC;
   assign counting = state == COUNT && words[0] != 16'(COUNT_WORDS);
 
+  // The counts are blanked before every probe and stop at COUNT_WORDS
+  // words, so none passes 8 * COUNT_WORDS: the checkers keep only the
+  // bits that bound needs.
+  localparam int COUNT_BITS = $clog2(8 * COUNT_WORDS + 1);
+
   for (genvar lane = 0; lane < WIRES; lane++) begin : checkers
-    hardix_prbs prbs_check (
+    hardix_prbs #(
+      .COUNT_BITS (COUNT_BITS)
+    ) prbs_check (
       .clk         (clk),
       .rst_n       (rst_n),
       .seed_load   (1'b0),

@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module hardix_prbs #(
-  parameter logic [6:0] RESET_SEED = 7'h01
+  parameter logic [6:0] RESET_SEED = 7'h01,
+  parameter int         COUNT_BITS = 16     // width of the three counts, 4 to 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,8 +22,8 @@ module hardix_prbs #(
   input  logic [7:0]  check_word,  // check_word[0] arrived first
   input  logic        counting,    // counts only while set
   output logic [15:0] errors,      // bit errors, saturating
-  output logic [15:0] words,       // valid words counted
-  output logic [15:0] ones         // ones among the counted bits
+  output logic [15:0] words,       // valid words counted, saturating
+  output logic [15:0] ones         // ones among the counted bits, saturating
 );
 
   // x^7 + x^6 + 1, newest bit in bit 0 of the state
@@ -79,26 +80,37 @@ module hardix_prbs #(
     history_next = shift;
   end
 
+  // A user that blanks the counts within a known number of words gives
+  // them only the bits that number needs; each count saturates at the
+  // top value of its width and is read zero-extended.
+  localparam int           N   = COUNT_BITS;
+  localparam logic [N-1:0] TOP = '1;
+  logic [N-1:0] error_count, word_count, one_count;
+
+  assign errors = 16'(error_count);
+  assign words  = 16'(word_count);
+  assign ones   = 16'(one_count);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history <= '0;
-      filled  <= 1'b0;
-      errors  <= '0;
-      words   <= '0;
-      ones    <= '0;
+      history     <= '0;
+      filled      <= 1'b0;
+      error_count <= '0;
+      word_count  <= '0;
+      one_count   <= '0;
     end else if (blank) begin
-      filled <= 1'b0;
-      errors <= '0;
-      words  <= '0;
-      ones   <= '0;
+      filled      <= 1'b0;
+      error_count <= '0;
+      word_count  <= '0;
+      one_count   <= '0;
     end else if (check_valid) begin
       history <= history_next;
       filled  <= 1'b1;
       if (filled && counting) begin
-        errors <= (errors > 16'hffff - 16'(mismatch_count)) ? 16'hffff
-                                                            : errors + 16'(mismatch_count);
-        words  <= (words == 16'hffff) ? words : words + 16'd1;
-        ones   <= (ones > 16'hffff - 16'd8) ? 16'hffff : ones + 16'(ones_count);
+        error_count <= (error_count > TOP - N'(mismatch_count)) ? TOP
+                                                                : error_count + N'(mismatch_count);
+        word_count  <= (word_count == TOP) ? word_count : word_count + N'(1);
+        one_count   <= (one_count > TOP - N'(8)) ? TOP : one_count + N'(ones_count);
       end
     end
 
