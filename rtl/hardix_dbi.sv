@@ -52,19 +52,23 @@ module hardix_dbi (
 
   assign coded[8] = invert;
 
+  // The chain of decisions does not depend on the enable, which clears
+  // them only at its end, so the enable's path is one gate long.
+  logic [7:0] decision;
+
   always_comb begin : decide
     logic previous;
     previous = 1'b0;
     for (int k = 0; k < 8; k++) begin
-      if (!enable)
-        invert[k] = 1'b0;
-      else if (k == 0 || !previous)
-        invert[k] = toggles[k] > 4'd4;
+      if (k == 0 || !previous)
+        decision[k] = toggles[k] > 4'd4;
       else
-        invert[k] = toggles[k] < 4'd4;
-      previous = invert[k];
+        decision[k] = toggles[k] < 4'd4;
+      previous = decision[k];
     end
   end
+
+  assign invert = enable ? decision : 8'h00;
 
   // last_sent holds the beat as sent, so it is already inverted where
   // the decision said so and beat 0 compares against it directly.
