@@ -76,26 +76,17 @@ module hardix_vref_train #(
   assign next_start  = 8'(first_high) + 8'd1 + (first_width >> 1);
   assign next_reach  = 8'(first_high) + 8'd1 + first_width;
 
-  // One read port on each table. Every stage reads each table at one
-  // code at most: the middle code when the survey starts, the scanned
-  // code on the plateau, the picked code in the fine range, and the
-  // current ladder code otherwise.
-  logic [4:0] width_at, edge_at;
-  logic [7:0] width_read;
+  // One read port on the edge tables. Every stage reads them at one code
+  // at most: the middle code at the survey's turn, the lowest code of the
+  // flat top on the plateau, and the current ladder code otherwise. The
+  // width table keeps a port for each of its addresses, because its reads
+  // decide the next ladder code within the same word.
+  logic [4:0] edge_at;
   logic [6:0] low_read, high_read;
 
   // flat top of the survey, with the code being scanned
   logic       on_top;
   logic [4:0] top_middle;
-
-  always_comb begin
-    case (stage)
-      RESTART: width_at = middle;
-      PLATEAU: width_at = scan;
-      PICK:    width_at = fine_code;
-      default: width_at = vref;
-    endcase
-  end
 
   // The plateau reads the edges only at its last code, 31, which is never
   // below top_first, so the lowest code of the flat top is top_first there.
@@ -107,11 +98,10 @@ module hardix_vref_train #(
     endcase
   end
 
-  assign width_read = width[width_at];
   assign low_read   = low_edge[edge_at];
   assign high_read  = high_edge[edge_at];
 
-  assign on_top     = known[scan] && width_read == widest;
+  assign on_top     = known[scan] && width[scan] == widest;
   // middle of the flat top, taken at the plateau's last code, 31, where
   // the code being scanned can only be the top's new highest
   assign top_middle = on_top ? 5'((6'(top_first) + 6'd31) >> 1)
@@ -125,11 +115,11 @@ module hardix_vref_train #(
     widest_next = fine_widest;
     first_next  = plateau_first;
     last_next   = plateau_last;
-    if (width_read > fine_widest) begin
-      widest_next = width_read;
+    if (width[fine_code] > fine_widest) begin
+      widest_next = width[fine_code];
       first_next  = fine_code;
       last_next   = fine_code;
-    end else if (width_read == fine_widest)
+    end else if (width[fine_code] == fine_widest)
       last_next = fine_code;
   end
 
@@ -243,7 +233,7 @@ module hardix_vref_train #(
           // Survey from the middle code, first in the window of eye
           // training and again in the next window after a cut
           RESTART:
-            if (width_read == '0) begin
+            if (width[middle] == '0) begin
               stage    <= IDLE;
               done     <= 1'b1;
               no_range <= 1'b1;
@@ -260,7 +250,7 @@ module hardix_vref_train #(
 
           // Survey below the middle, then above it
           DOWN:
-            if (vref == '0 || width_read + 8'd2 <= widest) begin
+            if (vref == '0 || width[vref] + 8'd2 <= widest) begin
               if (middle == 5'd31) begin
                 stage     <= PLATEAU;
                 scan      <= '0;
@@ -283,7 +273,7 @@ module hardix_vref_train #(
             end
 
           UP:
-            if (vref == 5'd31 || width_read + 8'd2 <= widest) begin
+            if (vref == 5'd31 || width[vref] + 8'd2 <= widest) begin
               stage     <= PLATEAU;
               scan      <= '0;
               top_first <= 5'd31;
@@ -371,7 +361,7 @@ module hardix_vref_train #(
             done      <= 1'b1;
             best_low  <= low_read;
             best_high <= high_read;
-            no_range  <= width_read == '0 || vref == 5'd0 || vref == 5'd31;
+            no_range  <= width[vref] == '0 || vref == 5'd0 || vref == 5'd31;
           end
 
           default: stage <= IDLE;
