@@ -54,13 +54,18 @@ export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)fastroute.tcl
 # ------------------------------------------------------------------
 # The kit's fanout limit of 8 binds the tree's leaves as well.
 export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+export CTS_BUF_DISTANCE  = 150
 
 # ------------------------------------------------------------------
 # Repair and fill
 # ------------------------------------------------------------------
-export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.0
+# Timing is repaired once, after the clock tree, with margins that cover
+# the change from placement to routed parasitics. The repair after
+# global routing is left out: its incremental reroute ran into
+# congestion that the first global route did not have.
+export HOLD_SLACK_MARGIN       = 0.08
+export SETUP_SLACK_MARGIN      = 0.1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # Decap cells placed after routing break its spacing, so only fillers.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
