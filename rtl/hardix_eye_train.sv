@@ -75,7 +75,7 @@ module hardix_eye_train #(
   logic                    blank;
   logic                    counting;
   logic [WIRES-1:0][15:0]  errors, words, ones;
-  logic                    pass;
+  logic                    counts_pass, pass;
 
   assign blank    = state == RESYNC;
   assign counting = state == COUNT && words[0] != 16'(COUNT_WORDS);
@@ -108,12 +108,21 @@ module hardix_eye_train #(
   // A stuck lane passes the PRBS check, so every lane must also carry a
   // plausible share of ones.
   always_comb begin
-    pass = 1'b1;
+    counts_pass = 1'b1;
     for (int lane = 0; lane < WIRES; lane++)
       if (errors[lane] != '0 || words[lane] != 16'(COUNT_WORDS) ||
           ones[lane] < 16'(ONES_LOW) || ones[lane] > 16'(ONES_HIGH))
-        pass = 1'b0;
+        counts_pass = 1'b0;
   end
+
+  // The verdict is read only in JUDGE, which follows the COUNT word that
+  // stopped the counts, so the counts are those of the word before and
+  // the verdict can be taken there, a word ahead of its decisions.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      pass <= 1'b0;
+    else
+      pass <= counts_pass;
 
   // ----------------------------------------------------------------
   // Probe and search
