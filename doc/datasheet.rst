@@ -819,11 +819,13 @@ CI the front-end bench holds the trim's direction across the bank
 boundaries at typ on the schematic StrongARM.
 
 The logic goes through the stock OpenROAD flow by ``make flow`` at the
-slow and fast library corners with a 5 % derate. The ``signoff sim`` run
-of commit 8b4c63f placed 50,356 cells (6,051 flops) at 51.9 % of a
-1,506,756 µm² die and stopped in global routing with congestion after
-timing repair, so the rows in the table are not reached (Hardix design
-failures, Section 15.1).
+slow and fast library corners with a 5 % derate. The run of commit
+8394a59 synthesised 48,159 cells (5,927 flops), placed them on a core of
+1,316,683 µm² at 50 % utilisation and routed them globally without
+overflow, but its clock tree's repair stopped at −0.254 ns of setup
+(+0.083 ns of hold) and its detailed routing could not finish in the
+time the run had, so the rows in the table are not reached (Hardix
+design failures, Sections 15.1 and 15.2).
 
 .. list-table:: Logic flow
    :header-rows: 1
@@ -834,10 +836,10 @@ failures, Section 15.1).
      - Figure at the flow's slow and fast corners
    * - Worst setup slack, 5 % derate
      - at least 0 ns
-     - not reached, −0.66 ns when repair ended
+     - not reached, −0.254 ns when repair ended
    * - Worst hold slack, 5 % derate
      - at least 0 ns
-     - not reached, +0.070 ns when repair ended
+     - not reached, +0.083 ns when repair ended
    * - Routing DRC markers, antenna violations and unrouted nets
      - 0
      - not reached
@@ -1315,17 +1317,18 @@ release that closes it is named where it is planned.
    * - Item
      - Reason
    * - hardix:spec:flow_setup_slack
-     - The stock flow of the logic (make flow, outside CI) stops in global
-       routing with congestion after timing repair, at -0.66 ns of setup at
-       the slow corner and about 80 CPU minutes (release 4; Hardix design
-       failures, Section 15.1).
+     - The stock flow of the logic (make flow, outside CI) routes globally
+       without overflow, but its repair after the clock tree stops at
+       -0.254 ns of setup at the slow corner, and its detailed routing
+       does not finish in the run's time after 41 CPU minutes to global
+       routing (Hardix design failures, Section 15.2).
    * - hardix:spec:flow_hold_slack
-     - Not measured, because the stock flow stops in global routing; +0.070
-       ns when its repair ended (release 4; Hardix design failures, Section
-       15.1).
+     - Not measured, because the stock flow's detailed routing does not
+       finish in the run's time; +0.083 ns when its repair ended (Hardix
+       design failures, Section 15.2).
    * - hardix:spec:flow_violations
-     - Not measured, because the stock flow stops in global routing before
-       detailed routing (release 4; Hardix design failures, Section 15.1).
+     - Not measured, because the stock flow's detailed routing does not
+       finish in the run's time (Hardix design failures, Section 15.2).
    * - hardix:spec:half_skew_mismatch
      - 30 seeds at typ, extracted capture cell: the strobe skew between the
        delay line's two chains dominates and the per-byte skew trim is not
@@ -1370,8 +1373,10 @@ release that closes it is named where it is planned.
        figure on the extracted cell at every corner.
    * - flow
      - Flow/run.tcl takes the logic through the stock flow but does not yet
-       reach a routed design, and at over 80 CPU minutes it runs by make
-       flow outside CI (release 4; Hardix design failures, Section 15.1).
+       reach a routed design: it costs 41 CPU minutes to global routing,
+       23 of them in pin access, and its detailed routing does not finish
+       in the run's time, so it runs by make flow outside CI (Hardix design
+       failures, Section 15.2).
    * - margin_scan
      - The forced-code margin scan of the transistor lane at typ and
        slow_hot is not built (release 4).

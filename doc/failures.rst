@@ -1744,3 +1744,86 @@ or utilisation for the congestion, and smaller trainer tables in the
 RTL. Until the flow closes, its bench stays out of CI, because it would
 add over 80 CPU minutes to a run that is already over its budget, and
 its three rows stand open.
+
+15.2 Smaller trainers and one repair after the clock tree
+---------------------------------------------------------
+Four restructures of the RTL shrink the logic and shorten its paths
+without changing what it does. The reference trainer's two edge tables
+are read through one port, addressed by the stage (each stage reads them
+at one code at most); the eye trainer's PRBS checkers keep 9-bit counts,
+since a probe blanks them and stops at 32 words, so none passes 256; the
+DBI encoder applies its enable after the chain of decisions, which does
+not depend on it; and the eye trainer registers its probe verdict in the
+COUNT word that stops the counts, one word before JUDGE reads it.
+Yosys's generic cell counts (``make -C rtl synth``) fell from 40,081 to
+33,824 for ``hardix_slice``, from 9,360 to 7,577 for the reference
+trainer and from 5,048 to 3,707 for the eye trainer. ``make -C rtl
+test``, ``make -C rtl bench`` (35 cases), the reset test and ``make -C
+rtl c-test`` (41 cases) print the same lines as before the change,
+word-cycle counts included, so training time is unchanged. Yosys's
+``equiv_induct`` proves the reference trainer's registers and outputs
+equal to the earlier RTL (five combinational nets that the new RTL
+computes differently outside the stages that read them are left out of
+the matching), and the DBI encoder's outputs and registers equal; the
+eye trainer's narrower counts and early verdict are equal only in
+reachable states, which induction alone does not show, so for them the
+benches are the evidence.
+
+A first try also shared the width table's four read ports by the stage.
+The stage's decode then led every width read, and the clock tree's
+repair stopped improving at −0.62 ns on the reference trainer's ladder
+code (``vref``), which its width reads decide in the same word; the run
+was stopped there by hand after about 10 minutes of that repair. The
+width table keeps its four ports.
+
+The flow's settings changed too: its repair after global routing is left
+out (``SKIP_INCREMENTAL_REPAIR``), because the incremental reroute after
+it stopped the run of Section 15.1, and the repair after the clock tree
+keeps margins for routing instead (0.1 ns of setup, 0.08 ns of hold);
+``CTS_BUF_DISTANCE`` went from 100 to 150 µm.
+
+The run of ``tclsh flow/run.tcl`` (``make flow``) on commit 8394a59, on
+two threads beside other sessions' simulations, synthesised 48,159 cells
+with 5,927 flops (661,472 µm² of cells before the floorplan drops the
+synthesis buffers) and placed them on a core of 1,316,683 µm² at 50 %
+utilisation. The clock tree took 930 buffers. Its repair inserted 212
+buffers and resized 979 cells and then stopped with "Unable to repair
+all setup violations" at −0.254 ns (608 endpoints still counted by the
+repair, which works to a 0.1 ns margin); the hold repair ended at +0.083
+ns. Global routing then ran without overflow at 22.7 % usage and 2.58 m
+of wire. To there the run took 25 minutes of wall time and 41.4 CPU
+minutes, 27.7 of them in global routing, where the pin access of the
+45,900 instances alone took 703 s of wall time and 23 CPU minutes; the
+clock tree's stage, its repair included, took 7.9 CPU minutes, against
+20 for the repair alone in Section 15.1. Detailed routing repeated the
+pin access (12 minutes 42 s of wall time, 25 CPU minutes) and then
+routed for 16 minutes of wall time to 30 % of its first iteration, with
+3,199 violations by then. At that pace it could not finish in the time
+the run had, so the run was stopped there by hand, 56 minutes after it
+started and at about 100 CPU minutes (the detailed routing's share
+estimated from its wall time on two threads). The routed figures are
+therefore still not reached.
+
+An OpenSTA session on that run's clock-tree database, at the slow
+corner, shows what the repair left. The worst are the rx_data outputs
+(−0.25 ns): the path from the DBI enable register through the decoder's
+XOR to the port starts 1.64 ns late, at the tree's latency, while the
+output budget counts from the ideal edge, and it still runs through two
+sg13g2_buf_1 stages of the fanout trees that repair_design builds for
+the fanout limit of 8, at 0.77 and 0.87 ns each. Then come the RX FIFO
+writes at rx_clk300 (−0.24 ns), the TX gearbox's upper and d registers
+(−0.22 ns) and the RX gearbox's asynchronous reset, which the SDC holds
+to one rx_clk300 period (−0.17 ns). Counting the port budgets from the
+mean clock arrival, as sign-off does (``at_mean_arrival``), gives the
+outputs +1.39 ns in the same session but moves the inputs later by the
+same latency: the path from paddr[3] into the register block falls to
+−1.45 ns and the one from rst_n to the eye trainer's counts to −1.71 ns,
+which the repair after the tree would then have to take on. That change
+is not in the flow yet.
+
+The next steps are the port budgets from the mean arrival with a repair
+that reaches the reset and APB input trees, wider buffers in the fanout
+trees of the DBI enable and the FIFO write enables, and a cheaper pin
+access, which the flow runs twice and which took about half of the run's
+CPU time. The eye trainer's early verdict came after this run. Until the
+flow closes, its bench stays out of CI and its three rows stand open.
