@@ -76,13 +76,36 @@ module hardix_vref_train #(
   assign next_start  = 8'(first_high) + 8'd1 + (first_width >> 1);
   assign next_reach  = 8'(first_high) + 8'd1 + first_width;
 
+  // One read port on the edge tables. Every stage reads them at one code
+  // at most: the middle code at the survey's turn, the lowest code of the
+  // flat top on the plateau, and the current ladder code otherwise. The
+  // width table keeps a port for each of its addresses, because its reads
+  // decide the next ladder code within the same word.
+  logic [4:0] edge_at;
+  logic [6:0] low_read, high_read;
+
   // flat top of the survey, with the code being scanned
   logic       on_top;
-  logic [4:0] top_lowest, top_middle;
+  logic [4:0] top_middle;
+
+  // The plateau reads the edges only at its last code, 31, which is never
+  // below top_first, so the lowest code of the flat top is top_first there.
+  always_comb begin
+    case (stage)
+      DOWN:    edge_at = middle;
+      PLATEAU: edge_at = top_first;
+      default: edge_at = vref;
+    endcase
+  end
+
+  assign low_read   = low_edge[edge_at];
+  assign high_read  = high_edge[edge_at];
 
   assign on_top     = known[scan] && width[scan] == widest;
-  assign top_lowest = on_top && scan < top_first ? scan : top_first;
-  assign top_middle = 5'((6'(top_lowest) + 6'(on_top ? scan : top_last)) >> 1);
+  // middle of the flat top, taken at the plateau's last code, 31, where
+  // the code being scanned can only be the top's new highest
+  assign top_middle = on_top ? 5'((6'(top_first) + 6'd31) >> 1)
+                             : 5'((6'(top_first) + 6'(top_last)) >> 1);
 
   // widest codes of the fine range, with the code being picked
   logic [7:0] widest_next;
@@ -235,8 +258,8 @@ module hardix_vref_train #(
                 top_last  <= '0;
               end else begin
                 vref         <= step_from(middle, 1'b1, SURVEY);
-                search_low   <= low_edge[middle];
-                search_high  <= high_edge[middle];
+                search_low   <= low_read;
+                search_high  <= high_read;
                 search_start <= 1'b1;
                 stage        <= MEASURE;
                 after        <= UP;
@@ -271,8 +294,8 @@ module hardix_vref_train #(
             end
             scan <= scan + 1'b1;
             if (scan == 5'd31) begin
-              last_low   <= low_edge[top_lowest];
-              last_high  <= high_edge[top_lowest];
+              last_low   <= low_read;
+              last_high  <= high_read;
               fine_first <= step_from(top_middle, 1'b0, FINE);
               fine_last  <= step_from(top_middle, 1'b1, FINE);
               fine_code  <= step_from(top_middle, 1'b0, FINE);
@@ -336,8 +359,8 @@ module hardix_vref_train #(
           FINAL: begin
             stage     <= IDLE;
             done      <= 1'b1;
-            best_low  <= low_edge[vref];
-            best_high <= high_edge[vref];
+            best_low  <= low_read;
+            best_high <= high_read;
             no_range  <= width[vref] == '0 || vref == 5'd0 || vref == 5'd31;
           end
 
