@@ -1728,7 +1728,7 @@ the two extracted cells. The open item is ``trim_bench_cost``.
 The slice logic goes through the kit's stock OpenROAD flow by
 ``flow/run.tcl`` (``make flow``) at the slow and fast library corners
 with a 5 % derate, clk at 150 MHz and the three clk300 clocks at
-300 MHz. The ``signoff sim`` run of the flow bench on commit 8b4c63f, on
+300 MHz. A run of the flow as first written, before the changes of Section 15.2, on
 two threads, placed 50,356 cells with 6,051 flops at 51.9 % of a
 1,506,756 µm² die and then stopped in global routing with congestion
 (GRT-0116) in the incremental reroute after timing repair. The first

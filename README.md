@@ -61,7 +61,7 @@ The table gives the figures of the sign-off run of this release (`.ci/run` on a 
 | vref excursion and shift, nine lanes (reported) | | 41.2, 2.5 mV | 49.4, 3.5 mV | 29.8, 1.7 mV | 39.1, 2.2 mV | vref_exit, schematic |
 | Logic bench failures (cases) | 0 (at least 7) | 0 (35) | | | | logic |
 | C library failures (cases) (project rows) | 0 (at least 41) | 0 (41) | | | | c_library, Verilator on every lane table (commit 2b4ca94) |
-| Flow setup and hold slack, slow and fast, 5 % derate | at least 0 ns | not reached: −0.66 ns and +0.070 ns when repair ended, then congestion in global routing | | | | `make flow`, outside CI (commit 8b4c63f) |
+| Flow setup and hold slack, slow and fast, 5 % derate | at least 0 ns | not reached: −0.254 ns and +0.083 ns when the repair after the clock tree ended; detailed routing stopped unfinished | | | | `make flow`, outside CI (commit 8394a59) |
 | Flow violations | 0 | not reached | | | | `make flow`, outside CI |
 | Outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
 
@@ -115,7 +115,7 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | `deser_start`, `divider_step`, `channel`, `vref_exit`, `driver_rout` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 and the driver's resistance |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
 | `c_library` | 1, and 1 for the access-reset fault | about 10 s (about 60 s with its build) | C training library through the Verilated slice on every lane table, against the sequencer alone |
-| `flow` | none (`make flow`) | about 80 min to its stop in global routing | stock OpenROAD flow of the logic at the slow and fast corners |
+| `flow` | none (`make flow`) | 41 min to global routing, detailed routing past 56 min of wall time on 2 threads | stock OpenROAD flow of the logic at the slow and fast corners |
 | `sampler_trim` | none (`make trim`) | 29 to 41 min | two extracted capture cells, all 64 trim codes on both samplers, two thresholds a code, each sampler on its own pad turns |
 | capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
 | unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
