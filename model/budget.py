@@ -30,6 +30,28 @@ def random_jitter_width():
     return 2 * Q_1E12 * math.hypot(RANDOM_JITTER, RANDOM_JITTER)
 
 
+def random_jitter_sigma():
+    """Random jitter of data and strobe together, rms."""
+    return math.hypot(RANDOM_JITTER, RANDOM_JITTER)
+
+
+def tail(x):
+    """Gaussian tail probability Q(x)."""
+    return 0.5 * math.erfc(x / math.sqrt(2.0))
+
+
+def bathtub_ber(moment, left, right, deterministic, sigma):
+    """Error rate of a sampling moment inside the peak-distortion
+    interval (left, right). Half the deterministic timing loss comes
+    off each edge, and random jitter of rms sigma spreads what is left:
+    Q(dl / sigma) + Q(dr / sigma), at most 0.5."""
+    if right <= left or sigma <= 0:
+        raise ValueError("bathtub needs an open interval and a positive sigma")
+    to_left = moment - (left + deterministic / 2)
+    to_right = (right - deterministic / 2) - moment
+    return min(0.5, tail(to_left / sigma) + tail(to_right / sigma))
+
+
 def timing_items(half_skew):
     """The timing budget's items in seconds, with the half-to-half
     skew at its limit or as measured, whichever is larger."""

@@ -185,3 +185,23 @@ class Slice:
             moment = self.placed(self.sampling_time(half, strobe_code, swap), interval)
             margin = min(margin, moment - (left + loss / 2), (right - loss / 2) - moment)
         return width, margin, items
+
+    def bathtub(self, vref_code, swap=0):
+        """Error rate at every strobe code, the worse half's, from the
+        same 1e-12 budget as eye(): the deterministic timing items come
+        off the peak-distortion interval and random jitter spreads the
+        rest. A shut interval counts as 0.5."""
+        spread = budget.threshold_error(self.front.ladder_step * self.ladder_scale)
+        sigma = budget.random_jitter_sigma()
+        intervals = {half: self.interval(half, vref_code, 0.0, spread) for half in ("r", "f")}
+        rates = np.full(CODES, 0.5)
+        if any(interval is None for interval in intervals.values()):
+            return rates
+        for code in range(CODES):
+            deterministic = sum(budget.timing_items(self.half_skew(code, swap)).values()) \
+                - budget.random_jitter_width()
+            rates[code] = max(
+                budget.bathtub_ber(self.placed(self.sampling_time(half, code, swap), intervals[half]),
+                                   *intervals[half], deterministic, sigma)
+                for half in ("r", "f"))
+        return rates
