@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # leaves of the drawn capture cell, in the order the cell is built
 CAPTURE_LEAVES := follower clock_buffer strongarm sr_latch latch
 
-.PHONY: all setup netlist logic lane flow plots trim crossed test unit rtl-test c-test channel-test model-test tcl-test signoff pending clean
+.PHONY: all setup netlist logic lane flow plots trim margin crossed test unit rtl-test c-test channel-test model-test tcl-test signoff pending clean
 .PHONY: layout layout-leaves layout-plot trim-build
 
 # ------------------------------------------------------------------
@@ -130,6 +130,31 @@ plots:
 trim: netlist layout
 	signoff sim benches/trim.toml sampler_trim --corner typ,slow_hot,slow_cold,fast_cold \
 	  -j 4 --samples 0 --out build/trim
+
+# Strobe margin scan of the transistor lane at typ and slow_hot, up to
+# eight lane transients a corner after the model steps, outside CI. The
+# scan and bathtub tables go to doc/margin with the run's commit, and
+# the plot is drawn from them.
+MARGIN_CORNERS := typ slow_hot
+MARGIN_OUT     := build/margin/scan
+comma          := ,
+empty          :=
+space          := $(empty) $(empty)
+
+margin: netlist logic layout
+	signoff sim benches/margin.toml margin --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) \
+	  -j 1 --samples 0 --out $(MARGIN_OUT)
+	@mkdir -p doc/margin
+	@for corner in $(MARGIN_CORNERS); do \
+	  for table in scan bathtub; do \
+	    source=$(MARGIN_OUT)/spec/margin/$$corner/$$( [ $$table = scan ] && echo margin_scan || echo bathtub).txt; \
+	    test -s $$source || { echo "margin: no $$source" >&2; exit 1; }; \
+	    { echo "# from signoff sim benches/margin.toml margin of commit $$(git describe --always --dirty)," \
+	           "capture cell extracted; copied by make margin"; cat $$source; } > doc/margin/$${corner}_$$table.txt; \
+	  done; \
+	done
+	python3 scripts/plot_margin.py doc/margin_scan.png \
+	  $(foreach corner,$(MARGIN_CORNERS),$(corner) doc/margin/$(corner)_scan.txt doc/margin/$(corner)_bathtub.txt)
 
 # Crossed corners of the block benches, run once outside CI; the
 # figures are recorded in doc/design_review.rst

@@ -17,10 +17,11 @@ source [file join $root benches lane_deck.tcl]
 # ------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------
-# The edges are bisected to a bracket of this many codes, at most
-# max_runs transients a corner. Runs a round and the run limit can be
+# The edges are bisected to a bracket of this many codes after coarse
+# steps of about 0.17 UI, at most max_runs transients a corner. Runs a round and the run limit can be
 # set from the environment (MARGIN_JOBS, MARGIN_RUNS).
 set resolution    2
+set coarse        10
 set max_runs      8
 set jobs          1
 if {[info exists ::env(MARGIN_JOBS)]} { set jobs $::env(MARGIN_JOBS) }
@@ -136,66 +137,128 @@ puts stderr "margin: $corner, trained strobe code $trained, swap $swap, vref cod
 # ------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------
-# Each edge is bracketed by the outermost error-free code joined to the
-# trained code and the nearest code with errors beyond it. Before a
-# code beyond the window fails, the bracket's far end is the code just
-# outside the window. Each round gives its points to the wider
-# bracket first, splitting it evenly.
+# Each side steps out from the trained code by coarse codes until a
+# code fails, then bisects between the outermost error-free code and
+# that code. A bisection over a wider span could land past a narrow
+# closed band in the next bit's eye, so the coarse step is kept below
+# the band's expected width. The eye repeats every UI, so a code one
+# UI short of the other side's first failing code fails too and ends
+# a side's coarse steps when it is nearer. A side with no failing
+# code stops at the window's end.
 set results [dict create]
 
-proc bracket {side} {
-    global results trained lowest highest
+proc tested_bracket {side} {
+    global results trained
     set step [expr {$side eq "low" ? -1 : 1}]
     set good $trained
-    set code [expr {$trained + $step}]
-    set bad [expr {$side eq "low" ? $lowest - 1 : $highest + 1}]
-    while {$code != $bad} {
-        if {[dict exists $results $code]} {
-            if {[dict get $results $code errors] > 0} {
-                set bad $code
-                break
-            }
+    set bad ""
+    foreach code [lsort -integer [dict keys $results]] {
+        if {$step * ($code - $trained) <= 0} { continue }
+        if {[dict get $results $code errors] > 0} {
+            if {$bad eq "" || $step * ($code - $bad) < 0} { set bad $code }
+        }
+    }
+    foreach code [lsort -integer [dict keys $results]] {
+        if {$step * ($code - $trained) > 0 && [dict get $results $code errors] == 0
+                && ($bad eq "" || $step * ($code - $bad) < 0) && $step * ($code - $good) > 0} {
             set good $code
         }
-        incr code $step
     }
     list $good $bad
 }
 
-proc next_codes {count} {
-    global results trained resolution
-    if {![dict exists $results $trained]} {
-        set chosen [list $trained]
-        incr count -1
-    } else {
-        set chosen {}
+# code whose strobe delay from the trained code is nearest to delay,
+# or a code just outside 0 to 127
+proc code_at {delay} {
+    global shift
+    if {$delay < [dict get $shift 0]} { return -1 }
+    if {$delay > [dict get $shift 127]} { return 128 }
+    set best 0
+    dict for {code value} $shift {
+        if {abs($value - $delay) < abs([dict get $shift $best] - $delay)} { set best $code }
     }
-    if {[dict exists $results $trained] && [dict get $results $trained errors] > 0} {
+    return $best
+}
+
+# good, bad and how bad was found: tested, one UI from a tested code,
+# or none when the side is error-free to the window's end
+proc bracket {side} {
+    global shift ui
+    lassign [tested_bracket $side] good bad
+    set how [expr {$bad eq "" ? "none" : "tested"}]
+    set other [expr {$side eq "low" ? "high" : "low"}]
+    lassign [tested_bracket $other] -> other_bad
+    if {$other_bad ne ""} {
+        set sign [expr {$side eq "low" ? -1 : 1}]
+        set image [code_at [expr {[dict get $shift $other_bad] + $sign * $ui}]]
+        if {$sign * ($image - $good) > 0 && ($bad eq "" || $sign * ($image - $bad) < 0)} {
+            set bad $image
+            set how "one UI from code $other_bad"
+        }
+    }
+    list $good $bad $how
+}
+
+# codes a side would run next, best first
+proc side_codes {side count} {
+    global coarse resolution lowest highest
+    lassign [bracket $side] good bad how
+    set sign [expr {$side eq "low" ? -1 : 1}]
+    set end [expr {$side eq "low" ? $lowest : $highest}]
+    set codes {}
+    if {$bad eq "" || $sign * ($bad - $good) > $coarse} {
+        for {set k 1} {$k <= $count} {incr k} {
+            set code [expr {$good + $sign * $k * $coarse}]
+            if {$bad ne ""} {
+                if {$sign * ($code - $bad) >= 0} { break }
+            } elseif {$sign * ($code - $end) > 0} {
+                if {$sign * ($good - $end) < 0 && $k == 1} { set code $end } else { break }
+            }
+            lappend codes $code
+        }
+    } elseif {abs($bad - $good) > $resolution} {
+        for {set k 1} {$k <= $count} {incr k} {
+            set code [expr {$good + int(round(($bad - $good) * $k / double($count + 1)))}]
+            if {$code != $good && $code != $bad && $code ni $codes} { lappend codes $code }
+        }
+    }
+    return $codes
+}
+
+proc next_codes {count} {
+    global results trained
+    if {![dict exists $results $trained]} {
+        return [list $trained]
+    }
+    if {[dict get $results $trained errors] > 0} {
         return {}
     }
-    foreach side {low high} {
-        lassign [bracket $side] good($side) bad($side)
-        set split($side) 0
+    # share the round between the sides, one code at a time, to the
+    # side with fewer codes run so far
+    set share [dict create low 0 high 0]
+    set done [dict create low 0 high 0]
+    foreach code [dict keys $results] {
+        if {$code < $trained} { dict incr done low }
+        if {$code > $trained} { dict incr done high }
     }
     for {set k 0} {$k < $count} {incr k} {
         set best ""
         foreach side {low high} {
-            set gap [expr {abs($bad($side) - $good($side)) / double($split($side) + 1)}]
-            if {$gap > $resolution && ($best eq "" || $gap > $best_gap)} {
+            set have [dict get $share $side]
+            set load [expr {$have + [dict get $done $side]}]
+            if {[llength [side_codes $side [expr {$have + 1}]]] > $have
+                    && ($best eq "" || $load < $best_load)} {
                 set best $side
-                set best_gap $gap
+                set best_load $load
             }
         }
         if {$best eq ""} { break }
-        incr split($best)
+        dict incr share $best
     }
+    set chosen {}
     foreach side {low high} {
-        set parts [expr {$split($side) + 1}]
-        for {set k 1} {$k < $parts} {incr k} {
-            set code [expr {$good($side) + int(round(($bad($side) - $good($side)) * $k / double($parts)))}]
-            if {$code != $good($side) && $code != $bad($side) && $code ni $chosen} {
-                lappend chosen $code
-            }
+        if {[dict get $share $side] > 0} {
+            lappend chosen {*}[side_codes $side [dict get $share $side]]
         }
     }
     return $chosen
@@ -277,14 +340,19 @@ if {[dict get $results $trained errors] > 0} {
 }
 
 foreach side {low high} {
-    lassign [bracket $side] good bad
+    lassign [bracket $side] good bad how
     set edge($side) $good
-    set open($side) [expr {abs($bad - $good) > $resolution ? 1 : 0}]
+    set open($side) [expr {$bad eq "" || abs($bad - $good) > $resolution ? 1 : 0}]
     puts "${side}_error_free_code = $good"
-    puts "${side}_first_error_code = $bad"
     puts [format "%s_edge_ui = %.4f" $side [expr {[dict get $shift $good] / $ui}]]
-    puts "${side}_bracket_codes = [expr {abs($bad - $good)}]"
-    puts "${side}_beyond_window = [expr {$bad == $lowest - 1 || $bad == $highest + 1 ? 1 : 0}]"
+    puts "${side}_edge_open = $open($side)"
+    if {$bad ne ""} {
+        puts "${side}_first_error_code = $bad"
+        puts "${side}_first_error_tested = [expr {$how eq "tested" ? 1 : 0}]"
+        puts stderr "margin: $side edge between codes $good and $bad, the failing code $how"
+    } else {
+        puts stderr "margin: $side side error-free to the end of the window"
+    }
 }
 puts [format "error_free_range_ui = %.4f" \
     [expr {([dict get $shift $edge(high)] - [dict get $shift $edge(low)]) / $ui}]]

@@ -244,8 +244,6 @@ def bathtub(arguments):
 
     print(f"bathtub_trained_ber = {rates[trained]:.3e}")
     if rates[trained] > BER_TARGET:
-        print("bathtub_low_code = none")
-        print("bathtub_high_code = none")
         return 0
     low = trained
     while low > 0 and rates[low - 1] <= BER_TARGET:

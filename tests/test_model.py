@@ -162,6 +162,88 @@ def test_budget_items():
     assert abs(sum(budget.timing_items(0.0).values()) - 239.4e-12) < 0.1e-12
 
 
+def test_bathtub_known_answer():
+    sigma = budget.random_jitter_sigma()
+    assert abs(sigma - 7.07e-12) < 0.01e-12
+    left, right, loss = 0.0, 400e-12, 100e-12
+    # 1e-12 point: Q(7.03) is 1.03e-12
+    at_edge = left + loss / 2 + budget.Q_1E12 * sigma
+    assert 0.95e-12 < budget.bathtub_ber(at_edge, left, right, loss, sigma) < 1.1e-12
+    # twice the jitter at the same point: Q(3.515) is 2.2e-4
+    assert 2.0e-4 < budget.bathtub_ber(at_edge, left, right, loss, 2 * sigma) < 2.4e-4
+    # on the edge less its loss, half the bits fail
+    assert abs(budget.bathtub_ber(left + loss / 2, left, right, loss, sigma) - 0.5) < 1e-9
+    assert budget.bathtub_ber(-100e-12, left, right, loss, sigma) == 0.5
+    assert budget.bathtub_ber(200e-12, left, right, loss, sigma) < 1e-80
+
+
+def test_bathtub_edges_in_both_orders():
+    sigma = budget.random_jitter_sigma()
+    left, right, loss = 0.0, 400e-12, 100e-12
+    near_left = budget.bathtub_ber(90e-12, left, right, loss, sigma)
+    near_right = budget.bathtub_ber(310e-12, left, right, loss, sigma)
+    assert abs(near_left - near_right) < 1e-3 * near_left
+    # further in from either edge is better, not worse
+    assert budget.bathtub_ber(95e-12, left, right, loss, sigma) < near_left
+    assert budget.bathtub_ber(305e-12, left, right, loss, sigma) < near_right
+    assert raises(ValueError, budget.bathtub_ber, 0.0, 400e-12, 0.0, loss, sigma)
+    assert raises(ValueError, budget.bathtub_ber, 0.0, 0.0, 400e-12, loss, 0.0)
+
+
+class Bathtub:
+    """Slice with made-up intervals and a strobe moving 10 ps a code,
+    for its bathtub and eye."""
+    from model.slice import Slice as _Slice
+
+    class Model(_Slice):
+        def __init__(self, intervals, strobe_offset):
+            self.ui = budget.UI
+            self.intervals = intervals
+            self.strobe_offset = strobe_offset
+            self.ladder_scale = 1.0
+
+            class Front:
+                ladder_step = 0.0
+            self.front = Front()
+
+        def interval(self, half, vref_code, residual, spread=0.0):
+            return self.intervals[half]
+
+        def sampling_time(self, half, code, swap):
+            return code * 10e-12 + self.strobe_offset[half]
+
+
+def test_slice_bathtub_takes_worse_half_in_both_orders():
+    intervals = {"r": (100e-12, 500e-12), "f": (100e-12, 500e-12)}
+    plain = Bathtub.Model(intervals, {"r": 0.0, "f": 0.0}).bathtub(0)
+    for late in ("r", "f"):
+        offsets = {"r": 0.0, "f": 0.0}
+        offsets[late] = 20e-12
+        rates = Bathtub.Model(intervals, offsets).bathtub(0)
+        # the late half reaches the right edge two codes early
+        assert np.argmax(rates[30:60] > 1e-12) + 30 == np.argmax(plain[30:60] > 1e-12) + 30 - 2
+    # 1e-12 codes agree with a non-negative eye margin
+    model = Bathtub.Model(intervals, {"r": 0.0, "f": 5e-12})
+    for code in range(5, 60):
+        margin = model.eye(0, code)[1]
+        if margin > 1e-12:
+            assert model.bathtub(0)[code] <= 1.1e-12, code
+        elif margin < -1e-12:
+            assert model.bathtub(0)[code] > 1.1e-12, code
+
+
+def test_bathtub_command_needs_its_input():
+    with tempfile.TemporaryDirectory() as folder:
+        garbled = write(folder, "garbled.json", "{ not json")
+        for path in (os.path.join(folder, "missing.json"), garbled):
+            run = subprocess.run([sys.executable, "-m", "model", "bathtub", "--characterisation", path,
+                                  "--vref-code", "16", "--strobe-code", "60",
+                                  "--out", os.path.join(folder, "bathtub.txt")],
+                                 cwd=ROOT, capture_output=True, text=True)
+            assert run.returncode == 1 and "model:" in run.stderr, run.stderr
+            assert not os.path.exists(os.path.join(folder, "bathtub.txt"))
+
+
 class Bytes:
     """Stand-in for a corner's model: each byte's width, margin and
     budget items by its strobe code."""
