@@ -18,10 +18,10 @@ source [file join $root benches lane_deck.tcl]
 # Settings
 # ------------------------------------------------------------------
 # The edges are bisected to a bracket of this many codes after coarse
-# steps of about 0.17 UI, at most max_runs transients a corner. Runs a round and the run limit can be
+# steps of a quarter UI, at most max_runs transients a corner. Runs a round and the run limit can be
 # set from the environment (MARGIN_JOBS, MARGIN_RUNS).
 set resolution    2
-set coarse        10
+set coarse_ui     0.25
 set max_runs      8
 set jobs          1
 if {[info exists ::env(MARGIN_JOBS)]} { set jobs $::env(MARGIN_JOBS) }
@@ -204,6 +204,7 @@ proc side_codes {side count} {
     global coarse resolution lowest highest
     lassign [bracket $side] good bad how
     set sign [expr {$side eq "low" ? -1 : 1}]
+    set coarse [dict get $::coarse_codes $side]
     set end [expr {$side eq "low" ? $lowest : $highest}]
     set codes {}
     if {$bad eq "" || $sign * ($bad - $good) > $coarse} {
@@ -227,10 +228,11 @@ proc side_codes {side count} {
 
 proc next_codes {count} {
     global results trained
+    set chosen {}
     if {![dict exists $results $trained]} {
-        return [list $trained]
-    }
-    if {[dict get $results $trained errors] > 0} {
+        lappend chosen $trained
+        incr count -1
+    } elseif {[dict get $results $trained errors] > 0} {
         return {}
     }
     # share the round between the sides, one code at a time, to the
@@ -255,7 +257,6 @@ proc next_codes {count} {
         if {$best eq ""} { break }
         dict incr share $best
     }
-    set chosen {}
     foreach side {low high} {
         if {[dict get $share $side] > 0} {
             lappend chosen {*}[side_codes $side [dict get $share $side]]
@@ -273,6 +274,11 @@ proc start_point {code} {
     set deck [write_deck prbs $total_bits $saves]
     open |[list tclsh [file join $root benches margin.tcl] -point $deck $vdd 2>@1] r
 }
+
+# coarse step of each side in codes, at least one
+set coarse_codes [dict create \
+    low  [expr {max(1, $trained - [code_at [expr {-$coarse_ui * $ui}]])}] \
+    high [expr {max(1, [code_at [expr {$coarse_ui * $ui}]] - $trained)}]]
 
 set total_bits [expr {$settle_bits + $compare_bits + $tail_bits}]
 set runs 0

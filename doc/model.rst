@@ -278,6 +278,28 @@ sampler input and measures it from the sampler's decision, which comes
 the decision bench's delay after the clock's mid-supply crossing. The
 model itself still times each sampler from its clock pin.
 
+3.9 Bathtub against strobe code
+-------------------------------
+The bathtub gives the error rate at every strobe code for the trained
+reference code and swap. For each half, the deterministic timing items of
+Section 4 (all but random jitter) come off the open interval of
+Section 3.4, half from each edge, and the random jitter of data and strobe
+together (7.07 ps rms) spreads the sampling time. With d\ :sub:`L` and
+d\ :sub:`R` the distances from the sampling time to the reduced edges, the
+rate is Q(d\ :sub:`L`/sigma) + Q(d\ :sub:`R`/sigma), at most 0.5, and the
+worse half's rate is taken. A sampling time exactly on the 1e-12 edge of
+Section 3.4 therefore gives Q(7.03), or 1.03e-12. The rate is an estimate
+that holds only under the jitter and noise assumed in Section 4, and like
+the strobe margin it times each sampler from its clock pin::
+
+   python3 -m model bathtub --characterisation RUN/blocks/characterisation.json \
+       --vref-code N --strobe-code N --swap 0 --out bathtub.txt
+
+The table written holds each code, its strobe delay from the trained
+code (the mean of both halves) and the rate. The command prints the rate
+at the trained code and the run of codes at 1e-12 or better that holds
+it, as codes and as delays in UI from the trained code.
+
 4 Budget
 ========
 
