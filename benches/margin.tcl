@@ -11,6 +11,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require hardix_measure
 package require hardix_lane
+package require hardix_margin
 source [file join $root benches model.tcl]
 source [file join $root benches lane_deck.tcl]
 
@@ -120,15 +121,13 @@ foreach line [split [read $handle] \n] {
     }
 }
 close $handle
-if {[dict size $shift] != 128} {
-    fail "bathtub table holds [dict size $shift] codes, not 128"
-}
 
-# scanned codes: within half a UI of strobe delay either side
-set lowest $trained
-while {$lowest > 0 && -[dict get $shift [expr {$lowest - 1}]] <= $ui / 2} { incr lowest -1 }
-set highest $trained
-while {$highest < 127 && [dict get $shift [expr {$highest + 1}]] <= $ui / 2} { incr highest }
+set scan [dict create trained $trained shift $shift ui $ui window_ui 0.5 coarse_ui $coarse_ui \
+              resolution $resolution results [dict create]]
+if {[catch {margin::require_scan $scan} message]} {
+    fail $message
+}
+lassign [margin::window $scan] lowest highest
 
 model::spiceinit $topdir
 puts stderr "margin: $corner, trained strobe code $trained, swap $swap, vref code $vref_code,\
@@ -137,7 +136,7 @@ puts stderr "margin: $corner, trained strobe code $trained, swap $swap, vref cod
 # ------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------
-# Each side steps out from the trained code by coarse codes until a
+# Each side steps out from the trained code by a quarter UI until a
 # code fails, then bisects between the outermost error-free code and
 # that code. A bisection over a wider span could land past a narrow
 # closed band in the next bit's eye, so the coarse step is kept below
@@ -145,125 +144,7 @@ puts stderr "margin: $corner, trained strobe code $trained, swap $swap, vref cod
 # UI short of the other side's first failing code fails too and ends
 # a side's coarse steps when it is nearer. A side with no failing
 # code stops at the window's end.
-set results [dict create]
-
-proc tested_bracket {side} {
-    global results trained
-    set step [expr {$side eq "low" ? -1 : 1}]
-    set good $trained
-    set bad ""
-    foreach code [lsort -integer [dict keys $results]] {
-        if {$step * ($code - $trained) <= 0} { continue }
-        if {[dict get $results $code errors] > 0} {
-            if {$bad eq "" || $step * ($code - $bad) < 0} { set bad $code }
-        }
-    }
-    foreach code [lsort -integer [dict keys $results]] {
-        if {$step * ($code - $trained) > 0 && [dict get $results $code errors] == 0
-                && ($bad eq "" || $step * ($code - $bad) < 0) && $step * ($code - $good) > 0} {
-            set good $code
-        }
-    }
-    list $good $bad
-}
-
-# code whose strobe delay from the trained code is nearest to delay,
-# or a code just outside 0 to 127
-proc code_at {delay} {
-    global shift
-    if {$delay < [dict get $shift 0]} { return -1 }
-    if {$delay > [dict get $shift 127]} { return 128 }
-    set best 0
-    dict for {code value} $shift {
-        if {abs($value - $delay) < abs([dict get $shift $best] - $delay)} { set best $code }
-    }
-    return $best
-}
-
-# good, bad and how bad was found: tested, one UI from a tested code,
-# or none when the side is error-free to the window's end
-proc bracket {side} {
-    global shift ui
-    lassign [tested_bracket $side] good bad
-    set how [expr {$bad eq "" ? "none" : "tested"}]
-    set other [expr {$side eq "low" ? "high" : "low"}]
-    lassign [tested_bracket $other] -> other_bad
-    if {$other_bad ne ""} {
-        set sign [expr {$side eq "low" ? -1 : 1}]
-        set image [code_at [expr {[dict get $shift $other_bad] + $sign * $ui}]]
-        if {$sign * ($image - $good) > 0 && ($bad eq "" || $sign * ($image - $bad) < 0)} {
-            set bad $image
-            set how "one UI from code $other_bad"
-        }
-    }
-    list $good $bad $how
-}
-
-# codes a side would run next, best first
-proc side_codes {side count} {
-    global coarse resolution lowest highest
-    lassign [bracket $side] good bad how
-    set sign [expr {$side eq "low" ? -1 : 1}]
-    set coarse [dict get $::coarse_codes $side]
-    set end [expr {$side eq "low" ? $lowest : $highest}]
-    set codes {}
-    if {$bad eq "" || $sign * ($bad - $good) > $coarse} {
-        for {set k 1} {$k <= $count} {incr k} {
-            set code [expr {$good + $sign * $k * $coarse}]
-            if {$bad ne ""} {
-                if {$sign * ($code - $bad) >= 0} { break }
-            } elseif {$sign * ($code - $end) > 0} {
-                if {$sign * ($good - $end) < 0 && $k == 1} { set code $end } else { break }
-            }
-            lappend codes $code
-        }
-    } elseif {abs($bad - $good) > $resolution} {
-        for {set k 1} {$k <= $count} {incr k} {
-            set code [expr {$good + int(round(($bad - $good) * $k / double($count + 1)))}]
-            if {$code != $good && $code != $bad && $code ni $codes} { lappend codes $code }
-        }
-    }
-    return $codes
-}
-
-proc next_codes {count} {
-    global results trained
-    set chosen {}
-    if {![dict exists $results $trained]} {
-        lappend chosen $trained
-        incr count -1
-    } elseif {[dict get $results $trained errors] > 0} {
-        return {}
-    }
-    # share the round between the sides, one code at a time, to the
-    # side with fewer codes run so far
-    set share [dict create low 0 high 0]
-    set done [dict create low 0 high 0]
-    foreach code [dict keys $results] {
-        if {$code < $trained} { dict incr done low }
-        if {$code > $trained} { dict incr done high }
-    }
-    for {set k 0} {$k < $count} {incr k} {
-        set best ""
-        foreach side {low high} {
-            set have [dict get $share $side]
-            set load [expr {$have + [dict get $done $side]}]
-            if {[llength [side_codes $side [expr {$have + 1}]]] > $have
-                    && ($best eq "" || $load < $best_load)} {
-                set best $side
-                set best_load $load
-            }
-        }
-        if {$best eq ""} { break }
-        dict incr share $best
-    }
-    foreach side {low high} {
-        if {[dict get $share $side] > 0} {
-            lappend chosen {*}[side_codes $side [dict get $share $side]]
-        }
-    }
-    return $chosen
-}
+set points [dict create]
 
 proc start_point {code} {
     global root header netlist topdir workdir strobe_code total_bits saves vdd
@@ -275,16 +156,11 @@ proc start_point {code} {
     open |[list tclsh [file join $root benches margin.tcl] -point $deck $vdd 2>@1] r
 }
 
-# coarse step of each side in codes, at least one
-set coarse_codes [dict create \
-    low  [expr {max(1, $trained - [code_at [expr {-$coarse_ui * $ui}]])}] \
-    high [expr {max(1, [code_at [expr {$coarse_ui * $ui}]] - $trained)}]]
-
 set total_bits [expr {$settle_bits + $compare_bits + $tail_bits}]
 set runs 0
 set failures {}
 while {$runs < $max_runs} {
-    set round [lrange [next_codes $jobs] 0 [expr {min($jobs, $max_runs - $runs) - 1}]]
+    set round [lrange [margin::next_codes $scan $jobs] 0 [expr {min($jobs, $max_runs - $runs) - 1}]]
     if {[llength $round] == 0} { break }
     puts stderr "margin:   codes [join $round {, }]"
     set started [clock milliseconds]
@@ -299,7 +175,8 @@ while {$runs < $max_runs} {
             puts stderr "margin:   code $code failed: [string trim $text]"
             continue
         }
-        dict set results $code $point
+        dict set points $code $point
+        dict set scan results $code [dict get $point errors]
         puts stderr [format "margin:   code %d, %d errors in %d bits, %s s CPU" $code \
             [dict get $point errors] [dict get $point bits] [dict get $point cpu_s]]
     }
@@ -313,17 +190,17 @@ while {$runs < $max_runs} {
 # ------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------
-if {![dict exists $results $trained]} {
+if {![dict exists $points $trained]} {
     fail "the trained code was not run"
 }
 set table "# generated by benches/margin.tcl (make margin), corner $corner\n"
 append table "# trained strobe code $trained, swap $swap, vref code $vref_code, trims $trim_r and $trim_f\n"
 append table "# code  delay_from_trained_ps  delay_from_trained_ui  errors  bits  cpu_s\n"
-foreach code [lsort -integer [dict keys $results]] {
+foreach code [lsort -integer [dict keys $points]] {
     set delay [dict get $shift $code]
     append table [format "%4d  %9.2f  %8.4f  %4d  %4d  %s\n" $code [expr {$delay * 1e12}] \
-        [expr {$delay / $ui}] [dict get $results $code errors] [dict get $results $code bits] \
-        [dict get $results $code cpu_s]]
+        [expr {$delay / $ui}] [dict get $points $code errors] [dict get $points $code bits] \
+        [dict get $points $code cpu_s]]
 }
 write_file [file join $topdir margin_scan.txt] $table
 
@@ -334,19 +211,19 @@ puts "trim_r = $trim_r"
 puts "trim_f = $trim_f"
 puts "scan_low_code = $lowest"
 puts "scan_high_code = $highest"
-puts "runs = [dict size $results]"
+puts "runs = [dict size $points]"
 puts "bits_per_point = $compare_bits"
-puts "trained_errors = [dict get $results $trained errors]"
+puts "trained_errors = [dict get $points $trained errors]"
 foreach {name value} $bathtub {
     puts "$name = $value"
 }
-if {[dict get $results $trained errors] > 0} {
+if {[dict get $points $trained errors] > 0} {
     puts "error_free_range_ui = 0"
     exit 0
 }
 
 foreach side {low high} {
-    lassign [bracket $side] good bad how
+    lassign [margin::bracket $scan $side] good bad how
     set edge($side) $good
     set open($side) [expr {$bad eq "" || abs($bad - $good) > $resolution ? 1 : 0}]
     puts "${side}_error_free_code = $good"
