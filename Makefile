@@ -134,7 +134,7 @@ trim: netlist layout
 # Strobe margin scan of the transistor lane at typ and slow_hot, up to
 # eight lane transients a corner after the model steps, outside CI. The
 # scan and bathtub tables go to doc/margin with the run's commit, and
-# the plot is drawn from them.
+# the plot is drawn from them (matplotlib, which the tests do not need).
 MARGIN_CORNERS := typ slow_hot
 MARGIN_OUT     := build/margin/scan
 comma          := ,

@@ -8,10 +8,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-FLOOR = 1e-16                    # plotted rate of an error-free point and of the model below it
+FLOOR = 1e-18                    # model rates below this are drawn on it
+CLEAN = 1e-15                    # level at which an error-free lane point is drawn
 
 
-def read_rows(path, width):
+def read_rows(path, width, numeric=None):
     rows = []
     try:
         with open(path) as handle:
@@ -25,7 +26,7 @@ def read_rows(path, width):
         try:
             if len(fields) != width:
                 raise ValueError
-            rows.append([float(field) for field in fields])
+            rows.append([float(field) for field in fields[:numeric or width]])
         except ValueError:
             raise SystemExit(f"{path}: line {number} is garbled: {line}")
     if not rows:
@@ -35,7 +36,7 @@ def read_rows(path, width):
 
 def read_scan(path):
     """code, delay in UI from the trained code, errors and bits."""
-    rows = read_rows(path, 6)
+    rows = read_rows(path, 6, numeric=5)
     return rows[:, 0].astype(int), rows[:, 2], rows[:, 3].astype(int), rows[:, 4].astype(int)
 
 
@@ -54,14 +55,14 @@ def panel(axes, corner, scan_path, bathtub_path):
     axes.axhline(1e-12, color="tab:blue", linestyle=":", linewidth=0.8)
 
     clean = errors == 0
-    ratio = np.where(clean, FLOOR, errors / np.maximum(bits, 1))
+    ratio = np.where(clean, CLEAN, errors / np.maximum(bits, 1))
     axes.plot(shift[clean], ratio[clean], "o", color="tab:green", markersize=5,
-              label=f"lane, 0 errors in {bits[0]} bits")
+              label=f"lane, 0 errors in {bits[0]} bits (drawn at {CLEAN:.0e})")
     axes.plot(shift[~clean], ratio[~clean], "x", color="tab:red", markersize=6,
               label="lane, errors / bits")
     if clean.any():
         axes.axvspan(shift[clean].min(), shift[clean].max(), color="tab:green", alpha=0.12)
-    axes.axvline(0.0, color="black", linewidth=0.8)
+    axes.axvline(0.0, color="black", linewidth=0.8, label="trained code")
 
     axes.set_xlim(-0.6, 0.6)
     axes.set_ylim(FLOOR / 3, 1.0)
@@ -78,7 +79,7 @@ def main(png_path, pairs):
     for k in range(count):
         panel(axes[0][k], *pairs[3 * k:3 * k + 3])
     axes[0][0].set_ylabel("bit error rate")
-    axes[0][0].legend(fontsize=6, loc="lower left")
+    axes[0][0].legend(fontsize=6, loc="upper center")
     figure.tight_layout()
     figure.savefig(png_path)
 
