@@ -842,6 +842,147 @@ failures, Section 15.1).
      - 0
      - not reached
 
+4.5 Strobe margin scan
+----------------------
+
+The margin scan runs the lane bench of Section 4.2 with the strobe code of
+byte 0 forced about the trained code, on the swap, reference and trim codes
+that the logic trained on the model, and counts PRBS7 errors in 128
+compared bits at each code with both neighbours switching. The model steps
+and the training run once a corner, and each code is one lane transient of
+150 UI with the extracted capture cell. Each side steps out from the trained
+code by a quarter UI until a code fails and then bisects towards a bracket
+of two codes, within half a UI of strobe delay either side. Because the eye
+repeats every UI, a code one UI short of the other side's first failing
+code is taken as failing, which bounds a side that is still error-free at
+the window's end. The delay of each code from the trained code is the
+delay line's table in the model at the corner, about 21 ps a code at typ
+and 30 ps at slow_hot near the trained codes. The scan runs by ``make
+margin`` outside CI, because each transient costs 26 to 28 CPU minutes.
+
+The figures come from the ``signoff sim`` runs of commit 984d0ee at typ
+(two transients at a time) and slow_hot (one at a time), stopped after
+their third round for time. Their tables were recounted from the finished
+codes' waveforms by ``margin.tcl -recount`` of commit bfc48dc, which
+agreed with the counts in the runs' logs, and are kept in ``doc/margin``.
+The table gives each code run.
+
+.. list-table:: Lane errors against strobe code, extracted capture cell
+   :header-rows: 1
+   :widths: 16 14 22 22 26
+
+   * - Corner
+     - Code
+     - Delay from trained code
+     - Delay from trained code
+     - Errors (bits compared)
+   * - typ
+     - 36
+     - −507 ps
+     - −0.609 UI
+     - 0 (128)
+   * - typ
+     - 41
+     - −405 ps
+     - −0.486 UI
+     - 0 (128)
+   * - typ
+     - 50
+     - −216 ps
+     - −0.259 UI
+     - 0 (128)
+   * - typ
+     - 60 (trained)
+     - 0
+     - 0
+     - 0 (128)
+   * - typ
+     - 65
+     - +109 ps
+     - +0.131 UI
+     - 0 (128)
+   * - typ
+     - 70
+     - +218 ps
+     - +0.262 UI
+     - 1 (128)
+   * - slow_hot
+     - 27
+     - −210 ps
+     - −0.253 UI
+     - 0 (128)
+   * - slow_hot
+     - 34 (trained)
+     - 0
+     - 0
+     - 0 (128)
+   * - slow_hot
+     - 41
+     - +219 ps
+     - +0.263 UI
+     - 31 (128)
+
+The next table gives the error-free range that the runs bracket, and the
+model's bathtub at the same corner and codes.
+
+.. list-table:: Error-free strobe range and the model's bathtub
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - typ
+     - slow_hot
+   * - Trained strobe code, reference code, swap, trims
+     - 60, 16, 0, 0 and 0
+     - 34, 16, 0, 0 and 0
+   * - Error-free codes run, delay from the trained code
+     - 36 to 65, −0.609 to +0.131 UI
+     - 27 to 34, −0.253 to 0 UI
+   * - Error-free range bracketed, in UI
+     - at least 0.739
+     - at least 0.253
+   * - Low edge lies between
+     - codes 31 and 36 (−0.728 and −0.609 UI), code 31 taken as failing one UI from code 70
+     - codes 13 and 27 (−0.736 and −0.253 UI), code 13 taken as failing one UI from code 41
+   * - High edge lies between
+     - codes 65 and 70 (+0.131 and +0.262 UI)
+     - codes 34 and 41 (0 and +0.263 UI)
+   * - Transients, bits compared a code, CPU a transient
+     - 6, 128, 25.6 to 28.3 min
+     - 3, 128, 26.9 to 28.0 min
+   * - Model, codes at 1e-12 or better about the trained code
+     - 50 to 71, −0.259 to +0.288 UI (0.547 UI)
+     - 27 to 41, −0.253 to +0.263 UI (0.516 UI)
+   * - Model, error rate at the trained code
+     - below 1e-300
+     - 2.4e-298
+
+Figure 2 draws both corners. The model's curve is the bathtub of the model
+description (Hardix slice model, Section 3.9), an estimate for 5 ps rms of
+random jitter on data and strobe, 30 ps peak of strobe deterministic
+jitter, the half-to-half and per-bit skews and the sampler aperture, with
+no other noise. The lane runs carry none of that jitter, and 128 bits
+error-free at a code show only that the lane works there, not any error
+rate (Section 8.1).
+
+.. figure:: margin_scan.png
+
+   Figure 2. Lane errors at each strobe code run (0 errors drawn at 1e-15)
+   and the model's bathtub, against the strobe delay from the trained code,
+   at typ and slow_hot.
+
+The transistor range lies earlier than the model's, because the model
+times each sampler from its clock pin while the transistor samplers decide
+161 ps (typ) and 211 ps (slow_hot) after it (Section 4.2). At typ the transistor lane is error-free from at least 0.609 UI before
+the trained code to 0.131 UI after it, so the trained code sits in the
+later part of the range, and the model's 1e-12 range (−0.259 to +0.288 UI)
+lies about 0.2 UI later. At slow_hot the three runs leave both edges open.
+The lane is error-free at the trained code and 0.253 UI before it and fails
+31 of 128 bits 0.263 UI after it, so the trained code is less than 0.263 UI
+from the late edge. Neither corner's edges were bisected to two codes,
+and the next codes the scan would have run (33 and 68 at typ, 20 at
+slow_hot) were stopped unfinished.
+
 5 Training
 ==========
 

@@ -49,7 +49,7 @@ def read_bathtub(path):
 def panel(axes, corner, scan_path, bathtub_path):
     codes, shift, errors, bits = read_scan(scan_path)
     model_shift, rate = read_bathtub(bathtub_path)
-    keep = np.abs(model_shift) <= 0.6
+    keep = np.abs(model_shift) <= 0.8
     axes.semilogy(model_shift[keep], np.maximum(rate[keep], FLOOR), color="tab:blue",
                   linewidth=1.2, label="model BER")
     axes.axhline(1e-12, color="tab:blue", linestyle=":", linewidth=0.8)
@@ -64,7 +64,7 @@ def panel(axes, corner, scan_path, bathtub_path):
         axes.axvspan(shift[clean].min(), shift[clean].max(), color="tab:green", alpha=0.12)
     axes.axvline(0.0, color="black", linewidth=0.8, label="trained code")
 
-    axes.set_xlim(-0.6, 0.6)
+    axes.set_xlim(-0.75, 0.75)
     axes.set_ylim(FLOOR / 3, 1.0)
     axes.set_xlabel("strobe delay from trained code (UI)")
     axes.set_title(corner, fontsize=9)
@@ -79,7 +79,7 @@ def main(png_path, pairs):
     for k in range(count):
         panel(axes[0][k], *pairs[3 * k:3 * k + 3])
     axes[0][0].set_ylabel("bit error rate")
-    axes[0][0].legend(fontsize=6, loc="upper center")
+    axes[0][0].legend(fontsize=6, loc="center")
     figure.tight_layout()
     figure.savefig(png_path)
 
