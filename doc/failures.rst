@@ -1833,3 +1833,31 @@ trees of the DBI enable and the FIFO write enables, and a cheaper pin
 access, which the flow runs twice and which took about half of the run's
 CPU time. The eye trainer's early verdict came after this run. Until the
 flow closes, its bench stays out of CI and its three rows stand open.
+
+16 Strobe margin scan
+=====================
+
+16.1 Unfinished edges
+---------------------
+The margin scan (``make margin``, ``benches/margin.tcl``) forces the
+strobe code on the transistor lane with the trained swap, reference and
+trim codes and counts errors in 128 PRBS7 bits a code. Its first search
+bisected across half a UI on each side of the trained code and could
+land past a narrow failing band in the next eye, so it was stopped and
+replaced by quarter-UI coarse steps that stop at the first failing code,
+then bisection, with a code one UI from the other side's first failing
+code taken as failing because the eye repeats every UI. Its first round
+also ran the trained code alone on two slots. The trained code now
+shares the first round with the coarse points.
+
+Each forced code costs 26 to 28 CPU minutes of transient on the
+extracted capture cell, against the 10 to 18 expected, so both corners
+were stopped after three rounds (``signoff sim benches/margin.toml`` of
+commit 984d0ee, tables recounted from the finished codes' waveforms at
+commit bfc48dc). No edge is bracketed closer than 5 codes at typ or 7
+codes at slow_hot, and the error-free ranges in datasheet Section 4.5
+are lower bounds. The scan now writes its table after every round, and
+its recount mode rebuilds a stopped run's table from the finished
+codes' waveforms and fails when the counts disagree with the run's log.
+A clean-up of the run folder that raced the slow_hot start removed its
+output once, so slow_hot was started again.

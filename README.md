@@ -122,7 +122,7 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 
 The sign-off run of commit 5b3e0dd (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 111 minutes of wall time and 582 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 9 minutes of CI's two hours. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (30 to 48 minutes a corner) and the stock flow (over 80) run outside CI for the same reason. That run ended SIGNOFF FAIL on one item: the C library's access-reset fault left its row without a value, because the patched test's exit status of 1 became a make error. Commit e87b0f1 lets the bench print its failures for the row to judge, and `signoff sim` of the c_library bench on a clean copy (0 failures, 41 cases) and on a copy with the fault's patch (32 failures, the row missed) checked it. No whole run was made after it. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
-Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
+Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make margin` the strobe margin scan of the transistor lane at typ and slow_hot (`benches/margin.toml`, about 27 CPU minutes a code), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
 ## 5 Set-up and use
 
@@ -133,7 +133,7 @@ make setup all
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ. `make c-test` runs the C library's test (about 10 CPU seconds), `make trim` the trim-transfer bench at the four corners (30 to 48 minutes each) and `make flow` the stock OpenROAD flow of the logic (over 80 CPU minutes, on two threads).
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice, xschem, Magic, KLayout's Python module, Verilator, Icarus Verilog, Yosys, g++, Tcl with tcllib, and Python 3 with numpy and scipy, with the IHP SG13G2 PDK under `$PDK_ROOT`. `make setup` installs the Debian and Python packages and checks that the rest is present. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items in `signoff/pending`, which `make test` prints at its end. `make layout` draws the capture cell into `build/layout/capture_cell/`, and `make layout-plot` redraws its plot. `make lane LANE_BENCH=logic` tries the main job's last step on the logic bench in about 10 seconds, and `LANE_CORNER` picks another corner. `make tables` remakes the lane tables in `tests/cases/tables/` from the model bench at every corner (about an hour), and `make plots` remakes the plots from the last lane run at typ. `make c-test` runs the C library's test (about 10 CPU seconds), `make trim` the trim-transfer bench at the four corners (30 to 48 minutes each) `make margin` the forced-code margin scan (Section 4.5 of the datasheet) and `make flow` the stock OpenROAD flow of the logic (over 100 CPU minutes, on two threads). `make plots` and the margin plot need matplotlib, which `make setup` does not install because CI draws no plot.
 
 ## 6 Contents
 
@@ -145,10 +145,10 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | `c/` | C training library (`hardix.h`, `hardix.c`) |
 | `flow/` | stock OpenROAD flow of the logic: settings, constraints and the script that reads its reports |
 | `channel/` | interposer RLGC model and its loss plot |
-| `benches/` | ngspice testbenches, the model bench (`model.tcl`), the lane bench (`lane.tcl`) and the crossed-corner configuration (`crossed.toml`) |
+| `benches/` | ngspice testbenches, the model bench (`model.tcl`), the lane bench (`lane.tcl`) with its deck writer (`lane_deck.tcl`), the margin scan (`margin.tcl`, `margin.toml`) and the crossed-corner configuration (`crossed.toml`) |
 | `model/` | peak-distortion model, lane tables and drift, in Python |
 | `rtl/` | slice logic, its Verilator bench, table harness and C library test, the Icarus reset, gearbox and strobe-decoder tests |
 | `lib/`, `tests/` | measurement code of the lane bench and its tcltest tests, the known-answer tests of every bench deck on behavioural stand-ins (`tests/deck_*.test`), the channel and model tests, test cases and planted faults |
-| `scripts/` | netlist check, capture-cell netlist generator, GDS finishing, layout and eye plots, PRBS table and reference-code generators, live log of a bench run |
+| `scripts/` | netlist check, capture-cell netlist generator, GDS finishing, layout, eye and margin plots, PRBS table and reference-code generators, live log of a bench run |
 | `signoff/` | sign-off configurations of the lane and of the capture cell, the locked limits and the open items (`benches/trim.toml` holds the trim-transfer run outside CI) |
-| `doc/` | datasheet, design review, model, register map, C library, failure notes and plots |
+| `doc/` | datasheet, design review, model, register map, C library, failure notes, plots and the margin scan's tables (`doc/margin/`) |
