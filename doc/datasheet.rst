@@ -529,11 +529,16 @@ Mismatch runs use 30 fixed seeds at typ.
      - −40 °C
      - bcs
 
-The run of record is the sign-off run of commit c01cff8 (``.ci/run`` on a
-clean clone, CI=true). It was stopped after its lane, sampler, skew, model,
-delay and block benches had run, so no whole sign-off run of this release
-exists. The commits after it were checked by ``signoff sim`` runs of single
-benches (Hardix design review, Section 9). Where a table below holds a
+The whole sign-off run of this release is that of commit aa40bd4
+(``.ci/run`` on a clean clone, CI=true, empty HOME), which ended SIGNOFF
+OPEN with every failing item listed and every fault caught. The tables
+below were written from an earlier sign-off run, of commit c01cff8, which
+was stopped after its lane, sampler, skew, model, delay and block
+benches, and from ``signoff sim`` runs of single benches (Hardix design
+review, Section 9). They were not remade from the run of aa40bd4. The
+README's results table was compared with that run's values for the eye,
+agreement, offset, skew, delay line, driver, reference settling,
+training time and strobe margin rows, and agrees. Where a table below holds a
 figure of another run, the run is named beside it. A limit marked as a
 project row is the project's, and the other limits are the
 specification's.
@@ -1530,8 +1535,8 @@ release that closes it is named where it is planned.
        timing shifts it; equal without noise (Hardix C training library,
        Section 7).
    * - ci_cpu_budget
-     - .ci/run took 582 CPU minutes of user time and 111 minutes on 8 cores
-       (commit 5b3e0dd) against about 150, and is out of reach on 2; the
+     - .ci/run took 535 CPU minutes of user time and 107 minutes on 8 cores
+       (commit aa40bd4) against about 150, and is out of reach on 2; the
        lane, delay, model and 30-seed runs are held by their step limits
        and device evaluation (Hardix design failures, Sections 14.1 to
        14.3).

@@ -1695,7 +1695,7 @@ and 2769 iterations), 35 ps and 25 ps (2711 and 3395), the gear method
 the iterations but was not checked against the old search, so it is not
 in the deck. Device bypass (``.option bypass=1``) took 14 % less CPU
 over the same 24 turns at the same iteration count and is in the deck,
-though the whole runs, on a machine shared with other sessions, do not
+though the whole runs, on a machine shared with other runs, do not
 show the saving clearly. One input amplifier at m=7 in place
 of the seven others gives the same vref to 1 nV but draws 1.2 mA less
 from vdd than the seven, so the multiplier does not reach all of the
@@ -1789,7 +1789,7 @@ keeps margins for routing instead (0.1 ns of setup, 0.08 ns of hold);
 ``CTS_BUF_DISTANCE`` went from 100 to 150 µm.
 
 The run of ``tclsh flow/run.tcl`` (``make flow``) on commit 8394a59, on
-two threads beside other sessions' simulations, synthesised 48,159 cells
+two threads beside other simulations, synthesised 48,159 cells
 with 5,927 flops (661,472 µm² of cells before the floorplan drops the
 synthesis buffers) and placed them on a core of 1,316,683 µm² at 50 %
 utilisation. The clock tree took 930 buffers. Its repair inserted 212

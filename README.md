@@ -24,7 +24,7 @@ The logic (`rtl/`) holds the register block, the training sequencer, PRBS7 gener
 
 ## 2 Results
 
-The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit 5b3e0dd, CI=true, empty HOME, on the 8-core machine) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The trim-transfer figures come from `signoff sim` runs of commit 2b4ca94 by `make trim`, and the flow's from the `signoff sim` run of commit 8b4c63f, both outside CI. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ. Every row of the table held in that run as before, and the run ended SIGNOFF FAIL only on the C library's fault, mended afterwards (Section 4).
+The table gives the figures of the sign-off run of this release (`.ci/run` on a clean clone of commit aa40bd4, CI=true, empty HOME, on the 8-core machine) against the specification's limits. Transistor figures from the lane, sampler, skew and decision benches come from the capture cell's capacitance-only extraction, with the blocks ahead of it and the strobe path as schematics with junction areas and estimated wire loads; every other transistor figure is schematic. The trim-transfer figures come from `signoff sim` runs of commit 2b4ca94 by `make trim`, and the flow's from the run of `make flow` on commit 8394a59, both outside CI. Model figures come from the Python model built from that corner's block simulations, and the lane runs on the codes that the logic trained on those tables. Mismatch runs use 30 fixed seeds at typ. The table was compared with that run's values for the eye, agreement, offset, skew, delay line, driver, reference settling, training time and strobe margin rows. The run exited 0 with SIGNOFF OPEN: 36 of 47 spec items passed, every failing one stands in `signoff/pending`, and all 5 faults were caught.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The half-to-half skew under mismatch is not met. With the skew bench slicing at 
 
 The trim-transfer bench that the review asked for (R3-3) drives two capture cells from their pads through the real input amplifiers and followers. It took about 70 CPU minutes a corner on the extracted cell, one pad level a cycle serving both samplers of a cell; each sampler now has its own pad turn, as data does, so every decision is aimed and its history known, and smooth sources, stops that set no breakpoints, a mean-step prediction and KLU cut a corner to 30 to 48 minutes with other runs sharing the machine, still too long for CI, so it runs by `make trim` outside CI and its rows stand open (Hardix design failures, Section 14.3). At the four corners (`signoff sim` of commit 2b4ca94) the largest step is 3.91 mV (typ), 4.52 mV (slow_hot, over the 4 mV limit; `signoff/pending`), 3.47 mV (slow_cold), 3.91 mV (fast_cold), the ranges +93.9 and −93.6 mV (typ), +95.5 and −95.3 mV (slow_hot), +68.4 and −67.5 mV (slow_cold), +94.7 and −95.0 mV (fast_cold), with no reversal; on the first 8 codes of each sign at typ the old and new searches agree within 0.27 mV on every threshold. The ladder now sits at each corner's trained code in this bench and in the decision bench, whose worst delay is 161.26 ps at typ (code 16) and 211.77 ps at slow_cold (code 13, `signoff sim` of commit 2b4ca94). The front-end bench carries the trim fault, because a fault reruns its bench at every corner the row holds. The strobe receiver, swap, line, trunk root, toggle and the byte's 18 stubs take 1.42 pJ/bit of the lane's energy at typ at the trained code (probe runs of the delay bench's circuit, Section 9.15), about twice the 0.7 pJ/bit of the plan's budget. These stand in `signoff/pending` with the other open items.
 
-Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted. The run of commit 5b3e0dd gives the same eye height at typ (947.7 mV).
+Figure 2 shows the eye at the RX pad in the lane run at typ of the sign-off run of commit c01cff8, with the capture cell extracted. The run of commit aa40bd4 gives the same eye height at typ (947.7 mV).
 
 ![Eye at the RX pad, typ](doc/eye_rx_pad.png)
 
@@ -115,12 +115,13 @@ Each bench's runs in CI are listed below with the CPU time of one run, from the 
 | `deser_start`, `divider_step`, `channel`, `vref_exit`, `driver_rout` | 4 each | under 1.5 min | review runs DR-2, DR-12, DR-8, DR-11 and the driver's resistance |
 | `logic` | 1, and 1 for the range-flag fault | 6 s (36 s with its build) | Verilator bench on the lane tables, Icarus reset test |
 | `c_library` | 1, and 1 for the access-reset fault | about 10 s (about 60 s with its build) | C training library through the Verilated slice on every lane table, against the sequencer alone |
+| `margin` | none (`make margin`) | 26 to 28 min a forced code | the lane bench's transient at each forced strobe code, typ and slow_hot |
 | `flow` | none (`make flow`) | 41 min to global routing, detailed routing past 56 min of wall time on 2 threads | stock OpenROAD flow of the logic at the slow and fast corners |
-| `sampler_trim` | none (`make trim`) | 29 to 41 min | two extracted capture cells, all 64 trim codes on both samplers, two thresholds a code, each sampler on its own pad turns |
+| `sampler_trim` | none (`make trim`) | 29 to 41 min (30 to 48 min of wall time in the runs of commit 2b4ca94) | two extracted capture cells, all 64 trim codes on both samplers, two thresholds a code, each sampler on its own pad turns |
 | capture cell configuration | 1 | 11 min | DRC, LVS, extraction and the skew bench at four corners |
 | unit tests | 1 | about 10 min | Tcl measures and the known-answer tests of every bench deck on stand-ins, channel, model and logic tests |
 
-The sign-off run of commit 5b3e0dd (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 111 minutes of wall time and 582 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 9 minutes of CI's two hours. The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (30 to 48 minutes a corner) and the stock flow (over 80) run outside CI for the same reason. That run ended SIGNOFF FAIL on one item: the C library's access-reset fault left its row without a value, because the patched test's exit status of 1 became a make error. Commit e87b0f1 lets the bench print its failures for the row to judge, and `signoff sim` of the c_library bench on a clean copy (0 failures, 41 cases) and on a copy with the fault's patch (32 failures, the row missed) checked it. No whole run was made after it. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
+The sign-off run of commit aa40bd4 (`.ci/run` on a clean clone, CI=true, empty HOME, on this 8-core machine) took 107 minutes of wall time and 535 CPU minutes of user time, against 269 to 309 for release 2 and a target of about 150, and it came within 13 minutes of CI's two hours. It exited 0 with SIGNOFF OPEN (36 of 47 spec items, every failure listed, 5 of 5 faults caught). The extracted capture cell lengthens every run that holds it (the lane's transient from about 16 to about 29 CPU minutes). The trim-transfer bench (30 to 48 minutes a corner), the margin scan (about 27 CPU minutes a code) and the stock flow (over 100 CPU minutes) run outside CI for the same reason. On a 2-core machine such a run cannot finish inside two hours. The cost is an open item (`ci_cpu_budget`, Hardix design failures, Section 14.1).
 
 Longer runs are make targets outside CI: `make trim` runs the trim-transfer bench on the extracted cell at the four corners (`benches/trim.toml`), `make margin` the strobe margin scan of the transistor lane at typ and slow_hot (`benches/margin.toml`, about 27 CPU minutes a code), `make tables` remakes the lane tables, and `make crossed` runs the block benches at the crossed corners of `benches/crossed.toml`, whose figures are in `doc/design_review.rst` (Section 7).
 
