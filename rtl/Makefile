@@ -31,7 +31,7 @@ VFLAGS    := --cc -O3 --x-assign unique --x-initial unique -Wall \
              -CFLAGS "$(CXXFLAGS)" --Mdir $(MODEL)
 VINCLUDE   = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 HARNESS_SOURCES := bench/lane_table.cpp bench/slice_run.cpp
-HEADERS   := bench/lane_table.h bench/slice_run.h
+HEADERS   := bench/lane_table.h bench/slice_run.h bench/bench_checks.h
 
 .PHONY: test sim decoder synth bench bench-build harness reset c-test c-test-build c-test-report clean
 

@@ -15,6 +15,7 @@
 
 #include "Vhardix_bench_top.h"
 #include "hardix.h"
+#include "bench_checks.h"
 #include "slice_run.h"
 #include "verilated.h"
 
@@ -28,47 +29,11 @@ const char *const TABLES[] = {
   "slow_cold", "slow_cold_split_up", "slow_cold_split_down",
   "fast_cold", "fast_cold_split_up", "fast_cold_split_down"};
 
-// ------------------------------------------------------------------
-// Counting
-// ------------------------------------------------------------------
-int cases    = 0;
-int failures = 0;
-int case_failures = 0;
-
-void check(bool ok, const std::string &what) {
-  if (ok)
-    return;
-  failures++;
-  case_failures++;
-  std::printf("    miss: %s\n", what.c_str());
-}
+// case names are printed in a column this wide
+constexpr int NAME_WIDTH = 34;
 
 void run_case(const std::string &name, const std::function<void()> &body) {
-  cases++;
-  case_failures = 0;
-  try {
-    body();
-  } catch (const std::exception &error) {
-    check(false, std::string("could not run: ") + error.what());
-  }
-  std::printf("case %-34s %s\n", name.c_str(), case_failures ? "FAIL" : "pass");
-  std::fflush(stdout);
-}
-
-std::string text(const char *format, ...) __attribute__((format(printf, 1, 2)));
-std::string text(const char *format, ...) {
-  char buffer[512];
-  va_list arguments;
-  va_start(arguments, format);
-  std::vsnprintf(buffer, sizeof buffer, format, arguments);
-  va_end(arguments);
-  return buffer;
-}
-
-std::string tables_folder = "tests/cases/tables";
-
-Table corner_table(const std::string &name) {
-  return read_table(tables_folder + "/" + name + ".table");
+  hardix::run_case(name, body, NAME_WIDTH);
 }
 
 // ------------------------------------------------------------------
